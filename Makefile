@@ -1,0 +1,50 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all cells rtl deps conversion test unit clean modulator-dc sequencer-cosim
+all: cells rtl
+
+# XSCHEM LEAF CELLS
+cells: $(CELL_NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/cells) $<
+	@test -s $@
+
+# SEQUENCER FOR D_COSIM
+rtl: build/rtl/sequencer_cosim.vvp
+
+build/rtl/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+clean:
+	rm -rf build
+
+# MAIN JOB AND TESTS
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+conversion: deps cells rtl
+	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner tt --at vin_mv=-40,40
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+test: unit cells rtl
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# OWN CHECKS OUTSIDE THE ROWS
+modulator-dc: deps cells
+	$(SIGNOFF) sim signoff/nanchop.toml modulator_dc --corner tt
+
+sequencer-cosim: deps rtl
+	$(SIGNOFF) sim signoff/nanchop.toml sequencer_cosim --corner tt

@@ -1,0 +1,24 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import chop, edges, settle, waves
+
+DEMOD_TOLERANCE = 0.005
+
+
+def main():
+    record = waves.load(os.path.join(os.environ["SIGNOFF_DIR"], "cca_settle.dat"))
+    time = record["time"]
+    demodulated = record["v(outp)"] - record["v(outn)"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    enabled_at = edges.crossings(time, record["v(enable)"], vdd / 2, "rise")[0]
+    ends, means = chop.period_means(time, demodulated, record["v(chop)"], vdd / 2)
+    settled_at = settle.settle_time(ends, means, DEMOD_TOLERANCE)
+    print(f"settle_us = {(settled_at - enabled_at) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the plan and the kit notes. A second review of the plan raised
+two further cases (R2-1 and R2-2). Each case below was worked by hand on the
+plan, and the plan or the circuit was changed. The last column names the bench
+that covers the case and says whether it has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - DR-1
+     - A DC-path pulse that always falls in the chop-high half acts as a sampled
+       servo and shifts the output by up to G·Vin, so 40 mV clips.
+     - blocks conversion
+     - dcp alternates halves on successive chop periods, 160 ns after its chop
+       edge (bench clock generator and cca_core's DC-path logic).
+     - conversion prints the CCA output's per-side extremes; cca_gain records
+       at least 100 us after release.
+   * - DR-2
+     - CHI chopping during reset stores one chop phase on Cin, so the output
+       alternates between 0 and 2·G·Vin for tens of microseconds.
+     - blocks settling
+     - During cca_reset CHI holds both Cin plates on inn and resumes at the
+       next rising chop edge after release.
+     - cca_settle at +50 mV.
+   * - DR-3
+     - A bare reset switch across Cfb makes the feedback factor unity and the
+       Miller loop unstable during reset.
+     - blocks settling
+     - Each reset switch is in series with 0.5 MOhm of rhigh.
+     - cca_loop prints the margins with the reset closed.
+   * - DR-4
+     - A 0.60 V reference common mode against the CCA's 0.40 V moves 200 fC a
+       cycle into Ci1 and turns off OTA1's PMOS half.
+     - blocks conversion
+     - refp 0.8 V and refn 0.0 V.
+     - conversion prints OTA1's input common mode.
+   * - DR-5
+     - Short-channel thresholds add to more than 1.14 V at ss_cold, so a
+       single-tail current-reuse OTA starves.
+     - blocks conversion at ss_cold
+     - Long-L OTA inputs, a tail on each side, input common mode from a replica.
+     - int1_loop and int2_loop print the OTA current at every corner.
+   * - DR-6
+     - Switches sized at tt lose 15 to 35 times their conductance at ss_cold.
+     - degrades gain drift
+     - Every switch is sized from its ss_cold conductance for 9 time constants.
+     - cca_gain and conversion at ss_cold.
+   * - DR-7
+     - Extracted coupling across Cfb adds to it and moves the gain, and the
+       model misses it.
+     - blocks model agreement
+     - Cin is ten copies of the Cfb unit with the same wiring. The model takes
+       the core's charge gain from a block run.
+     - model_agreement and cca_gain_drift on the extracted core (not built).
+   * - DR-8
+     - The wake-up table left out the synchronizer, so valid came late.
+     - misses a requirement
+     - Times count from the enable edge (valid at cycle 50, 19.5 us).
+     - sequencer testbench (not built).
+   * - DR-9
+     - The ph1 kick leaves too few time constants at 6 MHz, and the bandwidth
+       spreads 2 to 2.7 times over corners.
+     - degrades gain drift and noise
+     - Band designed for 8 MHz at ss_cold with no ceiling, rppd bias resistor,
+       12 nV/rtHz spot noise.
+     - cca_ac at every corner; model inband_noise (not built).
+   * - DR-10
+     - CI time was underestimated.
+     - degrades the CI aim
+     - sinc2 of 2 x 64 from valid, offset samples on cca_core alone, about
+       twelve rhigh devices a segment, measured minutes on each bench.
+     - .ci/run prints its wall time.
+   * - DR-11
+     - A narrow segment leaks only about 1 nS during its 2 ns closure.
+     - degrades droop
+     - Segment width chosen from a simulated transient.
+     - cca_gain prints the leak in nS at every corner.
+   * - R2-1
+     - In power-down nothing defines the CCA output, and through the reset
+       path the virtual grounds. Left near vdd, the input common mode is still
+       above the PMOS pair's headroom when the reset opens, and the leak then
+       needs a millisecond to correct it.
+     - blocks settling
+     - In power-down both CCA outputs are pulled to vss, and through the closed
+       reset path the virtual grounds too. They are released at bias_en, so the
+       common mode approaches 0.40 V from below.
+     - cca_settle starts with the virtual grounds and outputs at vdd.
+   * - R2-2
+     - With enable tied high, or rising with the supply, the sequencer's
+       flip-flops power up in any state and valid can mark wrong data.
+     - misses a requirement
+     - enable must stay low until vdd is within range, as the port table
+       states. There is no power-on reset.
+     - sequencer testbench (not built), which must start with enable high
+       during the supply ramp and check the documented rule.

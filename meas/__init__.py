@@ -1,0 +1,1 @@
+"""Measurements on ngspice records for the Nanchop benches."""

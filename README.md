@@ -1,0 +1,80 @@
+# Nanchop
+
+Nanchop is a power-gated shunt-readout macro for IHP SG13G2 at 1.2 V (1.14 to 1.26 V, -40 to 85 C). It digitizes the voltage across a 2 mOhm shunt, ±50 mV full scale over a 10 kHz band, and its bitstream is valid 20 us after the enable input rises. A chopped capacitively coupled amplifier (CCA) with a gain of 10 drives a 1-bit, second-order, feedforward switched-capacitor delta-sigma modulator clocked at 2.56 MHz (OSR 128).
+
+```
+ shunt ─ inp/inn ─ CHI ─ Cin 4p ─┬─ cca_amp ─┬─ CHO ─ INT1 ─ INT2 ─┐
+                                  ├─ Cfb 400f ┤         │      │     Σ ─ strongarm ─ bs
+                                  └─ 6 x 1M switched ┘   └──────┴─────┘      │
+ refp/refn ─────────────────────────────── DAC (into INT1) ◄──────────────────┘
+ bias (beta multiplier, start-up, vcm, vcmo) ─ all blocks   sequencer ─ bias_en, run, resets, valid
+```
+
+The CCA's DC path across each Cfb is a chain of short rhigh devices closed for 2 ns once per chop period, in alternating chop halves. During reset the input chopper holds both Cin plates on inn, and each Cfb is shorted through 0.5 MOhm of rhigh. In power-down the CCA outputs, and through the reset path its virtual grounds, are pulled to vss.
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models), simulated by `signoff sim` with the bench named. Nothing has been drawn or extracted yet, and the real-number model does not exist yet. The full list of open rows is signoff/pending.
+
+| Row | Limit | Figure | Corners run | Run |
+|---|---|---|---|---|
+| cca_gain_drift | ±0.2% | 0 at tt (gain 9.968, leak 11.7 nS), 100 us records | tt | signoff sim cca_gain |
+| cca_offset | ±60 uV, 3 sigma of 20 samples | 0.1 uV, nominal only | tt | signoff sim cca_offset --samples 0 |
+| cca_noise | ≤ 30 nV/rtHz | 14.6 to 18.3 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | signoff sim cca_noise |
+| cca_bandwidth | ≥ 6 MHz | 8.03 to 11.6 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | signoff sim cca_ac |
+| cca_settle | ≤ 20 us | 10.2 us | tt | signoff sim cca_settle |
+| cca_dm_margin | ≥ 60 deg | 84.0 to 86.0 (79.3 or more with the reset closed) | tt, ss_hot, ff_cold, ff_hot | signoff sim cca_loop |
+| cca_cm_margin | ≥ 45 deg | not measured, see signoff/pending | | |
+| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | signoff sim int1_loop |
+| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | all five | signoff sim int2_loop |
+| bias_startup | ≤ 5 us | 0.13 to 0.15 us (enable), 0 (50 us ramp) | all five | signoff sim bias_startup |
+| conversion_typical, conversion | ≤ 1% | CONVERSION_RESULT | tt | make conversion |
+| supply_current | ≤ 1200 uA | IDD_RESULT | tt | make conversion |
+| inband_noise, model_agreement, dynamic_range | | the model is not built yet | | |
+| sequencer rows | | the testbench, reset test and flow are not built yet | | |
+
+The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature.
+
+The whole-macro conversion takes about an hour of one core at tt, so in CI its bench stops at its 25-minute limit and the conversion rows stay on the pending list. `make conversion` runs it under `signoff sim`, which triples that limit.
+
+## Set-up
+
+The machine needs ngspice, xschem, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` decides: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do everything on a fresh machine:
+
+```
+make conversion     # the main job: the whole macro converts +40 and -40 mV at tt
+make test           # unit tests of the measurement code, then signoff run on each configuration
+```
+
+Both install the Python packages of requirements.txt first. CI runs `bash .ci/run`, which also installs the system packages and prints its own wall time.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V |
+| inp, inn | input | shunt sense lines (Kelvin), common mode 0 V |
+| refp, refn | input | 0.8 V and 0.0 V, ±0.8 V differential reference |
+| chop | input | 1.28 MHz chopper clock, toggles at each modulator cycle start |
+| dcp | input | 2 ns DC-path pulse, once per chop period, alternating halves |
+| ph1, ph1e | input | sampling phase and its early copy, 2.56 MHz |
+| ph2, ph2d | input | integrating phase and its delayed copy that applies the DAC |
+| enable | input | wake-up request, asynchronous |
+| bs | output | bitstream, high for a positive input, valid while ph2 is high |
+| valid | output | data valid, 19.5 us after enable at the latest |
+
+enable is the only reset of the sequencer. It must be held low until vdd is within its range, because the sequencer has no power-on reset and its flip-flops power up in an unknown state.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells: cca_amp, chopper, rseg, ota, strongarm, bias |
+| spice/ | hand-written levels: dc_path, cca_core, integrator, modulator, sequencer, nanchop |
+| rtl/ | the wake-up sequencer in SystemVerilog and its single-vector wrapper for d_cosim |
+| benches/ | ngspice testbenches, one for each row, and their post-processing scripts |
+| meas/, tests/ | measurement code and its unit tests |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, and a note for each design failure met |
