@@ -25,7 +25,7 @@ def main():
     decoded_mv = sinc.sinc2(bits, DECIMATION) * REFERENCE_V / GAIN * 1e3
 
     # SUPPLY AND LEVELS OVER THE CONVERSION
-    idd_ua = -convert.window_mean(t, waves.column(record, "i(vdd)"), start, stop) * 1e6
+    idd_ua = -convert.window_mean(t, waves.column(record, "vdd#branch"), start, stop) * 1e6
     window = (t >= start) & (t <= stop)
     figures = convert.side_extremes({
         "cca_outp": waves.column(record, "v(xdut.cca_outp)")[window],

@@ -22,38 +22,45 @@ that covers the case and says whether it has run.
      - blocks conversion
      - dcp alternates halves on successive chop periods, 160 ns after its chop
        edge (bench clock generator and cca_core's DC-path logic).
-     - conversion prints the CCA output's per-side extremes; cca_gain records
-       at least 100 us after release.
+     - conversion prints the CCA output's per-side extremes: 0.170 to 0.680 V
+       at tt (make conversion). cca_gain records 100 us after release; run at
+       tt (gain 9.968), other corners in CI only.
    * - DR-2
      - CHI chopping during reset stores one chop phase on Cin, so the output
        alternates between 0 and 2·G·Vin for tens of microseconds.
      - blocks settling
      - During cca_reset CHI holds both Cin plates on inn and resumes at the
        next rising chop edge after release.
-     - cca_settle at +50 mV.
+     - cca_settle at +50 mV: 10.2 us at tt; other corners in CI only.
    * - DR-3
      - A bare reset switch across Cfb makes the feedback factor unity and the
        Miller loop unstable during reset.
      - blocks settling
      - Each reset switch is in series with 0.5 MOhm of rhigh.
-     - cca_loop prints the margins with the reset closed.
+     - cca_loop prints the margins with the reset closed: 79.3 to 80.8 deg
+       differential at tt, ss_hot, ff_cold and ff_hot. The common-mode margin
+       is not measured yet and ss_cold has no operating point.
    * - DR-4
      - A 0.60 V reference common mode against the CCA's 0.40 V moves 200 fC a
        cycle into Ci1 and turns off OTA1's PMOS half.
      - blocks conversion
      - refp 0.8 V and refn 0.0 V.
-     - conversion prints OTA1's input common mode.
+     - conversion prints OTA1's input common mode: 0.457 to 0.546 V at tt.
    * - DR-5
      - Short-channel thresholds add to more than 1.14 V at ss_cold, so a
        single-tail current-reuse OTA starves.
      - blocks conversion at ss_cold
-     - Long-L OTA inputs, a tail on each side, input common mode from a replica.
-     - int1_loop and int2_loop print the OTA current at every corner.
+     - Longer OTA inputs (PMOS 0.5 um, NMOS 2 um, because 10 um would need
+       about 1.7 mm of width), a tail on each side, input common mode from a
+       replica.
+     - int1_loop and int2_loop print the OTA current at every corner: 183 to
+       452 uA (INT1) and 108 to 259 uA (INT2), run at all five.
    * - DR-6
      - Switches sized at tt lose 15 to 35 times their conductance at ss_cold.
      - degrades gain drift
      - Every switch is sized from its ss_cold conductance for 9 time constants.
-     - cca_gain and conversion at ss_cold.
+     - cca_gain and conversion at ss_cold. cca_gain runs there in CI;
+       conversion has not run outside tt.
    * - DR-7
      - Extracted coupling across Cfb adds to it and moves the gain, and the
        model misses it.
@@ -65,25 +72,29 @@ that covers the case and says whether it has run.
      - The wake-up table left out the synchronizer, so valid came late.
      - misses a requirement
      - Times count from the enable edge (valid at cycle 50, 19.5 us).
-     - sequencer testbench (not built).
+     - sequencer_cosim (own check in ngspice): valid 19.53 us after enable at
+       the worst phase. The sequencer testbench is not built.
    * - DR-9
      - The ph1 kick leaves too few time constants at 6 MHz, and the bandwidth
        spreads 2 to 2.7 times over corners.
      - degrades gain drift and noise
      - Band designed for 8 MHz at ss_cold with no ceiling, rppd bias resistor,
        12 nV/rtHz spot noise.
-     - cca_ac at every corner; model inband_noise (not built).
+     - cca_ac: 8.03 to 11.6 MHz at tt, ss_hot, ff_cold and ff_hot. ss_cold has
+       no operating point yet. Model inband_noise not built.
    * - DR-10
      - CI time was underestimated.
      - degrades the CI aim
      - sinc2 of 2 x 64 from valid, offset samples on cca_core alone, about
        twelve rhigh devices a segment, measured minutes on each bench.
-     - .ci/run prints its wall time.
+     - .ci/run prints its wall time. The whole-macro conversion still takes
+       54 min a polarity at tt, so it runs outside CI (make conversion).
    * - DR-11
      - A narrow segment leaks only about 1 nS during its 2 ns closure.
      - degrades droop
      - Segment width chosen from a simulated transient.
-     - cca_gain prints the leak in nS at every corner.
+     - cca_gain prints the leak in nS: 11.7 nS at tt, above the 5 to 8 nS
+       aimed for. Still open.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still
@@ -93,7 +104,8 @@ that covers the case and says whether it has run.
      - In power-down both CCA outputs are pulled to vss, and through the closed
        reset path the virtual grounds too. They are released at bias_en, so the
        common mode approaches 0.40 V from below.
-     - cca_settle starts with the virtual grounds and outputs at vdd.
+     - cca_settle starts with the virtual grounds and outputs at vdd and
+       settles in 10.2 us at tt.
    * - R2-2
      - With enable tied high, or rising with the supply, the sequencer's
        flip-flops power up in any state and valid can mark wrong data.

@@ -28,8 +28,8 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | signoff sim int1_loop |
 | int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | all five | signoff sim int2_loop |
 | bias_startup | ≤ 5 us | 0.13 to 0.15 us (enable), 0 (50 us ramp) | all five | signoff sim bias_startup |
-| conversion_typical, conversion | ≤ 1% | CONVERSION_RESULT | tt | make conversion |
-| supply_current | ≤ 1200 uA | IDD_RESULT | tt | make conversion |
+| conversion_typical, conversion | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39%; CCA outputs 0.170 to 0.680 V per side, OTA1 input common mode 0.457 to 0.546 V | tt | make conversion (54 min a polarity) |
+| supply_current | ≤ 1200 uA | 940 uA at ±40 mV | tt | make conversion |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | |
 
