@@ -35,7 +35,7 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 
 The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature.
 
-The whole-macro conversion takes about an hour of one core at tt, so in CI its bench stops at its 25-minute limit and the conversion rows stay on the pending list. `make conversion` runs it under `signoff sim`, which triples that limit.
+The whole-macro conversion takes about an hour of one core a polarity at tt. CI cannot give ten such runs, so the conversion bench of signoff/nanchop.toml stops after 5 minutes there and the conversion rows stay on the pending list. `make conversion` runs the same deck through benches/long.toml with a 90-minute limit.
 
 ## Set-up
 
