@@ -24,14 +24,14 @@ that covers the case and says whether it has run.
        edge (bench clock generator and cca_core's DC-path logic).
      - conversion prints the CCA output's per-side extremes: 0.170 to 0.680 V
        at tt (make conversion). cca_gain records 100 us after release; run at
-       tt (gain 9.968), other corners in CI only.
+       every corner in CI (gain 9.969 at tt).
    * - DR-2
      - CHI chopping during reset stores one chop phase on Cin, so the output
        alternates between 0 and 2·G·Vin for tens of microseconds.
      - blocks settling
      - During cca_reset CHI holds both Cin plates on inn and resumes at the
        next rising chop edge after release.
-     - cca_settle at +50 mV: 10.2 us at tt; other corners in CI only.
+     - cca_settle at +50 mV: 10.14 to 10.16 us at all five corners.
    * - DR-3
      - A bare reset switch across Cfb makes the feedback factor unity and the
        Miller loop unstable during reset.
@@ -59,7 +59,7 @@ that covers the case and says whether it has run.
      - Switches sized at tt lose 15 to 35 times their conductance at ss_cold.
      - degrades gain drift
      - Every switch is sized from its ss_cold conductance for 9 time constants.
-     - cca_gain and conversion at ss_cold. cca_gain runs there in CI;
+     - cca_gain and conversion at ss_cold. cca_gain gives +0.14% there;
        conversion has not run outside tt.
    * - DR-7
      - Extracted coupling across Cfb adds to it and moves the gain, and the
@@ -93,8 +93,9 @@ that covers the case and says whether it has run.
      - A narrow segment leaks only about 1 nS during its 2 ns closure.
      - degrades droop
      - Segment width chosen from a simulated transient.
-     - cca_gain prints the leak in nS: 11.7 nS at tt, above the 5 to 8 nS
-       aimed for. Still open.
+     - cca_gain prints the leak in nS: 11.7 at tt, 4.4 at the ss corners, 6.7
+       and 7.6 at the ff corners, outside the 5 to 8 nS aimed for at three
+       corners. Still open.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still
@@ -105,7 +106,7 @@ that covers the case and says whether it has run.
        reset path the virtual grounds too. They are released at bias_en, so the
        common mode approaches 0.40 V from below.
      - cca_settle starts with the virtual grounds and outputs at vdd and
-       settles in 10.2 us at tt.
+       settles in 10.14 to 10.16 us at all five corners.
    * - R2-2
      - With enable tied high, or rising with the supply, the sequencer's
        flip-flops power up in any state and valid can mark wrong data.

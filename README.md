@@ -18,11 +18,11 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 
 | Row | Limit | Figure | Corners run | Run |
 |---|---|---|---|---|
-| cca_gain_drift | ±0.2% | 0 at tt (gain 9.968, leak 11.7 nS), 100 us records | tt | signoff sim cca_gain |
-| cca_offset | ±60 uV, 3 sigma of 20 samples | 0.1 uV, nominal only | tt | signoff sim cca_offset --samples 0 |
+| cca_gain_drift | ±0.2% | -2.45% at ff_hot, -0.21% at ss_hot, +0.12% and +0.14% at the cold corners (gain 9.969 at tt, leak 4.4 to 11.7 nS), 100 us records | all five | CI signoff run |
+| cca_offset | ±60 uV, 3 sigma of 20 samples | ±3.97 uV | tt, 20 samples | CI signoff run |
 | cca_noise | ≤ 30 nV/rtHz | 14.6 to 18.3 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | signoff sim cca_noise |
 | cca_bandwidth | ≥ 6 MHz | 8.03 to 11.6 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | signoff sim cca_ac |
-| cca_settle | ≤ 20 us | 10.2 us | tt | signoff sim cca_settle |
+| cca_settle | ≤ 20 us | 10.14 to 10.16 us | all five | CI signoff run |
 | cca_dm_margin | ≥ 60 deg | 84.0 to 86.0 (79.3 or more with the reset closed) | tt, ss_hot, ff_cold, ff_hot | signoff sim cca_loop |
 | cca_cm_margin | ≥ 45 deg | not measured, see signoff/pending | | |
 | int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | signoff sim int1_loop |
@@ -30,12 +30,13 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | bias_startup | ≤ 5 us | 0.13 to 0.15 us (enable), 0 (50 us ramp) | all five | signoff sim bias_startup |
 | conversion_typical, conversion | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39%; CCA outputs 0.170 to 0.680 V per side, OTA1 input common mode 0.457 to 0.546 V | tt | make conversion (54 min a polarity) |
 | supply_current | ≤ 1200 uA | 940 uA at ±40 mV | tt | make conversion |
+| powerdown_current (stretch) | ≤ 5 uA | 8.09 uA, missed | ff_hot | CI signoff run |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | |
 
 The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature.
 
-The whole-macro conversion takes about an hour of one core a polarity at tt. CI cannot give ten such runs, so the conversion bench of signoff/nanchop.toml stops after 5 minutes there and the conversion rows stay on the pending list. `make conversion` runs the same deck through benches/long.toml with a 90-minute limit.
+The whole-macro conversion takes about an hour of one core a polarity at tt. CI cannot give ten such runs, so the conversion bench of signoff/nanchop.toml stops after 5 minutes there and the conversion rows stay on the pending list. `make conversion` runs the same deck through benches/long.toml with a 90-minute limit. The last full CI run (`bash .ci/run` on a clean clone, 8 cores) took 2954 s and ended SIGNOFF OPEN.
 
 ## Set-up
 
