@@ -28,15 +28,15 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | signoff sim int1_loop |
 | int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | all five | signoff sim int2_loop |
 | bias_startup | ≤ 5 us | 0.13 to 0.15 us (enable), 0 (50 us ramp) | all five | signoff sim bias_startup |
-| conversion_typical, conversion | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39%; CCA outputs 0.170 to 0.680 V per side, OTA1 input common mode 0.457 to 0.546 V | tt | make conversion (54 min a polarity) |
-| supply_current | ≤ 1200 uA | 940 uA at ±40 mV | tt | make conversion |
+| conversion_typical, conversion | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39%; CCA outputs 0.170 to 0.680 V per side, OTA1 input common mode 0.457 to 0.546 V | tt | signoff sim of the conversion deck (54 min a polarity) |
+| supply_current | ≤ 1200 uA | 940 uA at ±40 mV | tt | signoff sim of the conversion deck |
 | powerdown_current (stretch) | ≤ 5 uA | 8.09 uA, missed | ff_hot | CI signoff run |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | |
 
 The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature.
 
-The whole-macro conversion takes about an hour of one core a polarity at tt. CI cannot give ten such runs, so the conversion bench of signoff/nanchop.toml stops after 5 minutes there and the conversion rows stay on the pending list. `make conversion` runs the same deck through benches/long.toml with a 90-minute limit. The last full CI run (`bash .ci/run` on a clean clone, 8 cores) took 2954 s and ended SIGNOFF OPEN.
+The whole-macro conversion takes about an hour of one core a polarity at tt. CI cannot give ten such runs, so the conversion bench of signoff/nanchop.toml stops after 5 minutes there and the conversion rows stay on the pending list. `make conversion` runs the same deck through benches/long.toml with a 90-minute limit. The tt figures above came from `signoff sim` of that deck under signoff/nanchop.toml, before its CI limit was cut; the make target itself has been validated but not yet run end to end. The last full CI run (`bash .ci/run` on a clean clone, 8 cores) took 2954 s and ended SIGNOFF OPEN.
 
 ## Set-up
 
