@@ -34,7 +34,7 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 conversion: deps cells rtl
-	$(SIGNOFF) sim benches/long.toml conversion_long --corner tt --at vin_mv=-40,40
+	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner tt --at vin_mv=-40,40
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

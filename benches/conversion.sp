@@ -37,7 +37,10 @@ Xdut vdd 0 inp inn refp refn chop dcp ph1 ph1e ph2 ph2d enable bs valid nanchop
 Xload_bs bs_load bs vddbench 0 sg13g2_buf_1
 Xload_valid valid_load valid vddbench 0 sg13g2_buf_1
 
-.tran 1n 71u 0 2n
+* Between clock edges the step is held by TMAX alone, so a longer TMAX saves
+* about half the time points. The truncation error still sets the step at
+* every edge.
+.tran 1n 71u 0 10n
 
 .control
 save v(bs) v(ph2) v(valid) v(xdut.cca_outp) v(xdut.cca_outn) v(xdut.xmod.xint1.aip) v(xdut.xmod.xint1.ain) vdd#branch
