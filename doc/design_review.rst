@@ -87,8 +87,8 @@ that covers the case and says whether it has run.
      - degrades the CI aim
      - sinc2 of 2 x 64 from valid, offset samples on cca_core alone, about
        twelve rhigh devices a segment, measured minutes on each bench.
-     - .ci/run prints its wall time. The whole-macro conversion still takes
-       54 min a polarity at tt, so it runs outside CI (make conversion).
+     - .ci/run prints its wall time. The whole-macro conversion takes about
+       29 min a polarity at tt and runs in CI at every corner (DR-16).
    * - DR-11
      - A narrow segment leaks only about 1 nS during its 2 ns closure.
      - degrades droop
@@ -96,6 +96,25 @@ that covers the case and says whether it has run.
      - cca_gain prints the leak in nS: 11.7 at tt, 4.4 at the ss corners, 6.7
        and 7.6 at the ff corners, outside the 5 to 8 nS aimed for at three
        corners. Still open.
+   * - DR-16
+     - The conversion took 54 min a polarity, so CI could not hold it at five
+       corners.
+     - blocks every conversion row in CI
+     - The sequencer's XSPICE devices had made ngspice run with trtol 1, so
+       xtrtol is set to the configuration's trtol. The conversion's TMAX is
+       10 ns, because between clock edges TMAX alone held the step.
+     - Profile of the time points in doc/simulation-profile.md: 1,538 points
+       a microsecond before, 666 now, 28.6 min at tt. The 18 min target and
+       the CPU-minute table of every CI job are not done yet.
+   * - DR-20
+     - The conversion stopped with 'timestep too small' on a ph1 edge.
+     - blocks conversion_typical and the main command
+     - chgtol back at its default. At 1e-13 the stack nodes of kit cells
+       drifted past the rails (1.57 V and -1.22 V at tt) and Newton then
+       failed at a later edge (doc/failure-conversion-timestep.md).
+     - The conversion completed at tt (both polarities), ss_cold (both),
+       ss_hot (+40 mV) and ff_cold (-40 mV) in signoff sim. At ff_hot -40 mV
+       it still stops at 39.65 us, so DR-20 stays open there.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

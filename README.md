@@ -28,15 +28,16 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | signoff sim int1_loop |
 | int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | all five | signoff sim int2_loop |
 | bias_startup | ≤ 5 us | 0.13 to 0.15 us (enable), 0 (50 us ramp) | all five | signoff sim bias_startup |
-| conversion_typical, conversion | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39%; CCA outputs 0.170 to 0.680 V per side, OTA1 input common mode 0.457 to 0.546 V | tt | signoff sim of the conversion deck (54 min a polarity) |
-| supply_current | ≤ 1200 uA | 940 uA at ±40 mV | tt | signoff sim of the conversion deck |
+| conversion_typical | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39% | tt | signoff sim of the conversion deck, 28.6 min a polarity |
+| conversion | ≤ 1% | 0.39% at ss_cold, 0.59% at ss_hot (+40 mV), 0.10% at ff_cold (-40 mV); missed at ff_hot: 2.93% at +40 mV, and -40 mV stops with 'timestep too small' at 39.65 us. CCA outputs 0.172 to 0.682 V per side, OTA1 input common mode 0.392 to 0.556 V | all five; ss_hot at -40 mV and ff_cold at +40 mV not run outside CI | signoff sim of the conversion deck |
+| supply_current | ≤ 1200 uA | 937 uA at ±40 mV (605 uA at ss_cold, 1397 uA at ff_hot, outside the row's corner) | tt | signoff sim of the conversion deck |
 | powerdown_current (stretch) | ≤ 5 uA | 8.09 uA, missed | ff_hot | CI signoff run |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | |
 
 The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature.
 
-The whole-macro conversion takes about an hour of one core a polarity at tt. CI cannot give ten such runs, so the conversion bench of signoff/nanchop.toml stops after 5 minutes there and the conversion rows stay on the pending list. `make conversion` runs the same deck through benches/long.toml with a 90-minute limit. The tt figures above came from `signoff sim` of that deck under signoff/nanchop.toml, before its CI limit was cut; the make target itself has been validated but not yet run end to end. The last full CI run (`bash .ci/run` on a clean clone, 8 cores) took 2954 s and ended SIGNOFF OPEN.
+One whole-macro conversion takes about 29 minutes of one core at tt, so CI runs both polarities at every corner. It took 54 minutes in the first cut, because the sequencer's XSPICE devices made ngspice run with trtol 1 and every step between clock edges was held at 2 ns. doc/simulation-profile.md has the profile of its time points, and doc/failure-conversion-timestep.md the 'timestep too small' stops that a loosened charge tolerance caused.
 
 ## Set-up
 
