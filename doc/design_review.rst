@@ -93,9 +93,10 @@ that covers the case and says whether it has run.
      - A narrow segment leaks only about 1 nS during its 2 ns closure.
      - degrades droop
      - Segment width chosen from a simulated transient.
-     - cca_gain prints the leak in nS: 11.7 at tt, 4.4 at the ss corners, 6.7
-       and 7.6 at the ff corners, outside the 5 to 8 nS aimed for at three
-       corners. Still open.
+     - cca_gain prints the leak in nS. Under chgtol 1e-13 it read 11.7 at tt,
+       4.4 at the ss corners, 6.7 and 7.6 at the ff corners. With the default
+       chgtol the last CI read 6.74 at tt. The other corners were not reached
+       within the bench's time limit. Still open.
    * - DR-16
      - The conversion took 54 min a polarity, so CI could not hold it at five
        corners.
@@ -104,17 +105,18 @@ that covers the case and says whether it has run.
        xtrtol is set to the configuration's trtol. The conversion's TMAX is
        10 ns, because between clock edges TMAX alone held the step.
      - Profile of the time points in doc/simulation-profile.md: 1,538 points
-       a microsecond before, 666 now, 28.6 min at tt. The 18 min target and
-       the CPU-minute table of every CI job are not done yet.
+       a microsecond before, 666 now, 28.6 min at tt. CI took 6347 s. The
+       18 min target and the CPU-minute table of every CI job are not done
+       yet.
    * - DR-20
      - The conversion stopped with 'timestep too small' on a ph1 edge.
      - blocks conversion_typical and the main command
      - chgtol back at its default. At 1e-13 the stack nodes of kit cells
        drifted past the rails (1.57 V and -1.22 V at tt) and Newton then
        failed at a later edge (doc/failure-conversion-timestep.md).
-     - The conversion completed at tt (both polarities), ss_cold (both),
-       ss_hot (+40 mV) and ff_cold (-40 mV) in signoff sim. At ff_hot -40 mV
-       it still stops at 39.65 us, so DR-20 stays open there.
+     - In CI the conversion completed at tt, ss_cold and ss_hot (both
+       polarities) and at ff_cold -40 mV. It still stops at ff_hot -40 mV
+       (39.65 us) and ff_cold +40 mV (12.31 us), so DR-20 stays open there.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

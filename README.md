@@ -14,30 +14,32 @@ The CCA's DC path across each Cfb is a chain of short rhigh devices closed for 2
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models), simulated by `signoff sim` with the bench named. Nothing has been drawn or extracted yet, and the real-number model does not exist yet. The full list of open rows is signoff/pending.
+Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models). "CI run" is the last `bash .ci/run` on a clean clone (8 cores), under the configuration's current tolerances; "first-cut CI" is the run before them. Nothing has been drawn or extracted yet, and the real-number model does not exist yet. The full list of open rows is signoff/pending.
 
 | Row | Limit | Figure | Corners run | Run |
 |---|---|---|---|---|
-| cca_gain_drift | ±0.2% | -2.45% at ff_hot, -0.21% at ss_hot, +0.12% and +0.14% at the cold corners (gain 9.969 at tt, leak 4.4 to 11.7 nS), 100 us records | all five | CI signoff run |
-| cca_offset | ±60 uV, 3 sigma of 20 samples | ±3.97 uV | tt, 20 samples | CI signoff run |
-| cca_noise | ≤ 30 nV/rtHz | 14.6 to 18.3 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | signoff sim cca_noise |
-| cca_bandwidth | ≥ 6 MHz | 8.03 to 11.6 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | signoff sim cca_ac |
-| cca_settle | ≤ 20 us | 10.14 to 10.16 us | all five | CI signoff run |
-| cca_dm_margin | ≥ 60 deg | 84.0 to 86.0 (79.3 or more with the reset closed) | tt, ss_hot, ff_cold, ff_hot | signoff sim cca_loop |
+| cca_gain_drift | ±0.2% | not measured away from tt: the command stopped at its 60-minute limit at the other four corners. Gain 9.9688 and leak 6.74 nS at tt. The first-cut CI gave -2.45% at ff_hot, -0.21% at ss_hot, +0.12% and +0.14% at the cold corners | tt | CI run (first-cut CI for the drift) |
+| cca_offset | ±60 uV, 3 sigma of 20 samples | -1.88 to +2.02 uV (mean -3 sigma to mean +3 sigma) | tt, 20 samples | CI run |
+| cca_noise | ≤ 30 nV/rtHz | 14.6 to 18.3 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | CI run |
+| cca_bandwidth | ≥ 6 MHz | 8.03 to 11.64 | tt, ss_hot, ff_cold, ff_hot; ss_cold has no operating point | CI run |
+| cca_settle | ≤ 20 us | 10.14 to 10.16 us | all five | CI run |
+| cca_dm_margin | ≥ 60 deg | 84.0 to 86.0 (79.3 or more with the reset closed) | tt, ss_hot, ff_cold, ff_hot | CI run |
 | cca_cm_margin | ≥ 45 deg | not measured, see signoff/pending | | |
-| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | signoff sim int1_loop |
-| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | all five | signoff sim int2_loop |
-| bias_startup | ≤ 5 us | 0.13 to 0.15 us (enable), 0 (50 us ramp) | all five | signoff sim bias_startup |
-| conversion_typical | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39% | tt | signoff sim of the conversion deck, 28.6 min a polarity |
-| conversion | ≤ 1% | 0.39% at ss_cold, 0.59% at ss_hot (+40 mV), 0.10% at ff_cold (-40 mV); missed at ff_hot: 2.93% at +40 mV, and -40 mV stops with 'timestep too small' at 39.65 us. CCA outputs 0.172 to 0.682 V per side, OTA1 input common mode 0.392 to 0.556 V | all five; ss_hot at -40 mV and ff_cold at +40 mV not run outside CI | signoff sim of the conversion deck |
-| supply_current | ≤ 1200 uA | 937 uA at ±40 mV (605 uA at ss_cold, 1397 uA at ff_hot, outside the row's corner) | tt | signoff sim of the conversion deck |
-| powerdown_current (stretch) | ≤ 5 uA | 8.09 uA, missed | ff_hot | CI signoff run |
+| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | all five | CI run |
+| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | all five | CI run |
+| bias_startup | ≤ 5 us | 0.07 to 0.12 us (enable), 0 (50 us ramp) | all five | CI run |
+| conversion_typical | ≤ 1% | +39.844 and -39.844 mV decoded from ±40 mV, error 0.39% | tt | CI run |
+| conversion | ≤ 1% | 0.29% to 0.59% at tt, ss_cold, ss_hot and ff_cold -40 mV (0.10%); missed at ff_hot, where +40 mV decodes 2.93% low and -40 mV stops with 'timestep too small' at 39.65 us, and at ff_cold +40 mV, which stops at 12.31 us. CCA outputs 0.172 to 0.735 V per side, OTA1 input common mode 0.392 to 0.556 V over the completed runs | all five | CI run |
+| supply_current | ≤ 1200 uA | 937 uA at ±40 mV (605 uA at ss_cold, 974 uA at ss_hot) | tt | CI run |
+| powerdown_current (stretch) | ≤ 5 uA | 8.09 uA, missed | ff_hot | CI run |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | |
 
 The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature.
 
 One whole-macro conversion takes about 29 minutes of one core at tt, so CI runs both polarities at every corner. It took 54 minutes in the first cut, because the sequencer's XSPICE devices made ngspice run with trtol 1 and every step between clock edges was held at 2 ns. doc/simulation-profile.md has the profile of its time points, and doc/failure-conversion-timestep.md the 'timestep too small' stops that a loosened charge tolerance caused.
+
+The last CI run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) exited 0 with SIGNOFF OPEN in 6347 s. That is far over the 30 minutes aimed at and leaves 14 minutes of the 120-minute CI limit. The ten conversions start only after the gain, offset and settling benches, and the gain command stopped at its 60-minute limit away from tt, where it runs two rounds of two 100 us records on a loaded machine.
 
 ## Set-up
 

@@ -31,3 +31,5 @@ The first microsecond, with the macro in power-down and only the bench clocks an
 ## Conclusion
 
 One conversion now takes about 29 min at tt against 54 min for the first cut, so both polarities run in CI at every corner. The 18 min aimed at is not reached. The remaining levers are the edges: 38 bench buffers that could be sources behind a driver's resistance, fewer distinct edge instants within each phase change, and the gating cells on each clock.
+
+The CCA gain records have the same structure. A 12 us gain record at tt with TMAX 10 ns instead of 5 ns took 13% fewer time points (7,118 against 8,162) and moved the demodulated output by 1 uV in 398.8 mV. That change is left for the work that shortens the gain records, which compares them with a 100 us record at three corners.
