@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl deps conversion test unit clean modulator-dc sequencer-cosim
+.PHONY: all cells rtl deps conversion test unit clean modulator-dc sequencer-cosim strongarm
 all: cells rtl
 
 # XSCHEM LEAF CELLS
@@ -48,3 +48,6 @@ modulator-dc: deps cells
 
 sequencer-cosim: deps rtl
 	$(SIGNOFF) sim signoff/nanchop.toml sequencer_cosim --corner tt
+
+strongarm: deps cells
+	$(SIGNOFF) sim signoff/nanchop.toml strongarm_decide --corner tt
