@@ -107,13 +107,13 @@ C {lab_pin.sym} 880 600 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 630 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MND3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l77 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1220 570 0 1 {name=l77 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1180 600 0 0 {name=l78 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1220 630 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {output pull-down, strong enough to hold the virtual grounds low through the reset path} 1140 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MND4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 1 {name=l81 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1520 570 0 1 {name=l81 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1480 600 0 0 {name=l82 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1520 630 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -198,25 +198,25 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l142 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1220 1230 0 1 {name=l143 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1220 1200 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MON1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l145 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1520 1170 0 1 {name=l145 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1480 1200 0 0 {name=l146 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1520 1230 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1200 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MON2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 1 {name=l149 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1820 1170 0 1 {name=l149 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1780 1200 0 0 {name=l150 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1820 1230 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1200 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MOP1 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 1200 0 0 {name=l154 sig_type=std_logic lab=pg1}
-C {lab_pin.sym} 2120 1230 0 1 {name=l155 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2120 1230 0 1 {name=l155 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 2120 1200 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {100 uA quiescent, gate AC-coupled from x1 for push-pull} 2040 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MOP2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l158 sig_type=std_logic lab=pg2}
-C {lab_pin.sym} 20 1530 0 1 {name=l159 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 20 1530 0 1 {name=l159 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 1500 0 1 {name=l160 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rhigh.sym} 300 1500 0 0 {name=RQ1 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1470 0 1 {name=l161 sig_type=std_logic lab=ib}
@@ -233,11 +233,11 @@ C {lab_pin.sym} 1200 1470 0 1 {name=l167 sig_type=std_logic lab=pg2}
 C {lab_pin.sym} 1200 1530 0 1 {name=l168 sig_type=std_logic lab=x2}
 C {sg13g2_pr/cap_cmim.sym} 1500 1500 0 0 {name=CC1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1470 0 1 {name=l169 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1500 1530 0 1 {name=l170 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1500 1530 0 1 {name=l170 sig_type=std_logic lab=dp}
 T {Miller cap, top plate on the high-impedance node} 1440 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CC2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1470 0 1 {name=l171 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1800 1530 0 1 {name=l172 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1800 1530 0 1 {name=l172 sig_type=std_logic lab=dn}
 C {sg13g2_pr/rhigh.sym} 2100 1500 0 0 {name=RS1 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1470 0 1 {name=l173 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2100 1530 0 1 {name=l174 sig_type=std_logic lab=cms}
@@ -297,3 +297,5 @@ C {ipin.sym} -400 -260 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -400 -240 0 0 {name=p8 lab=en}
 C {opin.sym} -400 -220 0 0 {name=p9 lab=cms}
 C {ipin.sym} -400 -200 0 0 {name=p10 lab=cmi}
+C {iopin.sym} -400 -180 0 0 {name=p11 lab=dp}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=dn}

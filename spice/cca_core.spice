@@ -1,11 +1,11 @@
 .subckt cca_core vdd vss inp inn outp outn chop dcp rst en ib vcm
-Xopen vdd vss inp inn outp outn chop dcp rst en ib vcm vgp vgn vgp vgn cms cms cca_open
+Xopen vdd vss inp inn outp outn chop dcp rst en ib vcm vgp vgn vgp vgn cms cms ap an ap an cca_open
 .ends cca_core
 
 * The core with its amplifier inputs (gp, gn) apart from the virtual grounds
 * (vgp, vgn) and the common-mode sense (cms) apart from the CMFB input (cmi),
 * so that the loop testbench can break both loops in place.
-.subckt cca_open vdd vss inp inn outp outn chop dcp rst en ib vcm gp gn vgp vgn cms cmi
+.subckt cca_open vdd vss inp inn outp outn chop dcp rst en ib vcm gp gn vgp vgn cms cmi ap an dap dan
 
 * CHOP PHASES
 Xichop chopb chop vdd vss sg13g2_inv_1
@@ -74,7 +74,10 @@ Cw_vgp vgp vss 20f ; wire load estimate, shielded
 Cw_vgn vgn vss 20f ; wire load estimate, shielded
 
 * AMPLIFIER
-Xamp vdd vss gp gn ap an ib vcm en cms cmi cca_amp
+* The output stage drains (dap, dan) and the driven outputs (ap, an) are
+* separate pins so that the loop testbench can break the whole common-mode
+* loop between them. cca_core joins them.
+Xamp vdd vss gp gn ap an ib vcm en cms cmi dap dan cca_amp
 Cw_ap ap vss 25f ; wire load estimate
 Cw_an an vss 25f ; wire load estimate
 
