@@ -1,0 +1,62 @@
+CCA amplifier open-loop DC gain and saturation margin at full-scale output
+.include benches/lib/cca_static.sp
+
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vdd ib vcm cca_bias
+Xamp vdd 0 gp gn ap an ib vcm vdd cms cms ap an cca_amp
+Cw_ap ap 0 25f
+Cw_an an 0 25f
+
+* DC FEEDBACK
+* The inputs follow the crossed outputs at DC, as through the DC path, so the
+* input common mode equals the output common mode. Series sources set the
+* differential output, and the ac drive enters through capacitors that the
+* inductors isolate from 1 Hz up.
+Vsp xp an dc 0
+Vsn xn ap dc 0
+Lfp xp gp 1e6
+Lfn xn gn 1e6
+Cdp gp dp 1
+Cdn gn dn 1
+Vdp dp 0 dc 0 ac 0.5
+Vdn dn 0 dc 0 ac -0.5
+
+.control
+set pmos = ( xmt xm1a xm1b xm2a xm2b xmp1 xmp2 xmpc1 xmpc2 xmop1 xmop2 )
+set nmos = ( xmn1 xmn2 xmc1 xmc2 xmnc1 xmnc2 xmon1 xmon2 )
+
+* OPEN-LOOP GAIN
+op
+let output_cm = (v(ap) + v(an)) / 2
+let input_cm = (v(gp) + v(gn)) / 2
+let tail = v(xamp.tail)
+let amp_supply_ua = -i(Vdd) * 1e6
+print output_cm input_cm tail amp_supply_ua > cca_dc_op.txt
+ac lin 1 10 10
+let a0 = mag(v(ap) - v(an)) / mag(v(gp) - v(gn))
+let a0_db = db(a0)
+print a0_db > cca_dc_gain.txt
+
+* FULL-SCALE OUTPUT
+* 0.5 V across the series sources leaves each output 0.25 V from the common
+* mode.
+alter Vsp dc = 0.25
+alter Vsn dc = -0.25
+foreach side pos neg
+  op
+  let swing = v(ap) - v(an)
+  print swing > cca_dc_swing_{$side}.txt
+  echo "device margin" > cca_dc_margin_{$side}.txt
+  foreach dev $pmos
+    let margin = abs(@n.xamp.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$dev}.nsg13_lv_pmos[vdss])
+    echo "$dev $&margin" >> cca_dc_margin_{$side}.txt
+  end
+  foreach dev $nmos
+    let margin = abs(@n.xamp.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xamp.{$dev}.nsg13_lv_nmos[vdss])
+    echo "$dev $&margin" >> cca_dc_margin_{$side}.txt
+  end
+  alter Vsp dc = -0.25
+  alter Vsn dc = 0.25
+end
+.endc
+.end
