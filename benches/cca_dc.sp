@@ -12,8 +12,9 @@ Cw_an an 0 25f
 * input common mode equals the output common mode. Series sources set the
 * differential output, and the ac drive enters through capacitors that the
 * inductors isolate from 1 Hz up.
-Vsp xp an dc 0
-Vsn xn ap dc 0
+Esp xp an swing 0 0.5
+Esn xn ap swing 0 -0.5
+Vswing swing 0 dc 0
 Lfp xp gp 1e6
 Lfn xn gn 1e6
 Cdp gp dp 1
@@ -27,6 +28,15 @@ set nmos = ( xmn1 xmn2 xmc1 xmc2 xmnc1 xmnc2 xmon1 xmon2 )
 
 * OPEN-LOOP GAIN
 op
+echo "device margin" > cca_dc_margin_rest.txt
+foreach dev $pmos
+  let margin = abs(@n.xamp.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$dev}.nsg13_lv_pmos[vdss])
+  echo "$dev $&margin" >> cca_dc_margin_rest.txt
+end
+foreach dev $nmos
+  let margin = abs(@n.xamp.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xamp.{$dev}.nsg13_lv_nmos[vdss])
+  echo "$dev $&margin" >> cca_dc_margin_rest.txt
+end
 let output_cm = (v(ap) + v(an)) / 2
 let input_cm = (v(gp) + v(gn)) / 2
 let tail = v(xamp.tail)
@@ -38,13 +48,14 @@ let a0_db = db(a0)
 print a0_db > cca_dc_gain.txt
 
 * FULL-SCALE OUTPUT
-* 0.5 V across the series sources leaves each output 0.25 V from the common
-* mode.
-alter Vsp dc = 0.25
-alter Vsn dc = -0.25
-foreach side pos neg
-  op
-  let swing = v(ap) - v(an)
+* Each side is reached by a sweep from the quiescent point, because Newton
+* from scratch finds no point at some corners.
+set side = pos
+foreach end 0.5 -0.5
+  let step = $end / 10
+  dc Vswing 0 $end $&step
+  let last = length(v(ap)) - 1
+  let swing = v(ap)[last] - v(an)[last]
   print swing > cca_dc_swing_{$side}.txt
   echo "device margin" > cca_dc_margin_{$side}.txt
   foreach dev $pmos
@@ -55,8 +66,7 @@ foreach side pos neg
     let margin = abs(@n.xamp.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xamp.{$dev}.nsg13_lv_nmos[vdss])
     echo "$dev $&margin" >> cca_dc_margin_{$side}.txt
   end
-  alter Vsp dc = -0.25
-  alter Vsn dc = 0.25
+  set side = neg
 end
 .endc
 .end
