@@ -8,19 +8,13 @@ Cw_ap ap 0 25f
 Cw_an an 0 25f
 
 * DC FEEDBACK
-* The inputs follow the crossed outputs at DC, as through the DC path, so the
-* input common mode equals the output common mode. Series sources set the
-* differential output, and the ac drive enters through capacitors that the
-* inductors isolate from 1 Hz up.
-Esp xp an swing 0 0.5
-Esn xn ap swing 0 -0.5
+* The inputs follow the crossed outputs, as through the DC path, so the input
+* common mode equals the output common mode. Vswing sets the differential
+* output, and the transfer to the amplifier inputs, 1/(1 + A0), gives the
+* open-loop gain.
+Esp gp an swing 0 0.5
+Esn gn ap swing 0 -0.5
 Vswing swing 0 dc 0
-Lfp xp gp 1e6
-Lfn xn gn 1e6
-Cdp gp dp 1
-Cdn gn dn 1
-Vdp dp 0 dc 0 ac 0.5
-Vdn dn 0 dc 0 ac -0.5
 
 .control
 set pmos = ( xmt xm1a xm1b xm2a xm2b xmp1 xmp2 xmpc1 xmpc2 xmop1 xmop2 )
@@ -42,8 +36,8 @@ let input_cm = (v(gp) + v(gn)) / 2
 let tail = v(xamp.tail)
 let amp_supply_ua = -i(Vdd) * 1e6
 print output_cm input_cm tail amp_supply_ua > cca_dc_op.txt
-ac lin 1 10 10
-let a0 = mag(v(ap) - v(an)) / mag(v(gp) - v(gn))
+tf v(gp, gn) Vswing
+let a0 = 1 / transfer_function - 1
 let a0_db = db(a0)
 print a0_db > cca_dc_gain.txt
 
