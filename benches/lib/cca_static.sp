@@ -26,7 +26,10 @@ Vrst rst_i vss {rst_level*vdd}
 Xbchop chop chop_i vdd vss sg13g2_buf_2
 Xbdcp dcp dcp_i vdd vss sg13g2_buf_2
 Xbrst rst rst_i vdd vss sg13g2_buf_2
-Xben en vdd vdd vss sg13g2_buf_2
+* The enable steps 20 ns in, for the settling transient that a start from
+* uic needs. Its DC value holds it high for every operating point.
+Ven en_i vss dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
+Xben en en_i vdd vss sg13g2_buf_2
 Xbph1 ph1 vdd vdd vss sg13g2_buf_2
 Xbph1e ph1e vdd vdd vss sg13g2_buf_2
 Xbph2 ph2 vss vdd vss sg13g2_buf_2

@@ -1,0 +1,116 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import settled
+
+ROOT = os.path.abspath(os.getcwd())
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+# The enable rises 20 ns in (cca_levels), because a start from uic with the
+# bias already on does not converge. The DC path settles the virtual grounds
+# with a time constant of 30 to 50 us.
+SETTLE = """.control
+tran 1n {stop}u 0 1u uic
+set filetype=ascii
+write settled.raw
+.endc
+.end
+"""
+
+ANALYSES = (".ac", ".noise", ".tran", ".op", ".dc")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+WATCHED = re.compile(r"(^|\.)(vgp|vgn|ap|an|tail)$")
+
+
+def split_deck(text):
+    """Title, circuit lines, and the analysis lines with the control block."""
+    lines = text.splitlines()
+    title, circuit, analysis = lines[0], [], []
+    in_control = False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        if in_control or word.startswith(ANALYSES):
+            analysis.append(line)
+        elif word != ".end":
+            circuit.append(line)
+        if word.startswith(".endc"):
+            in_control = False
+    if not any(line.strip().lower().startswith(".control") for line in analysis):
+        raise ValueError("the deck has no .control block")
+    return title, circuit, analysis
+
+
+def run(folder, name, text):
+    path = Path(folder, name)
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    Path(folder, name).with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice stopped on {name} with status {result.returncode}")
+    return result.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--settle-us", type=float, default=400.0)
+    parser.add_argument("--post", help="post script to run on the records")
+    args = parser.parse_args()
+
+    folder = os.environ["SIGNOFF_DIR"]
+    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    Path(folder, ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ["PDK_ROOT"], root=ROOT))
+    title, circuit, analysis = split_deck(Path(args.deck).read_text())
+    body = title + "\n" + header + "\n".join(circuit) + "\n"
+
+    # SETTLING TRANSIENT
+    run(folder, "settle.sp", body + SETTLE.format(stop=args.settle_us))
+    final = settled.last_point(Path(folder, "settled.raw"))
+    Path(folder, "settled.inc").write_text(settled.nodesets(final))
+
+    # SMALL-SIGNAL DECK FROM THAT STATE
+    control = "\n".join(analysis)
+    control = re.sub(r"(?im)^\.control\s*$", ".control\nop\nprint all > settled_op.txt", control, count=1)
+    output = run(folder, "deck.sp", body + ".include settled.inc\n" + control + "\n.end\n")
+    point = settled.read_print(Path(folder, "settled_op.txt"))
+
+    for line in output.splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+    worst = 0.0
+    for node, value in sorted(final.items()):
+        if node in point and WATCHED.search(node[2:-1]):
+            label = re.sub(r"\W+", "_", node[2:-1]).strip("_")
+            print(f"op_{label}_v = {point[node]:.4f}")
+            print(f"tran_{label}_v = {value:.4f}")
+            worst = max(worst, abs(point[node] - value))
+    if worst == 0.0 and not any(WATCHED.search(node[2:-1]) for node in final):
+        sys.exit("no virtual ground, output or tail node in the settled state")
+    print(f"op_tran_max_mv = {1e3 * worst:.2f}")
+
+    if args.post:
+        sys.stdout.flush()
+        return subprocess.run([sys.executable, args.post]).returncode
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
