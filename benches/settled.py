@@ -33,29 +33,8 @@ write settled.raw
 .end
 """
 
-ANALYSES = (".ac", ".noise", ".tran", ".op", ".dc")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 WATCHED = re.compile(r"(^|\.)(vgp|vgn|ap|an|tail)$")
-
-
-def split_deck(text):
-    """Title, circuit lines, and the analysis lines with the control block."""
-    lines = text.splitlines()
-    title, circuit, analysis = lines[0], [], []
-    in_control = False
-    for line in lines[1:]:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            in_control = True
-        if in_control or word.startswith(ANALYSES):
-            analysis.append(line)
-        elif word != ".end":
-            circuit.append(line)
-        if word.startswith(".endc"):
-            in_control = False
-    if not any(line.strip().lower().startswith(".control") for line in analysis):
-        raise ValueError("the deck has no .control block")
-    return title, circuit, analysis
 
 
 def run(folder, name, text):
@@ -78,7 +57,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     Path(folder, ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ["PDK_ROOT"], root=ROOT))
-    title, circuit, analysis = split_deck(Path(args.deck).read_text())
+    title, circuit, analysis = settled.split_deck(Path(args.deck).read_text())
     body = title + "\n" + header + "\n".join(circuit) + "\n"
 
     # SETTLING TRANSIENT

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+ANALYSES = (".ac", ".noise", ".tran", ".op", ".dc")
 
 
 def last_point(path):
@@ -78,3 +79,23 @@ def read_print(path):
     if not point:
         raise ValueError(f"{path}: no node voltages")
     return point
+
+
+def split_deck(text):
+    """Title, circuit lines, and the analysis lines with the control block."""
+    lines = text.splitlines()
+    title, circuit, analysis = lines[0], [], []
+    in_control = False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        if in_control or word.startswith(ANALYSES):
+            analysis.append(line)
+        elif word != ".end":
+            circuit.append(line)
+        if word.startswith(".endc"):
+            in_control = False
+    if not any(line.strip().lower().startswith(".control") for line in analysis):
+        raise ValueError("the deck has no .control block")
+    return title, circuit, analysis
