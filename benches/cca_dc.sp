@@ -2,8 +2,10 @@ CCA amplifier open-loop DC gain and saturation margin at full-scale output
 .include benches/lib/cca_static.sp
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd ib vcm cca_bias
-Xamp vdd 0 gp gn ap an ib vcm vdd cms cms ap an cca_amp
+Ven en_i 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
+Xben en en_i vdd 0 sg13g2_buf_2
+Xbias vdd 0 en ib vcm cca_bias
+Xamp vdd 0 gp gn ap an ib vcm en cms cms ap an cca_amp
 Cw_ap ap 0 25f
 Cw_an an 0 25f
 

@@ -34,7 +34,7 @@ write settled.raw
 """
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-WATCHED = re.compile(r"(^|\.)(vgp|vgn|ap|an|tail)$")
+WATCHED = re.compile(r"(^|\.)[cd]?(vgp|vgn|ap|an|tail)$")
 
 
 def run(folder, name, text):

@@ -262,10 +262,10 @@ C {lab_pin.sym} 1220 1770 0 1 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l186 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 1830 0 1 {name=l187 sig_type=std_logic lab=cs2}
 C {lab_pin.sym} 1220 1800 0 1 {name=l188 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RCD w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 1800 0 0 {name=RCD w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1770 0 1 {name=l189 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 1500 1830 0 1 {name=l190 sig_type=std_logic lab=cs2}
-T {degeneration trades common-mode accuracy against common-mode loop speed} 1440 1850 0 0 0.15 0.15 {}
+T {30k degeneration keeps the whole common-mode loop below 11 MHz for 45 deg at ff_hot, at some common-mode accuracy} 1440 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=MCA l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 1 {name=l191 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 1780 1800 0 0 {name=l192 sig_type=std_logic lab=cmi}
