@@ -2,8 +2,11 @@ CCA amplifier open-loop DC gain and saturation margin at full-scale output
 .include benches/lib/cca_static.sp
 
 Vdd vdd 0 {vdd}
+* The enable steps 20 ns in for the settling transient. A kit buffer here
+* stopped that transient at ss_cold with 'timestep too small' on its
+* internal node.
 Ven en_i 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
-Xben en en_i vdd 0 sg13g2_buf_2
+Rben en_i en 1k
 Xbias vdd 0 en ib vcm cca_bias
 Xamp vdd 0 gp gn ap an ib vcm en cms cms ap an cca_amp
 Cw_ap ap 0 25f
@@ -12,11 +15,11 @@ Cw_an an 0 25f
 * DC FEEDBACK
 * The inputs follow the crossed outputs, as through the DC path, so the input
 * common mode equals the output common mode. Vswing sets the differential
-* output, and the transfer to the amplifier inputs, 1/(1 + A0), gives the
+* output, and the transfer from it to the amplifier inputs, 1/(1 + A0), gives the
 * open-loop gain.
 Esp gp an swing 0 0.5
 Esn gn ap swing 0 -0.5
-Vswing swing 0 dc 0
+Vswing swing 0 dc 0 ac 1
 
 .control
 set pmos = ( xmt xm1a xm1b xm2a xm2b xmp1 xmp2 xmpc1 xmpc2 xmop1 xmop2 )
@@ -38,8 +41,9 @@ let input_cm = (v(gp) + v(gn)) / 2
 let tail = v(xamp.tail)
 let amp_supply_ua = -i(Vdd) * 1e6
 print output_cm input_cm tail amp_supply_ua > cca_dc_op.txt
-tf v(gp, gn) Vswing
-let a0 = 1 / transfer_function - 1
+* An ac point at 1 Hz, because tf crashes ngspice once nodesets are given.
+ac lin 1 1 1
+let a0 = 1 / mag(v(gp) - v(gn)) - 1
 let a0_db = db(a0)
 print a0_db > cca_dc_gain.txt
 

@@ -6,7 +6,11 @@ The new DC bench (cca_dc) holds the amplifier alone in DC feedback, inputs tied 
 
 | Corner | a0_db | sat_margin_mv | Device | Output CM (V) |
 |---|---|---|---|---|
-RESULTS
+| tt | 75.36 | -56.1 | MP2 | 0.449 |
+| ss_cold | 80.05 | -40.0 | MP2 | 0.406 |
+| ss_hot | 70.82 | -97.9 | MP2 | 0.472 |
+| ff_cold | 79.36 | -43.5 | MP2 | 0.445 |
+| ff_hot | 56.81 | -127.7 | MNC1 | 0.492 |
 
 Figures from the schematic, `signoff sim signoff/nanchop.toml cca_dc --corner C`. The review asks for 90 dB and 50 mV.
 
@@ -19,7 +23,7 @@ Estimated from the device operating points at tt, the gain splits into about 50 
 - The stack under the first-stage output (MON's gate) has no room. MON's Vgs sets that node near 0.45 V, and the NMOS cascode and the fold sinks share it. At quiescent the top fold sources (MP) are already in triode, and at ff_hot the NMOS cascode is too, where the gain falls furthest.
 - The cascode bias vcn comes from an IR drop on rppd that grows with the bias current at hot corners, while MON's Vgs falls.
 
-The CMFB's own offset (output common mode 0.436 V at tt and 0.473 V at ff_hot, from cca_loop) comes mostly from ratio errors in its mirror. The CMFB diode (MCD1) sits at a Vds near 0.39 V and the sinks it drives (MC) near 0.25 V, and the two use different finger widths, so the sink current falls short of the drawn ratio. With a CMFB transconductance of about 40 uS, a few microamps of error become tens of millivolts.
+The CMFB's own offset (output common mode 0.449 V at tt and 0.492 V at ff_hot in the table) comes mostly from ratio errors in its mirror. The CMFB diode (MCD1) sits at a Vds near 0.39 V and the sinks it drives (MC) near 0.25 V, and the two use different finger widths, so the sink current falls short of the drawn ratio. With a CMFB transconductance of about 40 uS, a few microamps of error become tens of millivolts.
 
 ## Direction
 

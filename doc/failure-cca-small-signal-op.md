@@ -22,12 +22,12 @@ The three benches now run through benches/settled.py. It runs the bench's own ci
 
 Each bench prints the operating point of its virtual grounds, outputs and tail beside the transient's last point (`op_*_v`, `tran_*_v`) and the largest difference (`op_tran_max_mv`). With 200 us of settling the virtual grounds were still 10.9 mV short at ss_cold (`signoff sim signoff/nanchop.toml cca_ac --corner ss_cold`, schematic), so the transient runs 400 us.
 
-| Corner | f3db_mhz | density_nv | op_tran_max_mv (cca_ac) |
+| Corner | f3db_mhz | density_nv | op_tran_max_mv |
 |---|---|---|---|
 | tt | 9.58 | 16.36 | 0.01 |
-| ss_cold | 8.12 | 14.24 | see the run |
-| ss_hot | 8.03 | 17.83 | see the run |
-| ff_cold | 11.64 | 14.56 | see the run |
-| ff_hot | 11.62 | 18.32 | see the run |
+| ss_cold | 8.11 | 14.25 | 0.39 |
+| ss_hot | 8.00 | 17.86 | 0.09 |
+| ff_cold | 11.64 | 14.56 | 0.00 |
+| ff_hot | 11.62 | 18.33 | 0.00 |
 
-Figures from the schematic, `signoff sim signoff/nanchop.toml cca_ac --corner C` and the same for cca_noise.
+Figures from the schematic, `signoff sim signoff/nanchop.toml cca_ac --corner C` and the same for cca_noise (op_tran_max_mv is the same in both). cca_loop and cca_dc use the same runner. cca_dc needed one more change: its enable reaches the amplifier through 1 kOhm instead of a kit buffer, because the buffer's internal node stopped the settling transient at ss_cold with 'timestep too small' 0.62 us in. ngspice also crashes in `tf` once nodesets are given, so cca_dc reads its gain from a 1 Hz ac point.
