@@ -34,7 +34,6 @@ write settled.raw
 """
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-WATCHED = re.compile(r"(^|\.)[cd]?(vgp|vgn|ap|an|tail)$")
 
 
 def run(folder, name, text):
@@ -52,6 +51,8 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--settle-us", type=float, default=400.0)
     parser.add_argument("--post", help="post script to run on the records")
+    parser.add_argument("--watch", default=r"(^|\.)[cd]?(vgp|vgn|ap|an|tail)$",
+                        help="nodes whose operating point is printed beside the transient's")
     args = parser.parse_args()
 
     folder = os.environ["SIGNOFF_DIR"]
@@ -74,14 +75,15 @@ def main():
     for line in output.splitlines():
         if FIGURE.match(line):
             print(line.strip())
+    watched = re.compile(args.watch)
     worst = 0.0
     for node, value in sorted(final.items()):
-        if node in point and WATCHED.search(node[2:-1]):
+        if node in point and watched.search(node[2:-1]):
             label = re.sub(r"\W+", "_", node[2:-1]).strip("_")
             print(f"op_{label}_v = {point[node]:.4f}")
             print(f"tran_{label}_v = {value:.4f}")
             worst = max(worst, abs(point[node] - value))
-    if worst == 0.0 and not any(WATCHED.search(node[2:-1]) for node in final):
+    if worst == 0.0 and not any(watched.search(node[2:-1]) for node in final):
         sys.exit("no virtual ground, output or tail node in the settled state")
     print(f"op_tran_max_mv = {1e3 * worst:.2f}")
 
