@@ -8,7 +8,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_last_point_keeps_circuit_nodes_at_the_end():
-    final = settled.last_point(CASES / "settled.raw")
+    final = settled.last_point(CASES / "settled_raw.txt")
     assert final == {"v(xdut.vgp)": pytest.approx(0.399), "v(tail)": pytest.approx(0.86)}
 
 
@@ -18,7 +18,7 @@ def test_nodesets_write_one_line_a_node():
 
 
 def test_last_point_fails_on_truncated_or_missing_raw(tmp_path):
-    text = (CASES / "settled.raw").read_text().splitlines()
+    text = (CASES / "settled_raw.txt").read_text().splitlines()
     short = tmp_path / "short.raw"
     short.write_text("\n".join(text[:-2]) + "\n")
     with pytest.raises(ValueError):
