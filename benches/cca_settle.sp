@@ -31,7 +31,7 @@ Vvbot vbot 0 0.4
 Xload vdd 0 outp outn ph1_run ph1e_run ph2_run refp 0 vbot cca_load
 
 * Power-down start with the virtual grounds and outputs at vdd
-.ic v(xdut.vgp)={vdd} v(xdut.vgn)={vdd} v(xdut.xopen.ap)={vdd} v(xdut.xopen.an)={vdd}
+.ic v(xdut.vgp)={vdd} v(xdut.vgn)={vdd} v(xdut.ap)={vdd} v(xdut.an)={vdd}
 
 .tran 1n 32u 0 5n uic
 .control
