@@ -86,6 +86,8 @@ def main():
     if worst == 0.0 and not any(watched.search(node[2:-1]) for node in final):
         sys.exit("no virtual ground, output or tail node in the settled state")
     print(f"op_tran_max_mv = {1e3 * worst:.2f}")
+    if worst > 0.010:
+        sys.exit(f"operating point {1e3 * worst:.1f} mV from the settled transient")
 
     if args.post:
         sys.stdout.flush()
