@@ -26,3 +26,15 @@ def settle_time(times, values, tol, final=None):
         return times[0]
     last = np.nonzero(outside)[0][-1]
     return times[last + 1]
+
+
+def common_mode_gap(time, first, second, third, fourth, release):
+    """Common mode of first and second minus that of third and fourth at release."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= release <= time[-1]:
+        raise ValueError("the release lies outside the record")
+    values = [np.interp(release, time, np.asarray(node, dtype=float))
+              for node in (first, second, third, fourth)]
+    if not all(np.isfinite(values)):
+        raise ValueError("a node value is not a finite number")
+    return float((values[0] + values[1]) / 2 - (values[2] + values[3]) / 2)

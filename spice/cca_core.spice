@@ -33,10 +33,6 @@ Xga ga p1 rsb vdd vss sg13g2_and2_1
 Xgc gc p2 rsb vdd vss sg13g2_and2_1
 Xgb gb p1 rs vdd vss sg13g2_or2_1
 Xgd gd p2 rs vdd vss sg13g2_or2_1
-Xgab gab ga vdd vss sg13g2_inv_1
-Xgbb gbb gb vdd vss sg13g2_inv_1
-Xgcb gcb gc vdd vss sg13g2_inv_1
-Xgdb gdb gd vdd vss sg13g2_inv_1
 
 * DC PATH DRIVE
 Xdc dco dcp rst vdd vss sg13g2_or2_1
@@ -44,7 +40,7 @@ Xdcbuf dc dco vdd vss sg13g2_buf_8
 Xdcb dcb dco vdd vss sg13g2_inv_8
 
 * INPUT CHOPPER
-Xchi vdd vss inp inn cip cin ga gab gb gbb gc gcb gd gdb chopper
+Xchi vss inp inn cip cin ga gb gc gd chopper_n
 Cw_cip cip vss 15f ; wire load estimate
 Cw_cin cin vss 15f ; wire load estimate
 
@@ -85,14 +81,16 @@ Xdpp vdd vss vgp an dc dcb dc_path
 Xdpn vdd vss vgn ap dc dcb dc_path
 
 * FEEDBACK RESET
-* Each switch sits in series with 0.5 MOhm of rhigh, which keeps the loop's
-* feedback factor near 0.085 above 1 MHz while the reset is closed.
+* Each switch sits in series with 0.2 MOhm of rhigh, which keeps the loop's
+* feedback factor near 0.085 above 2 MHz while the reset is closed. More
+* would leave the virtual grounds short of VCM_CCA at release (tau 1.4 us
+* with 5.1 pF at ss_cold).
 Xrnp rrp rst vgp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xrpp rrp rstb vgp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-Xrrp rrp an vss rhigh w=0.5u l=169u m=1 b=0
+Xrrp rrp an vss rhigh w=0.5u l=67.6u m=1 b=0
 Xrnn rrn rst vgn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xrpn rrn rstb vgn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-Xrrn rrn ap vss rhigh w=0.5u l=169u m=1 b=0
+Xrrn rrn ap vss rhigh w=0.5u l=67.6u m=1 b=0
 
 * OUTPUT CHOPPER
 Xcho vdd vss ap an outp outn p1 p1b p1 p1b p2 p2b p2 p2b chopper

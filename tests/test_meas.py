@@ -182,3 +182,77 @@ def test_mean_before_edges_needs_enough_edges():
     clock = np.where(t < 0.5e-6, 1.2, 0.0)
     with pytest.raises(ValueError):
         edges.mean_before_edges(t, t, clock, 0.6, "fall", 1e-9, 0.0)
+
+
+# LEAK
+from meas import leak
+
+
+def test_mean_current_of_a_pulse_train():
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where((time % 1e-6) < 0.25e-6, 4e-9, 0.0)
+    assert leak.mean_current(time, current, 2e-6, 6e-6) == pytest.approx(1e-9, rel=1e-2)
+
+
+def test_mean_current_refuses_window_outside():
+    with pytest.raises(ValueError):
+        leak.mean_current([0, 1e-6], [1, 1], 0, 2e-6)
+
+
+def path_currents(conductance, injected, swing=0.1, period=781.25e-9):
+    # into each held source: the path draws from the high top, injects everywhere
+    injection = injected / period
+    return (-conductance * swing + injection, conductance * swing + injection,
+            conductance * swing, -conductance * swing)
+
+
+def test_path_figures_separate_leak_from_injection():
+    figures = leak.path_figures(*path_currents(6e-9, -0.05e-15), 0.1, 781.25e-9)
+    assert figures["leak"] == pytest.approx(6e-9)
+    assert figures["charge"] == pytest.approx(-0.05e-15)
+    assert figures["shift"] == pytest.approx(-0.05e-15 / (6e-9 * 781.25e-9))
+
+
+def test_path_figures_sign_follows_injection():
+    high = leak.path_figures(*path_currents(5e-9, 0.1e-15), 0.1, 781.25e-9)
+    low = leak.path_figures(*path_currents(5e-9, -0.1e-15), 0.1, 781.25e-9)
+    assert high["shift"] > 0 > low["shift"]
+    assert high["leak"] == pytest.approx(low["leak"])
+
+
+@pytest.mark.parametrize("values", [
+    (1e-9, -1e-9, -1e-9, 1e-9, 0.1, 781e-9),          # backwards
+    (float("nan"), 1e-9, 1e-9, -1e-9, 0.1, 781e-9),   # missing
+    (-1e-9, 1e-9, 1e-9, -1e-9, 0.0, 781e-9),          # no swing
+])
+def test_path_figures_refuse_bad_input(values):
+    with pytest.raises(ValueError):
+        leak.path_figures(*values)
+
+
+def test_subckt_nodes_lists_internal_nodes():
+    text = (".subckt seg vdd vss a b c cb\nXMN n0 c a vss sg13_lv_nmos w=1u l=0.13u\n"
+            "XR1 n0 n1 vss rhigh w=2u l=20u\nXR2 n1 b vss rhigh w=2u l=20u\n.ends\n")
+    ports, nodes = leak.subckt_nodes(text, "seg")
+    assert ports == ["vdd", "vss", "a", "b", "c", "cb"]
+    assert nodes == ["n0", "n1"]
+
+
+def test_subckt_nodes_fails_without_subckt():
+    with pytest.raises(ValueError):
+        leak.subckt_nodes(".subckt other a b\n.ends\n", "seg")
+
+
+def test_common_mode_gap_at_release():
+    time = np.linspace(0, 10e-6, 1001)
+    ramp = 0.4 * time / 10e-6
+    gap = settle.common_mode_gap(time, ramp + 0.01, ramp - 0.03, ramp + 0.2, ramp - 0.2, 5e-6)
+    assert gap == pytest.approx(-0.01)
+    swapped = settle.common_mode_gap(time, ramp + 0.2, ramp - 0.2, ramp + 0.01, ramp - 0.03, 5e-6)
+    assert swapped == pytest.approx(0.01)
+
+
+def test_common_mode_gap_refuses_release_outside():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        settle.common_mode_gap(time, time, time, time, time, 2e-6)
