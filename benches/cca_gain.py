@@ -13,7 +13,7 @@ ROOT = os.path.abspath(os.getcwd())
 INPUT_MV = 40.0
 CHOP_PERIOD = 781.25e-9
 RELEASE = 2.5 * CHOP_PERIOD + 100e-9
-RECORD_US = 12.0
+RECORD_US = 30.0
 TMAX_NS = 10.0
 JOBS = 2
 SAMPLE_LEAD = 1e-9
@@ -160,13 +160,13 @@ def settled_output(folder, name, vdd, record_us):
     time = record["time"]
     output = record["v(outp)"] - record["v(outn)"]
     end = RELEASE + record_us * 1e-6
-    if time[-1] < end - 1e-9:
+    if time[-1] < end - 5e-9:
         raise RuntimeError(f"{name} stops at {time[-1]:g} s, before {end:g} s")
     average = min(20.0, record_us / 2) * 1e-6
     # Cs1 holds its charge once the bottom-plate switch starts to open, and
     # that opening kicks the top plate, so the output is read just before
     # the ph1e edge rather than at its midpoint.
-    inside = time <= end + 1e-9
+    inside = time <= end + 5e-9
     return edges.mean_before_edges(time[inside], output[inside], record["v(ph1e)"][inside],
                                    vdd / 2, "fall", SAMPLE_LEAD, end - average)
 
@@ -183,10 +183,12 @@ def options():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record-us", type=float, default=RECORD_US)
     parser.add_argument("--tmax-ns", type=float, default=TMAX_NS)
-    parser.add_argument("--signs", choices=("both", "pos"), default="both",
-                        help="pos runs +40 mV alone, for record-length studies")
+    parser.add_argument("--signs", choices=("both", "pos", "neg"), default="both",
+                        help="one input sign alone, for record-length studies")
     parser.add_argument("--corner-only", action="store_true")
     parser.add_argument("--no-leak", action="store_true")
+    parser.add_argument("--no-gain", action="store_true")
+    parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--windows", default="",
                         help="record lengths in us to read from the same record")
     return parser.parse_args()
@@ -217,7 +219,7 @@ def main():
     labels = [("corner", corner_header, vdd_corner)]
     if not at_tt and not args.corner_only:
         labels.append(("typical", tt_header, 1.2))
-    signs = (1,) if args.signs == "pos" else (1, -1)
+    signs = {"both": (1, -1), "pos": (1,), "neg": (-1,)}[args.signs]
     decks = {}
     if not args.no_leak:
         ic = leak_initial(netlist_text)
@@ -226,22 +228,24 @@ def main():
                 header=header, netlist=netlist, high=LEAK_FAR + LEAK_SWING,
                 low=LEAK_FAR - LEAK_SWING, far=LEAK_FAR, ic=ic, stop=f"{LEAK_STOP + 50e-9:.4e}",
                 data=f"leak_{label}.dat")
-    for label, header, vdd in labels:
+    for label, header, vdd in [] if args.no_gain else labels:
         for sign in signs:
             name = f"gain_{label}_{'pos' if sign > 0 else 'neg'}"
             decks[name] = GAIN_DECK.format(
                 label=name, header=header, netlist=netlist,
                 vin_mv=sign * INPUT_MV, release=f"{RELEASE:.4e}",
-                release_end=f"{RELEASE + 0.1e-9:.4e}", stop=f"{stop:.4e}",
+                release_end=f"{RELEASE + 0.1e-9:.4e}", stop=f"{stop:.6e}",
                 tmax=f"{args.tmax_ns:g}", data=name + ".dat")
-    run_all(folder, decks, JOBS)
+    run_all(folder, decks, args.jobs)
 
     # GAIN
     for window in [float(text) for text in args.windows.split(",") if text]:
         for label, _, vdd in labels:
-            high = settled_output(folder, f"gain_{label}_pos", vdd, window)
-            print(f"gain_pos_{label}_{window:g}us = {high / (INPUT_MV * 1e-3):.6f}")
-    if args.signs == "both":
+            for sign in signs:
+                side = "pos" if sign > 0 else "neg"
+                level = settled_output(folder, f"gain_{label}_{side}", vdd, window)
+                print(f"gain_{side}_{label}_{window:g}us = {level / (sign * INPUT_MV * 1e-3):.6f}")
+    if args.signs == "both" and not args.no_gain:
         gains = {}
         for label, _, vdd in labels:
             high = settled_output(folder, f"gain_{label}_pos", vdd, args.record_us)
