@@ -36,4 +36,16 @@ The same deck, at tt, on variants of the segment:
 
 The segment is now a 2.75 um strip of sixteen devices (20, 60, twelve of 152.4, 60 and 20 um, 1 MOhm) with a 1u NMOS and 6u PMOS switch. From rest, one closure of the 1u and 2u switch on a 2.5 um strip moved 30 fF of charge for each volt across it at tt, close to the 35 fF that diffusion gives in 2 ns, so a 1u switch does not limit the leak. The 0.5u switch lost 16% of the leak at ss_cold and was not kept.
 
-Runs: `benches/cca_gain.py --record-us 1 --signs pos --corner-only` through `signoff sim` with a configuration that includes signoff/nanchop.toml, at tt, schematic. The variants were the same circuit with the segment cell edited.
+The segment as built, from the same deck at every corner:
+
+| Corner | Leak | From tt |
+|---|---|---|
+| tt | 6.125 nS | |
+| ss_cold | 5.833 nS | -0.292 nS |
+| ss_hot | 5.756 nS | -0.369 nS |
+| ff_cold | 6.385 nS | +0.260 nS |
+| ff_hot | 6.884 nS | +0.758 nS |
+
+The charge that the switches leave is still far too large away from tt, see "Common-mode shift from DC-path charge".
+
+Runs: `benches/cca_gain.py --no-gain --jobs 1` through `signoff sim` with a configuration that includes signoff/nanchop.toml, at each corner, schematic. The variants were the same circuit with the segment cell edited.
