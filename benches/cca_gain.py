@@ -47,8 +47,8 @@ Xbias vdd 0 en ib vcm cca_bias
 Vrst rst_i 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 Xbrst rst rst_i vdd 0 sg13g2_buf_2
 Xben en vdd vdd 0 sg13g2_buf_2
-Xdut vdd 0 inp inn outp outn chop dcp rst en ib vcm cca_core
-Vrefp refp 0 0.8
+Xdut vdd 0 inp inn outp outn chop {dcp} rst en ib vcm cca_core
+{dcp_off}Vrefp refp 0 0.8
 Vvbot vbot 0 0.4
 Xload vdd 0 outp outn ph1 ph1e ph2 refp 0 vbot cca_load
 
@@ -189,6 +189,8 @@ def options():
     parser.add_argument("--no-leak", action="store_true")
     parser.add_argument("--no-gain", action="store_true")
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--dc-path-open", action="store_true",
+                        help="no dcp pulses after release, to isolate the DC path's share")
     parser.add_argument("--windows", default="",
                         help="record lengths in us to read from the same record")
     return parser.parse_args()
@@ -235,7 +237,9 @@ def main():
                 label=name, header=header, netlist=netlist,
                 vin_mv=sign * INPUT_MV, release=f"{RELEASE:.4e}",
                 release_end=f"{RELEASE + 0.1e-9:.4e}", stop=f"{stop:.6e}",
-                tmax=f"{args.tmax_ns:g}", data=name + ".dat")
+                tmax=f"{args.tmax_ns:g}", data=name + ".dat",
+                dcp="dcp_held" if args.dc_path_open else "dcp",
+                dcp_off="Vdcp_held dcp_held 0 0\n" if args.dc_path_open else "")
     run_all(folder, decks, args.jobs)
 
     # GAIN
