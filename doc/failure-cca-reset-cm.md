@@ -4,12 +4,15 @@
 
 With 0.2 MOhm of rhigh in series with each reset switch, the virtual grounds were expected to come within about 1 mV of the output common mode before the reset opens (5.1 pF, a time constant of 1.4 us at ss_cold, 8.2 us from bias_en). cca_settle, which starts in power-down with the virtual grounds pulled toward vss, reads at release:
 
-| Corner | Virtual-ground minus output common mode | settle_us |
+| Corner | Virtual-ground minus output common mode | Settling |
 |---|---|---|
-| tt | -1.7 mV | 10.156 |
-| ss_cold | -17.6 mV | 10.156 |
+| tt | -1.72 mV | 10.156 us |
+| ss_cold | -17.62 mV | 10.156 us |
+| ss_hot | -8.25 mV | 10.156 us |
+| ff_cold | +6.86 mV | 10.136 us |
+| ff_hot | +10.37 mV | 10.156 us |
 
-Run: `signoff sim signoff/nanchop.toml cca_settle --corner tt` and `--corner ss_cold`, schematic.
+Run: `signoff sim signoff/nanchop.toml cca_settle --corner CORNER` at each corner, schematic. One run took 6.5 to 8.8 min of wall time and 6.4 to 7.4 min of one core.
 
 ## Cause
 
