@@ -7,7 +7,7 @@ cca_gain runs 30 us records at ±40 mV after the reset opens, at the corner and 
 | tt | 9.970176 | 0 | 6.125 nS | | -0.035 fC | -7.3 mV | 6.1 min | 11.4 min |
 | ss_cold | 9.983800 | +0.1366 | 5.833 nS | -0.292 nS | -0.657 fC | -144 mV | 13.2 min | 22.9 min |
 | ss_hot | 9.950017 | -0.2022 | 5.756 nS | -0.369 nS | -0.482 fC | -107 mV | 10.6 min | 20.9 min |
-| ff_cold | FF_COLD_GAIN | FF_COLD_DRIFT | 6.385 nS | +0.260 nS | +0.236 fC | +47 mV | FF_COLD_WALL | FF_COLD_CPU |
+| ff_cold | 9.981224 | +0.1108 | 6.385 nS | +0.260 nS | +0.236 fC | +47 mV | 10.6 min | 21.0 min |
 | ff_hot | 9.732838 | -2.3805 | 6.884 nS | +0.758 nS | +0.490 fC | +91 mV | 11.6 min | 22.8 min |
 
 The runs shared the machine with other simulations, two ngspice at a time.
