@@ -30,7 +30,7 @@ Rrefn refn_source refn 20
 Xshunt inp inn 0 shunt vin_mv={vin_mv}
 Xclocks vddbench 0 chop ph1 ph1e ph2 ph2d dcp clockgen
 Venable enable_edge 0 pulse(0 {vdd} 0.5u 100p 100p 1 2)
-Renable enable_edge enable {rdriver}
+Xenable enable enable_edge vddbench 0 sg13g2_buf_1
 
 * MACRO AND ITS LOAD
 Xdut vdd 0 inp inn refp refn chop dcp ph1 ph1e ph2 ph2d enable bs valid nanchop
