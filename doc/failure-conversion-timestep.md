@@ -2,33 +2,48 @@
 
 ## What failed
 
-The conversion deck stopped with 'timestep too small' in most runs, always within half a nanosecond of a ph1 edge, rising or falling. At tt and +40 mV under the first configuration it stopped at 40.82 us every time. After the time-step changes of the simulation profile (xtrtol, TMAX 10 ns) it stopped at tt -40 mV (12.31 us), ss_cold +40 mV (49.61 us), and at 26.56 us at tt +40 mV with TMAX 2 ns. The message named `inp`, `refp`, `refn`, `xshunt.sn` or no node at all.
+The conversion deck stopped with 'timestep too small' in most runs, always within half a nanosecond of a ph1 edge. At tt and +40 mV under the first configuration it stopped at 40.82 us every time. After the time-step changes of the simulation profile (xtrtol, TMAX 10 ns) it stopped at tt -40 mV (12.31 us), ss_cold +40 mV (49.61 us), and at 26.56 us at tt +40 mV with TMAX 2 ns. The message named `inp`, `refp`, `refn`, `xshunt.sn` or no node at all.
 
-The named node is no clue. ngspice reports the first node, in netlist order, that fails the convergence test, and those bench nodes come first in the deck. The whole solution was failing to converge.
+The named node is no clue. ngspice reports the first node, in netlist order, that fails the convergence test, and those bench nodes come first in the deck.
 
-## Cause
+With the charge tolerance back at its default, two stops were left in the last clean-clone CI run: ff_cold +40 mV at 12.31 us and ff_hot -40 mV at 39.65 us. With the bench clocks driven from their sources through 400 Ohm instead of kit buffers, ff_hot -40 mV runs to the end, but ff_cold +40 mV stops at 31.84 us and tt +40 mV at 15.43 us.
+
+## First cause: the charge tolerance
 
 The configuration had loosened `chgtol` to 1e-13 C. The truncation-error test allows a charge error of about reltol times trtol times the larger of the charge and chgtol in each step, so with trtol 30 any charge below 0.1 pC was held only to about 3 fC a step. The internal stack nodes of kit cells hold a few femtocoulombs, so their charge was no longer watched at all.
 
-Those nodes then drifted past the rails within microseconds. At tt the node between the series NMOS of the DAC select NAND (`xmod.xdab.net1`) reached 1.57 V by 6 us, and by 15.4 us the node between the series PMOS of the latch-gate NOR (`xmod.xlgate.net1`, switched by ph1) had reached -1.22 V. The DAC select node reached the same 1.57 V with TMAX 2 ns and with reltol 1e-4 at the same reltol-trtol product, which points at the charge tolerance. We take it that a later edge on a device biased that far outside its range is what stops Newton: at each stop it failed at every step size down to 1e-20 s, also with itl4 = 100. The two stops that remain, at ff_hot and ff_cold, have not been traced.
+Those nodes then drifted past the rails within microseconds. At tt the node between the series NMOS of the DAC select NAND (`xmod.xdab.net1`) reached 1.57 V by 6 us, and by 15.4 us the node between the series PMOS of the latch-gate NOR (`xmod.xlgate.net1`, switched by ph1) had reached -1.22 V. A single `sg13g2_nand2_1` with its B input falling in 100 ps shows the same: its stack node settles at 0.89 V with the default chgtol and reaches 2.02 V with chgtol 1e-13, while chgtol 1e-15 or 1e-16 keeps it at 0.89 V.
 
-A single `sg13g2_nand2_1` shows the effect. With A held high, B falling in 100 ps from an `sg13g2_and2_2` and the output driving the 4 um DAC PMOS, the stack node settles at 0.89 V with the default chgtol. With reltol 1e-3, trtol 30 and chgtol 1e-13 it reaches 2.02 V (TMAX 2 ns) and 2.11 V (TMAX 10 ns). With chgtol 1e-15 or 1e-16 it stays at 0.89 V. These runs were made by hand at tt and are not part of CI.
+The configuration now leaves chgtol at its default. The stack nodes then stay within -0.26 V and 0.98 V (DAC select) and 0.15 V and 1.22 V (latch gate), at 11% more time than with 1e-13.
 
-## Attempts
+## The stops that remain
 
-Each attempt changed one thing in the configuration of the time (reltol 1e-3, trtol 30 with xtrtol, chgtol 1e-13, TMAX 10 ns). The itl4 run used the PWL sequencer.
+Every remaining stop falls exactly on the start of a rising ph1 and ph1e source ramp, which is a breakpoint of both sources (198 ns plus a whole number of 390.625 ns periods). It is always an odd edge, in a chop-low half, and a run that stops does so at the same instant every time. Every run below is from the schematic.
 
-| Change (tt unless named) | Result |
+| Run | Stop | Rising ph1 edge |
+|---|---|---|
+| ff_cold +40 mV, kit buffers on the bench clocks | 12.307375 us | 31st |
+| ff_hot -40 mV, kit buffers on the bench clocks | 39.651125 us | 101st |
+| ff_cold +40 mV, bench clocks behind 400 Ohm | 31.838625 us | 81st |
+| tt +40 mV, bench clocks behind 400 Ohm | 15.432375 us | 39th |
+
+We saved every node over the last half microsecond before the first two stops (a copy of the conversion deck under `signoff sim`, at the corner and input named). No node is beyond the rails at the last accepted point, or anywhere in that half microsecond by more than 0.17 V, and the last steps before each stop are ordinary, 1.7 to 2.2 ns. ngspice reports 1,212 iterations on the failed point in each of the four runs, or about 600, since its statistics count the transient twice after a stop. With at most ten iterations an attempt and the step cut by eight after each failure, falling from 10 ps to the 1e-19 s minimum takes about a hundred, so most attempts must have converged and then been sent back, by the truncation-error test or by an XSPICE model that asks for a shorter step, until the step fell below the minimum. Nothing in the circuit moves in the first 10 ps of a ramp, so the stop lies in no node.
+
+Changing the clock edges or replacing the co-simulated sequencer moves the stop, each time:
+
+| Change, ff_cold +40 mV unless named (`signoff sim` of a copy of the deck) | Result |
 |---|---|
-| 0.5 pF pad capacitance on inp and inn, 100 Ohm loss across each sense-line inductor | passed 12.31 us in a 14 us run |
-| the same with 0.5 pF on refp and refn too | stopped at 12.31 us (-40 mV), 35.4 us (+40 mV), 46.7 us at ss_cold and 40.6 us at ff_hot |
-| sequencer as PWL sources instead of d_cosim | stopped at 15.43 us (+40 mV), 17.96 us (-40 mV) and 60.15 us at ss_cold |
-| method=trap | stopped at ss_cold (12.50 us) and ss_hot (11.32 us), completed at ff_hot -40 mV |
-| itl4 = 100 | stopped at the same instant |
-| reltol 1e-4 with trtol 300 | passed one stop, then stopped at 32.23 us; the ss_cold operating point failed |
-| chgtol back to its default of 1e-14 | stack nodes within the rails, 11% more time than with 1e-13; completed at tt, ss_cold, ss_hot and ff_cold -40 mV; stopped at ff_hot -40 mV (39.65 us) and ff_cold +40 mV (12.31 us) |
-| chgtol 1e-15 | completed at ff_hot -40 mV (-38.750 mV), in about 40 min against 29 min at tt with 1e-14 |
+| bench clocks of the CI run | stopped at 12.31 us |
+| ph1 and ph1e sources behind 400 Ohm, other bench clocks on kit buffers | passed 12.6 us |
+| all bench clocks behind 400 Ohm | stopped at 31.84 us |
+| sequencer as PWL sources at its RTL edges (d_cosim, adc_bridge and dac_bridge removed), bench clocks of the CI run | passed 12.6 us |
+| the same with all bench clocks behind 400 Ohm | passed 32.2 us |
+| tt +40 mV, bench clocks behind 400 Ohm, sequencer RTL without its repeated assignments (each release written once) | stopped at 15.43 us, as before |
 
-## Fix
+Only the sequencer sees ph1 through an XSPICE bridge, and d_cosim, which cannot undo a step of Icarus, truncates the analog step whenever its output lags. We therefore suspect the event handling around the co-simulated sequencer at a ph1 breakpoint, but we have not shown it: the stops are rare (one rising ph1 edge in several hundred), and any change to the deck moves the whole run, so a run that passes proves little. The sequencer's own activity at those edges is not the trigger, because an RTL that writes each release once, which changes no output, stops at the same instant. The PWL sequencer is not the product and is not used.
 
-The configuration keeps reltol 1e-3 and trtol 30 and leaves chgtol at its default. In the 6 us run the stack nodes stay within -0.26 V and 0.98 V (DAC select) and 0.15 V and 1.22 V (latch gate), and the run takes 133 s against 120 s with chgtol 1e-13. chgtol 1e-15 gave the same excursions at tt for 46% more time, so it was not kept, although it, like method=trap, carried the ff_hot -40 mV conversion to the end. Carrying the fast-corner runs to the end within the CI budget is still open.
+## Status
+
+The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but stop at tt +40 mV, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too, but both only move the trajectory and neither is kept.
+
+The tt +40 mV run with the bench clocks behind 400 Ohm reaches its stop in 5.3 minutes and stops there every time, so it is the bench for the next step: log the d_cosim and bridge events and every rejected step over the last nanoseconds before 15.43 us, and find which step is sent back and why.

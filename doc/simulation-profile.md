@@ -1,35 +1,66 @@
 # Simulation profile of the whole-macro conversion
 
-The conversion deck (benches/conversion.sp) holds 516 PSP devices, of which 26 are the bench's clock buffers and 12 its enable and load buffers, and 164 poly resistors. Device evaluation takes over 80% of the run time, at about 20 us a device and Newton iteration, so the cost of a run is set by its time points and its iterations a point.
+The conversion deck (benches/conversion.sp) holds 516 PSP devices, of which 26 are the bench's clock buffers and 12 its enable and load buffers, and 164 poly resistors. Device evaluation takes over 80% of the run time, at about 20 us a device and Newton iteration, so the cost of a run is set by its time points, its iterations a point and the points that are rejected.
 
 ## Where the time points go
 
-Each column is one run of the conversion deck at tt, +40 mV, under `signoff sim`. The table counts accepted time points in each window of the 781.25 ns chop period, averaged over the periods from 10.0 to 12.9 us, where the CCA chops and the modulator converts.
+Each column counts accepted time points in each window of the 781.25 ns chop period, averaged over the periods from 31.25 to 62.5 us, where the CCA chops and the modulator converts. Kit buffers is the deck in use, from the last clean-clone CI run (`bash .ci/run`). Sources is `signoff sim signoff/nanchop.toml conversion --corner ss_cold --at vin_mv=40` with every bench clock and enable driven from its pulse source through 400 Ohm instead of a kit buffer. Both runs are at ss_cold and +40 mV, from the schematic.
 
-| Window (ns from the rising chop edge) | What switches | A | B | C | D |
-|---|---|---|---|---|---|
-| 0 to 30 | chop rises, ph2 and ph2d rise, DAC applied | 218 | 62 | 57 | 97 |
-| 30 to 155 | nothing | 68 | 67 | 13 | 14 |
-| 155 to 175 | dcp in even periods | 67 | 25 | 18 | 28 |
-| 185 to 215 | ph2 and ph2d fall, ph1 and ph1e rise | 105 | 45 | 38 | 61 |
-| 215 to 375 | nothing | 86 | 86 | 17 | 18 |
-| 375 to 415 | ph1e and ph1 fall, comparator, chop falls, ph2 rises | 289 | 92 | 84 | 143 |
-| 415 to 545 | nothing | 53 | 53 | 11 | 11 |
-| 545 to 565 | dcp in odd periods | 66 | 24 | 19 | 31 |
-| 575 to 605 | ph2 falls, ph1 rises | 82 | 32 | 27 | 49 |
-| 605 to 765 | nothing | 84 | 84 | 17 | 17 |
-| 765 to 781 | ph1e and ph1 fall, comparator | 77 | 39 | 35 | 51 |
-| Points a microsecond | | 1,538 | 789 | 434 | 666 |
+| Window (ns from the rising chop edge) | What switches | Kit buffers | Sources |
+|---|---|---|---|
+| 0 to 30 | chop rises, ph2 and ph2d rise, DAC applied | 89.0 | 85.5 |
+| 30 to 155 | nothing | 12.7 | 12.6 |
+| 155 to 175 | dcp in even periods | 26.2 | 26.3 |
+| 185 to 215 | ph2 and ph2d fall, ph1 and ph1e rise | 51.0 | 49.3 |
+| 215 to 375 | nothing | 16.3 | 16.0 |
+| 375 to 415 | ph1e and ph1 fall, comparator, chop falls, ph2 and ph2d rise | 136.8 | 134.4 |
+| 415 to 545 | nothing | 13.6 | 13.5 |
+| 545 to 565 | dcp in odd periods | 28.1 | 27.2 |
+| 575 to 605 | ph2 falls, ph1 rises | 52.9 | 50.6 |
+| 605 to 765 | nothing | 16.4 | 16.4 |
+| 765 to 781 | ph1e and ph1 fall, comparator | 46.4 | 45.4 |
+| Points a microsecond | | 629 | 613 |
 
-- A: the first configuration (reltol 1e-3, trtol 30, chgtol 1e-13, TMAX 2 ns). The sequencer's XSPICE devices made ngspice run with trtol 1, and 17% of the attempted points were rejected (3,701 of 21,171 in 13 us).
-- B: the same with `xtrtol` set to trtol. Rejected points fell to 3% (346 of 10,655). Between edges every step is the 2 ns TMAX.
-- C: B with TMAX 10 ns. The whole 71 us run took 30,832 points and 21.3 min.
-- D: C with chgtol back at its default, the configuration now in use. The whole run took 45,807 points and 28.6 min while ten other runs shared the eight cores.
+The stretches with nothing switching take 59 points a period, held by the 10 ns TMAX. The rest, about 90% of the points, sits within 30 ns of a clock edge.
 
-The first microsecond, with the macro in power-down and only the bench clocks and the gating cells switching, already takes 420 points a microsecond in C. The edge windows are set by the kit cells that the clocks pass through, not by the CCA or the integrators. Between edges the step is held by TMAX alone, so a longer TMAX saved half the points. The charge tolerance that kept the stack nodes of those cells honest (doc/failure-conversion-timestep.md) cost a third of the time back.
+## What holds the step small after an edge
+
+Before enable rises the macro is in power-down and run holds every gated clock low, so only the bench clocks and the first input of each gating cell switch. With the clocks from sources, that stretch still takes 400 points a microsecond at tt (312 a chop period), against 613 while converting. Each isolated edge costs the same 14 points, and the steps follow ngspice's breakpoint rules rather than any node:
+
+- The start of each source ramp is a breakpoint. The first step after it is a tenth of the distance to the next breakpoint, the end of the 100 ps ramp, so the ramp is crossed in steps of 10, 20, 40 and 30 ps.
+- The end of the ramp is a breakpoint too. The step restarts at 8 ps and may at most double on each point, so ten more points pass before it reaches TMAX again.
+- The chop period has 16 distinct edge instants: in each half chop, ph2 rising, ph2d rising, ph2 and ph2d falling, ph1 and ph1e rising, ph1e falling and ph1 falling, and once a period the two edges of dcp. At 14 points each this gives 224 points a period, or 287 a microsecond, before any cell inside the macro switches.
+
+While converting, the circuit adds its own steps to the edges that it passes through kit cells. The worst is the falling chop edge at 390.6 ns, where the steps (ff_cold, +40 mV) stay between 7 and 15 ps for 0.3 ns while the CCA's chop-phase logic, the modulator's chop buffer and the 20 um chopper switches of INT1 switch one after the other. Of all attempted points, 14% are rejected (7,165 of 50,480 in the ss_cold run).
+
+The table below compares the levers on a 3 us run at tt (`signoff sim` of a copy of the conversion deck stopped at 3 us), counting points from 0.1 to 0.49 us (power-down) and from 1 to 3 us (bias up, CCA and integrators in reset, every clock running).
+
+| Bench clocks | Points a microsecond, power-down | Points a microsecond, reset | Points, total | Analysis time |
+|---|---|---|---|---|
+| kit buffers (sg13g2_buf_4, or2_2 for dcp, buf_1 for enable) | 451 | 615 | 1,720 | 73.1 s |
+| pulse sources behind 400 Ohm | 400 | 598 | 1,634 | 65.0 s |
+| the same with 200 ps edges | 377 | 559 | 1,540 | 64.4 s |
+| the same with 100 ps edges and TMAX 20 ns | 359 | 563 | 1,526 | 64.8 s |
+
+Removing the 30 bench devices saved 11% of the time, about half of it from the devices themselves and half from 5% fewer points. Slower edges and a longer TMAX saved points, but the larger steps needed more iterations and the time stayed the same, so neither was kept. The sources were not kept either: with them the tt +40 mV conversion stops with 'timestep too small' at 15.43 us, where the deck in use runs to the end (see Whole-macro conversion stopped with 'timestep too small', The stops that remain).
+
+## Timed runs
+
+Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=MV` with the bench clocks from sources behind 400 Ohm, from the schematic, with at most two conversions running on the eight cores. The CI column is the same corner in the last clean-clone CI run, with the kit buffers in the bench and eight runs sharing the machine.
+
+| Corner, input | Completed | Decoded | Error | Time points | Points a microsecond | Wall minutes | CI run, minutes |
+|---|---|---|---|---|---|---|---|
+| ss_cold, +40 mV | yes | 39.883 mV | 0.293% | 43,315 | 610 | 24.7 | 34.7 (39.844 mV, 0.391%) |
+| ff_hot, -40 mV | yes | -38.828 mV | 2.930% | 43,835 | 617 | 24.3 | stopped at 39.65 us after 16.7 |
+| ff_cold, +40 mV | stopped at 31.84 us | | | 20,278 | 637 | 13.8 | stopped at 12.31 us after 5.4 |
+| tt, +40 mV | stopped at 15.43 us | | | 9,190 | 596 | 5.3 | 37.8 (39.844 mV, 0.391%) |
+FFC_M40_ROW
 
 ## Conclusion
 
-One conversion now takes about 29 min at tt against 54 min for the first cut, so both polarities run in CI at every corner. The 18 min aimed at is not reached. The remaining levers are the edges: 38 bench buffers that could be sources behind a driver's resistance, fewer distinct edge instants within each phase change, and the gating cells on each clock.
+One conversion takes about 25 minutes at ss_cold with the bench clocks from sources, on a machine shared with one other conversion, and would take about 11% longer with the kit buffers in use. The 18 minutes aimed at is not reached. The bench-side levers are spent: the sources save 11% but move a 'timestep too small' stop onto tt, and a longer TMAX or slower edges change nothing. About 287 of the 613 points a microsecond are ngspice's restart after each of the 16 edge instants of the chop period, which the timing within one chop period fixes. The points that remain come from the edges passed through kit cells inside the macro, most of all the chop fall through the CCA's chop-phase logic and the INT1 choppers, and from the 14% of points that are rejected.
 
-The CCA gain records have the same structure. A 12 us gain record at tt with TMAX 10 ns instead of 5 ns took 13% fewer time points (7,118 against 8,162) and moved the demodulated output by 1 uV in 398.8 mV. That change is left for the work that shortens the gain records, which compares them with a 100 us record at three corners.
+The remaining levers lie inside the macro and in the record length:
+
+- Fewer cell stages between each clock pin and its switches, so that the switching of one edge takes fewer sequential steps. The CCA's chop-phase logic passes each chop edge through several inverters and a gate before it reaches a switch.
+- A shorter record. The sinc2 of 2 x 64 from valid sets the 70 us, of which the first 19.5 us, before valid, take 28%.

@@ -1,0 +1,45 @@
+# CI budget
+
+CI runs every bench of signoff/nanchop.toml at every corner it names, eight runs at a time on the eight cores, each ngspice on one thread. We budget CI in CPU minutes, one core for one minute, against 480 (60 minutes on eight cores) as the target and 960 (the 120-minute CI limit) as the ceiling.
+
+## Measured cost
+
+The CI columns come from the last clean-clone CI run (`bash .ci/run`, 6347 s of wall time, SIGNOFF OPEN), from the schematic. The minutes of a run are the wall minutes of its ngspice processes, read from its folder under build/signoff/nanchop/spec, from the deck's creation to the last file written. A run that hit its time limit is counted at that limit, because its log stops before it was stopped. The cca_gain command starts two ngspice processes at once and is counted twice. That second process put nine or ten processes on the eight cores, so these minutes add up to more than the 846 core-minutes that the run had, and every run is slower than it would be alone.
+
+| Job | Runs | Minutes a run, CI run | Total, CI run | Planned total |
+|---|---|---|---|---|
+| conversion | 10 | tt 37.6 and 37.8, ss_cold 36.6 and 34.7, ss_hot 29.4 and 29.1, ff_cold -40 mV 31.0, ff_hot +40 mV 24.6; ff_cold +40 mV and ff_hot -40 mV stopped after 5.4 and 16.7 | 283 | 180 |
+| cca_gain | 5 | 69 at tt; 120 at each of the other four, which hit the 60-minute limit | 549 | 60 |
+| cca_settle | 5 | 11.5 to 12.8 | 61 | 40 |
+| cca_offset | 20 samples at tt | 3.6 to 4.7 | 88 | 40 |
+| cca_loop | 5 | 0.7 to 2.4; 4 at ss_cold (limit) | 10 | |
+| cca_ac, cca_noise | 5 each | 0.1 to 0.3; 2 each at ss_cold (limit) | 5 | |
+| int1_loop, int2_loop | 5 each | 0.1 to 0.2 | 1 | |
+| bias_startup | 10 (two ramps) | under 0.1 | 1 | |
+| powerdown | 1 (ff_hot) | 2.0 | 2 | |
+| loops, ac, noise, start-up and power-down together | | | 19 | 40 |
+| model bench, faults, cca_core analog configuration, sequencer flow | | not built yet | 0 | 115 |
+| Total | | | 1,000 | 475 |
+
+The CI run used about 1,000 CPU minutes, over the 960 ceiling. The gain command alone took 549, because at four corners it ran into its 60-minute limit with two records still running, and the conversion took 283.
+
+## Conversion with the bench clocks behind a driver resistance
+
+These runs drove the bench clocks from pulse sources behind 400 Ohm instead of kit buffers, which saves about 11% of the time (Simulation profile of the whole-macro conversion). The deck keeps the kit buffers, because with the sources the tt +40 mV conversion stops at 15.43 us. The runs were made with `signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=MV`, at most two conversions at a time, from the schematic.
+
+| Corner, input | Completed | Minutes |
+|---|---|---|
+| ss_cold, +40 mV | yes | 24.7 |
+| ff_hot, -40 mV | yes | 24.3 |
+| ff_cold, +40 mV | stopped at 31.84 us | 13.8 |
+| tt, +40 mV | stopped at 15.43 us | 5.3 |
+FFC_M40_CI
+
+At 25 minutes a run, or about 28 with the kit buffers, the ten conversions need 250 to 280 CPU minutes, against the 180 planned. The same ss_cold conversion took 34.7 minutes in the CI run, with the kit buffers still in the bench and eight runs sharing the machine.
+
+## What closes the gap
+
+- cca_gain: at every corner but tt the command runs the corner records and then the tt records, four 100 us records in all. Shortening the records after the 100 us comparison, and taking the tt records once, brings it near the planned 60.
+- conversion: the bench-side levers are spent (Simulation profile of the whole-macro conversion, Conclusion). The rest lies in fewer cell stages between the clock pins and the switches inside the macro, and in a shorter record.
+- cca_offset: twenty samples of 4.4 minutes cost 88, twice the plan.
+- The faults, the model bench and the analog configuration of the drawn core are not built yet and take 115 of the plan, so the jobs measured here must come down to about 365 for the target to hold.
