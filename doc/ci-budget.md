@@ -33,7 +33,7 @@ These runs drove the bench clocks from pulse sources behind 400 Ohm instead of k
 | ff_hot, -40 mV | yes | 24.3 |
 | ff_cold, +40 mV | stopped at 31.84 us | 13.8 |
 | tt, +40 mV | stopped at 15.43 us | 5.3 |
-FFC_M40_CI
+| ff_cold, -40 mV | stopped at 63.48 us | 25.9 |
 
 At 25 minutes a run, or about 28 with the kit buffers, the ten conversions need 250 to 280 CPU minutes, against the 180 planned. The same ss_cold conversion took 34.7 minutes in the CI run, with the kit buffers still in the bench and eight runs sharing the machine.
 

@@ -6,7 +6,7 @@ The conversion deck stopped with 'timestep too small' in most runs, always withi
 
 The named node is no clue. ngspice reports the first node, in netlist order, that fails the convergence test, and those bench nodes come first in the deck.
 
-With the charge tolerance back at its default, two stops were left in the last clean-clone CI run: ff_cold +40 mV at 12.31 us and ff_hot -40 mV at 39.65 us. With the bench clocks driven from their sources through 400 Ohm instead of kit buffers, ff_hot -40 mV runs to the end, but ff_cold +40 mV stops at 31.84 us and tt +40 mV at 15.43 us.
+With the charge tolerance back at its default, two stops were left in the last clean-clone CI run: ff_cold +40 mV at 12.31 us and ff_hot -40 mV at 39.65 us. With the bench clocks driven from their sources through 400 Ohm instead of kit buffers, ff_hot -40 mV runs to the end, but ff_cold +40 mV stops at 31.84 us, ff_cold -40 mV at 63.48 us and tt +40 mV at 15.43 us.
 
 ## First cause: the charge tolerance
 
@@ -18,7 +18,7 @@ The configuration now leaves chgtol at its default. The stack nodes then stay wi
 
 ## The stops that remain
 
-Every remaining stop falls exactly on the start of a rising ph1 and ph1e source ramp, which is a breakpoint of both sources (198 ns plus a whole number of 390.625 ns periods). It is always an odd edge, in a chop-low half, and a run that stops does so at the same instant every time. Every run below is from the schematic.
+Every remaining stop falls exactly on the start of a rising ph1 and ph1e source ramp, which is a breakpoint of both sources (198 ns plus a whole number of 390.625 ns periods). A run that stops does so at the same instant every time. Every run below is from the schematic.
 
 | Run | Stop | Rising ph1 edge |
 |---|---|---|
@@ -26,8 +26,9 @@ Every remaining stop falls exactly on the start of a rising ph1 and ph1e source 
 | ff_hot -40 mV, kit buffers on the bench clocks | 39.651125 us | 101st |
 | ff_cold +40 mV, bench clocks behind 400 Ohm | 31.838625 us | 81st |
 | tt +40 mV, bench clocks behind 400 Ohm | 15.432375 us | 39th |
+| ff_cold -40 mV, bench clocks behind 400 Ohm | 63.479250 us | 162nd |
 
-We saved every node over the last half microsecond before the first two stops (a copy of the conversion deck under `signoff sim`, at the corner and input named). No node is beyond the rails at the last accepted point, or anywhere in that half microsecond by more than 0.17 V, and the last steps before each stop are ordinary, 1.7 to 2.2 ns. ngspice reports 1,212 iterations on the failed point in each of the four runs, or about 600, since its statistics count the transient twice after a stop. With at most ten iterations an attempt and the step cut by eight after each failure, falling from 10 ps to the 1e-19 s minimum takes about a hundred, so most attempts must have converged and then been sent back, by the truncation-error test or by an XSPICE model that asks for a shorter step, until the step fell below the minimum. Nothing in the circuit moves in the first 10 ps of a ramp, so the stop lies in no node.
+We saved every node over the last half microsecond before the first two stops (a copy of the conversion deck under `signoff sim`, at the corner and input named). No node is beyond the rails at the last accepted point, or anywhere in that half microsecond by more than 0.17 V, and the last steps before each stop are ordinary, 1.7 to 2.2 ns. ngspice reports 1,212 iterations on the failed point in each of the five runs, or about 600, since its statistics count the transient twice after a stop. With at most ten iterations an attempt and the step cut by eight after each failure, falling from 10 ps to the 1e-19 s minimum takes about a hundred, so most attempts must have converged and then been sent back, by the truncation-error test or by an XSPICE model that asks for a shorter step, until the step fell below the minimum. Nothing in the circuit moves in the first 10 ps of a ramp, so the stop lies in no node.
 
 Changing the clock edges or replacing the co-simulated sequencer moves the stop, each time:
 
@@ -44,6 +45,6 @@ Only the sequencer sees ph1 through an XSPICE bridge, and d_cosim, which cannot 
 
 ## Status
 
-The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but stop at tt +40 mV, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too, but both only move the trajectory and neither is kept.
+The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but three of the five conversions run with them stopped, tt +40 mV among them, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too, but both only move the trajectory and neither is kept.
 
 The tt +40 mV run with the bench clocks behind 400 Ohm reaches its stop in 5.3 minutes and stops there every time, so it is the bench for the next step: log the d_cosim and bridge events and every rejected step over the last nanoseconds before 15.43 us, and find which step is sent back and why.

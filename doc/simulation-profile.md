@@ -54,7 +54,7 @@ Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --
 | ff_hot, -40 mV | yes | -38.828 mV | 2.930% | 43,835 | 617 | 24.3 | stopped at 39.65 us after 16.7 |
 | ff_cold, +40 mV | stopped at 31.84 us | | | 20,278 | 637 | 13.8 | stopped at 12.31 us after 5.4 |
 | tt, +40 mV | stopped at 15.43 us | | | 9,190 | 596 | 5.3 | 37.8 (39.844 mV, 0.391%) |
-FFC_M40_ROW
+| ff_cold, -40 mV | stopped at 63.48 us | | | 40,919 | 645 | 25.9 | 31.0 (-39.961 mV, 0.098%) |
 
 ## Conclusion
 
