@@ -21,7 +21,7 @@ The CI columns come from the last clean-clone CI run (`bash .ci/run`, 6347 s of 
 | model bench, faults, cca_core analog configuration, sequencer flow | | not built yet | 0 | 115 |
 | Total | | | 1,000 | 475 |
 
-The CI run used about 1,000 CPU minutes, over the 960 ceiling. The gain command alone took 549, because at four corners it ran into its 60-minute limit with two records still running, and the conversion took 283.
+Counted this way the CI run used about 1,000 CPU minutes, over the 960 ceiling. The gain command alone took 549, because at four corners it ran into its 60-minute limit with two records still running, and the conversion took 283.
 
 ## Conversion with the bench clocks behind a driver resistance
 
@@ -39,7 +39,7 @@ At 25 minutes a run, or about 28 with the kit buffers, the ten conversions need 
 
 ## What closes the gap
 
-- cca_gain: at every corner but tt the command runs the corner records and then the tt records, four 100 us records in all. Shortening the records after the 100 us comparison, and taking the tt records once, brings it near the planned 60.
+- cca_gain: at every corner but tt the command runs the two corner records and then the two tt records, four gain records in all. Shortening the records after the 100 us comparison, and taking the tt records once, brings it near the planned 60.
 - conversion: the bench-side levers are spent (Simulation profile of the whole-macro conversion, Conclusion). The rest lies in fewer cell stages between the clock pins and the switches inside the macro, and in a shorter record.
 - cca_offset: twenty samples of 4.4 minutes cost 88, twice the plan.
 - The faults, the model bench and the analog configuration of the drawn core are not built yet and take 115 of the plan, so the jobs measured here must come down to about 365 for the target to hold.
