@@ -28,7 +28,7 @@ Every remaining stop falls exactly on the start of a rising ph1 and ph1e source 
 | tt +40 mV, bench clocks behind 400 Ohm | 15.432375 us | 39th |
 | ff_cold -40 mV, bench clocks behind 400 Ohm | 63.479250 us | 162nd |
 
-We saved every node over the last half microsecond before the first two stops (a copy of the conversion deck under `signoff sim`, at the corner and input named). No node is beyond the rails at the last accepted point, or anywhere in that half microsecond by more than 0.17 V, and the last steps before each stop are ordinary, 1.7 to 2.2 ns. ngspice reports 1,212 iterations on the failed point in each of the five runs, or about 600, since its statistics count the transient twice after a stop. With at most ten iterations an attempt and the step cut by eight after each failure, falling from 10 ps to the 1e-19 s minimum takes about a hundred, so most attempts must have converged and then been sent back, by the truncation-error test or by an XSPICE model that asks for a shorter step, until the step fell below the minimum. Nothing in the circuit moves in the first 10 ps of a ramp, so the stop lies in no node.
+We saved every node over the last half microsecond before the first two stops (a copy of the conversion deck under `signoff sim`, at the corner and input named). No node is beyond the rails at the last accepted point, or anywhere in that half microsecond by more than 0.17 V, and the last steps before each stop are ordinary, 1.7 to 2.2 ns. ngspice reports 1,212 iterations on the failed point in each of the five runs, or about 600, since its statistics count the transient twice after a stop. With at most ten iterations an attempt and the step cut by eight after each failure, falling from 10 ps to the 1e-19 s minimum takes about a hundred, so most attempts must have converged and then been sent back, by the truncation-error test or by an XSPICE model that asks for a shorter step, until the step fell below the minimum. In the first 10 ps of a ramp only the ph1 and ph1e nets begin to move, by about 0.1 V, so the stop lies in no node of the circuit.
 
 Changing the clock edges or replacing the co-simulated sequencer moves the stop, each time:
 
