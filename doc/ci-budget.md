@@ -35,7 +35,7 @@ These runs drove the bench clocks from pulse sources behind 400 Ohm instead of k
 | tt, +40 mV | stopped at 15.43 us | 5.3 |
 | ff_cold, -40 mV | stopped at 63.48 us | 25.9 |
 
-At 25 minutes a run, or about 28 with the kit buffers, the ten conversions need 250 to 280 CPU minutes, against the 180 planned. The same ss_cold conversion took 34.7 minutes in the CI run, with the kit buffers still in the bench and eight runs sharing the machine.
+The deck in use, with the kit buffers, took 27.6 minutes for the same ss_cold conversion under the same conditions, and 34.7 minutes in the CI run with eight runs sharing the machine. At 25 to 28 minutes a run the ten conversions need 250 to 280 CPU minutes, against the 180 planned.
 
 ## What closes the gap
 

@@ -46,10 +46,11 @@ Removing the 30 bench devices saved 11% of the time, about half of it from the d
 
 ## Timed runs
 
-Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=MV` with the bench clocks from sources behind 400 Ohm, from the schematic, with at most two conversions running on the eight cores. The CI column is the same corner in the last clean-clone CI run, with the kit buffers in the bench and eight runs sharing the machine.
+Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=MV`, from the schematic, with at most two conversions running on the eight cores. The first row is the deck in use, with kit buffers on the bench clocks; the others drive the bench clocks from sources behind 400 Ohm. The CI column is the same corner in the last clean-clone CI run, with the kit buffers in the bench and eight runs sharing the machine.
 
 | Corner, input | Completed | Decoded | Error | Time points | Points a microsecond | Wall minutes | CI run, minutes |
 |---|---|---|---|---|---|---|---|
+| ss_cold, +40 mV, kit buffers | yes | 39.844 mV | 0.391% | 44,450 | 626 | 27.6 | 34.7 (39.844 mV, 0.391%) |
 | ss_cold, +40 mV | yes | 39.883 mV | 0.293% | 43,315 | 610 | 24.7 | 34.7 (39.844 mV, 0.391%) |
 | ff_hot, -40 mV | yes | -38.828 mV | 2.930% | 43,835 | 617 | 24.3 | stopped at 39.65 us after 16.7 |
 | ff_cold, +40 mV | stopped at 31.84 us | | | 20,278 | 637 | 13.8 | stopped at 12.31 us after 5.4 |
@@ -58,7 +59,7 @@ Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --
 
 ## Conclusion
 
-One conversion takes about 25 minutes at ss_cold with the bench clocks from sources, on a machine shared with one other conversion, and would take about 11% longer with the kit buffers in use. The 18 minutes aimed at is not reached. The bench-side levers are spent: the sources save 11% but move a 'timestep too small' stop onto tt, and a longer TMAX or slower edges change nothing. About 287 of the 613 points a microsecond are ngspice's restart after each of the 16 edge instants of the chop period, which the timing within one chop period fixes. The points that remain come from the edges passed through kit cells inside the macro, most of all the chop fall through the CCA's chop-phase logic and the INT1 choppers, and from the 14% of points that are rejected.
+One conversion at ss_cold takes 27.6 minutes with the deck in use and 24.7 minutes with the bench clocks from sources, on a machine shared with at most one other conversion. The 18 minutes aimed at is not reached. The bench-side levers are spent: the sources save 11% but move a 'timestep too small' stop onto tt, and a longer TMAX or slower edges change nothing. About 287 of the 613 points a microsecond are ngspice's restart after each of the 16 edge instants of the chop period, which the timing within one chop period fixes. The points that remain come from the edges passed through kit cells inside the macro, most of all the chop fall through the CCA's chop-phase logic and the INT1 choppers, and from the 14% of points that are rejected.
 
 The remaining levers lie inside the macro and in the record length:
 
