@@ -45,6 +45,7 @@ Xload_valid valid_load valid vddbench 0 sg13g2_buf_1
 .control
 save v(bs) v(ph2) v(valid) v(xdut.cca_outp) v(xdut.cca_outn) v(xdut.xmod.xint1.aip) v(xdut.xmod.xint1.ain) vdd#branch
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(bs) v(ph2) v(valid) v(xdut.cca_outp) v(xdut.cca_outn) v(xdut.xmod.xint1.aip) v(xdut.xmod.xint1.ain) vdd#branch
