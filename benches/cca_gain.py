@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import spiceinit
 from meas import edges, leak, waves
 
 ROOT = os.path.abspath(os.getcwd())
@@ -17,18 +18,6 @@ RECORD_US = 30.0
 TMAX_NS = 10.0
 JOBS = 2
 SAMPLE_LEAD = 1e-9
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-setcs sourcepath = ( $sourcepath '{root}' )
-set xtrtol=30
-"""
 
 GAIN_DECK = """CCA gain record, {label}
 .include {header}
@@ -210,10 +199,7 @@ def main():
     tt_header = os.path.join(folder, "header_tt.spice")
     with open(tt_header, "w") as handle:
         handle.write(typical)
-    # signoff writes no .spiceinit for a command bench, so this copy of its
-    # lines must follow the [spice] init of the configuration
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT.format(pdk=os.environ["PDK_ROOT"], root=ROOT))
+    spiceinit.write(folder, ROOT)
 
     # DECKS
     stop = RELEASE + args.record_us * 1e-6

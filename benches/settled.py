@@ -7,20 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import spiceinit
 from meas import settled
 
 ROOT = os.path.abspath(os.getcwd())
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 # The enable rises 20 ns in (cca_levels), because a start from uic with the
 # bias already on does not converge. The DC path settles the virtual grounds
@@ -57,7 +47,7 @@ def main():
 
     folder = os.environ["SIGNOFF_DIR"]
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    Path(folder, ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ["PDK_ROOT"], root=ROOT))
+    spiceinit.write(folder, ROOT)
     title, circuit, analysis = settled.split_deck(Path(args.deck).read_text())
     body = title + "\n" + header + "\n".join(circuit) + "\n"
 
