@@ -35,10 +35,10 @@ Xload vdd 0 outp outn ph1_run ph1e_run ph2_run refp 0 vbot cca_load
 
 .tran 1n 32u 0 5n uic
 .control
-save v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.xopen.ap) v(xdut.xopen.an)
+save v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata cca_settle.dat v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.xopen.ap) v(xdut.xopen.an)
+wrdata cca_settle.dat v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)
 .endc
 .end

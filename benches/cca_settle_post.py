@@ -22,7 +22,7 @@ def main():
     # the virtual grounds against the outputs just before the reset opens
     released_at = edges.crossings(time, record["v(cca_reset)"], vdd / 2, "fall")[0]
     gap = settle.common_mode_gap(time, record["v(xdut.vgp)"], record["v(xdut.vgn)"],
-                                 record["v(xdut.xopen.ap)"], record["v(xdut.xopen.an)"],
+                                 record["v(xdut.ap)"], record["v(xdut.an)"],
                                  released_at - 1e-9)
     print(f"vg_minus_out_cm_mv = {gap * 1e3:.2f}")
 
