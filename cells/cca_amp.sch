@@ -32,17 +32,19 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MB4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5 uA booster load} 1140 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MB4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {booster, its Vgs sets the fold node near 0.3 V} 1440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB4B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB4B l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {booster} 1740 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MB6 l=3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l29 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=vbn}
@@ -54,7 +56,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 330 0 1 {name=l35 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {cascode replica at the cascode current density} -60 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB2 w=0.5u l=48.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB2 w=0.5u l=39u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 330 0 1 {name=l38 sig_type=std_logic lab=vcpr}
 T {25k leaves the top sources 0.25 V} 240 350 0 0 0.15 0.15 {}
@@ -63,12 +65,12 @@ C {lab_pin.sym} 620 270 0 1 {name=l39 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 580 300 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 330 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MB8 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MB8 l=2u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l44 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 920 330 0 1 {name=l45 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 920 300 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {top source reference, finger width of MP} 840 350 0 0 0.15 0.15 {}
+T {top source reference, 12 um fingers like MP} 840 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l48 sig_type=std_logic lab=en}
@@ -169,13 +171,13 @@ C {lab_pin.sym} 1820 870 0 1 {name=l119 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1780 900 0 0 {name=l120 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 930 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 900 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MC1 l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MC1 l=2u w=45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 1 {name=l123 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 2080 900 0 0 {name=l124 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 2120 930 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 900 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {CMFB sink, 3 x MCD1 in equal 10 um fingers} 2040 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MC2 l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink, 3 x MCD1 in equal 15 um fingers} 2040 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MC2 l=2u w=45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l127 sig_type=std_logic lab=f2}
 C {lab_pin.sym} -20 1200 0 0 {name=l128 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 20 1230 0 1 {name=l129 sig_type=std_logic lab=vss}
@@ -191,13 +193,13 @@ C {lab_pin.sym} 620 1170 0 1 {name=l135 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 1200 0 0 {name=l136 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 620 1230 0 1 {name=l137 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 620 1200 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP1 l=2u w=60u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP1 l=2u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1200 0 0 {name=l140 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 920 1230 0 1 {name=l141 sig_type=std_logic lab=pc1}
 C {lab_pin.sym} 920 1200 0 1 {name=l142 sig_type=std_logic lab=vdd}
-T {30 uA top source, wide for a low Vdsat} 840 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP2 l=2u w=60u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 x MB8, 30 uA top source, wide for a low Vdsat} 840 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP2 l=2u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l144 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 1220 1230 0 1 {name=l145 sig_type=std_logic lab=pc2}
@@ -213,24 +215,24 @@ C {lab_pin.sym} 1820 1170 0 1 {name=l151 sig_type=std_logic lab=pc2}
 C {lab_pin.sym} 1780 1200 0 0 {name=l152 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1820 1230 0 1 {name=l153 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1820 1200 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MON1 l=3u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MON1 l=3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l155 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 2080 1200 0 0 {name=l156 sig_type=std_logic lab=ng1}
 C {lab_pin.sym} 2120 1230 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1200 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {10 x MB2, long for a low output conductance} 2040 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MON2 l=3u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MON2 l=3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l159 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 1500 0 0 {name=l160 sig_type=std_logic lab=ng2}
 C {lab_pin.sym} 20 1530 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MOP1 l=1u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MOP1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1500 0 0 {name=l164 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 1530 0 1 {name=l165 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 320 1500 0 1 {name=l166 sig_type=std_logic lab=vdd}
 T {driven by the first stage, strong inversion so x1 stays near mid-supply} 240 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MOP2 l=1u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MOP2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1500 0 0 {name=l168 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 620 1530 0 1 {name=l169 sig_type=std_logic lab=dn}
@@ -251,60 +253,67 @@ C {lab_pin.sym} 1800 1470 0 1 {name=l177 sig_type=std_logic lab=ng2}
 C {lab_pin.sym} 1800 1530 0 1 {name=l178 sig_type=std_logic lab=x2}
 C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CC1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1470 0 1 {name=l179 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2100 1530 0 1 {name=l180 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2100 1530 0 1 {name=l180 sig_type=std_logic lab=zc1}
 T {Miller cap, top plate on the high-impedance node} 2040 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CC2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 1 {name=l181 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 0 1830 0 1 {name=l182 sig_type=std_logic lab=dn}
-C {sg13g2_pr/rhigh.sym} 300 1800 0 0 {name=RS1 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1770 0 1 {name=l183 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 300 1830 0 1 {name=l184 sig_type=std_logic lab=cms}
-T {resistive sense, 500k a side} 240 1850 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 600 1800 0 0 {name=RS2 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1770 0 1 {name=l185 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 600 1830 0 1 {name=l186 sig_type=std_logic lab=cms}
-C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CS1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1770 0 1 {name=l187 sig_type=std_logic lab=cms}
-C {lab_pin.sym} 900 1830 0 1 {name=l188 sig_type=std_logic lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CS2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1770 0 1 {name=l189 sig_type=std_logic lab=cms}
-C {lab_pin.sym} 1200 1830 0 1 {name=l190 sig_type=std_logic lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=MCT1 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1770 0 1 {name=l191 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 1800 0 0 {name=l192 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1520 1830 0 1 {name=l193 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 1520 1800 0 1 {name=l194 sig_type=std_logic lab=vdd}
-T {split tails so the degeneration carries no DC drop} 1440 1850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=MCT2 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 1 {name=l195 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 1800 0 0 {name=l196 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1820 1830 0 1 {name=l197 sig_type=std_logic lab=cs2}
-C {lab_pin.sym} 1820 1800 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 2100 1800 0 0 {name=RCD w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1770 0 1 {name=l199 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 2100 1830 0 1 {name=l200 sig_type=std_logic lab=cs2}
-T {30k degeneration keeps the whole common-mode loop below 11 MHz for 45 deg at ff_hot} 2040 1850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MCA l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l201 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} -20 2100 0 0 {name=l202 sig_type=std_logic lab=cmi}
-C {lab_pin.sym} 20 2130 0 1 {name=l203 sig_type=std_logic lab=cmg}
-C {lab_pin.sym} 20 2100 0 1 {name=l204 sig_type=std_logic lab=cs1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=MCB l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2070 0 1 {name=l205 sig_type=std_logic lab=cs2}
-C {lab_pin.sym} 280 2100 0 0 {name=l206 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 320 2130 0 1 {name=l207 sig_type=std_logic lab=cmd}
-C {lab_pin.sym} 320 2100 0 1 {name=l208 sig_type=std_logic lab=cs2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MCD1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 1 {name=l209 sig_type=std_logic lab=cmg}
-C {lab_pin.sym} 580 2100 0 0 {name=l210 sig_type=std_logic lab=cmg}
-C {lab_pin.sym} 620 2130 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2100 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {CMFB diode, finger width of MC} 540 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MCD2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2070 0 1 {name=l213 sig_type=std_logic lab=cmd}
-C {lab_pin.sym} 880 2100 0 0 {name=l214 sig_type=std_logic lab=cmd}
-C {lab_pin.sym} 920 2130 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 2100 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZ1 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l181 sig_type=std_logic lab=zc1}
+C {lab_pin.sym} 0 1830 0 1 {name=l182 sig_type=std_logic lab=dp}
+T {6k nulling resistor, puts the Miller zero in the left half-plane for 75 deg with the reset closed} -60 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CC2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1770 0 1 {name=l183 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 300 1830 0 1 {name=l184 sig_type=std_logic lab=zc2}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RZ2 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1770 0 1 {name=l185 sig_type=std_logic lab=zc2}
+C {lab_pin.sym} 600 1830 0 1 {name=l186 sig_type=std_logic lab=dn}
+C {sg13g2_pr/rhigh.sym} 900 1800 0 0 {name=RS1 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1770 0 1 {name=l187 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 900 1830 0 1 {name=l188 sig_type=std_logic lab=cms}
+T {resistive sense, 500k a side} 840 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1200 1800 0 0 {name=RS2 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1770 0 1 {name=l189 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1200 1830 0 1 {name=l190 sig_type=std_logic lab=cms}
+C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=CS1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1770 0 1 {name=l191 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1500 1830 0 1 {name=l192 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CS2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1770 0 1 {name=l193 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1800 1830 0 1 {name=l194 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=MCT1 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1800 0 0 {name=l196 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2120 1830 0 1 {name=l197 sig_type=std_logic lab=cs1}
+C {lab_pin.sym} 2120 1800 0 1 {name=l198 sig_type=std_logic lab=vdd}
+T {split tails so the degeneration carries no DC drop} 2040 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MCT2 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l199 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2100 0 0 {name=l200 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 2130 0 1 {name=l201 sig_type=std_logic lab=cs2}
+C {lab_pin.sym} 20 2100 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 300 2100 0 0 {name=RCD w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2070 0 1 {name=l203 sig_type=std_logic lab=cs1}
+C {lab_pin.sym} 300 2130 0 1 {name=l204 sig_type=std_logic lab=cs2}
+T {15k degeneration, twice the CMFB gain of 30k for common-mode accuracy, the nulling resistors keep its margin} 240 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MCA l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 1 {name=l205 sig_type=std_logic lab=cs1}
+C {lab_pin.sym} 580 2100 0 0 {name=l206 sig_type=std_logic lab=cmi}
+C {lab_pin.sym} 620 2130 0 1 {name=l207 sig_type=std_logic lab=cmg}
+C {lab_pin.sym} 620 2100 0 1 {name=l208 sig_type=std_logic lab=cs1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MCB l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 1 {name=l209 sig_type=std_logic lab=cs2}
+C {lab_pin.sym} 880 2100 0 0 {name=l210 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 920 2130 0 1 {name=l211 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 920 2100 0 1 {name=l212 sig_type=std_logic lab=cs2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MCD1 l=2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l213 sig_type=std_logic lab=cmg}
+C {lab_pin.sym} 1180 2100 0 0 {name=l214 sig_type=std_logic lab=cmg}
+C {lab_pin.sym} 1220 2130 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2100 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {CMFB diode, finger width of MC} 1140 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MCD2 l=2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 1 {name=l217 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 1480 2100 0 0 {name=l218 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 1520 2130 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 2100 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=vip}
