@@ -22,8 +22,8 @@ Esn gn ap swing 0 -0.5
 Vswing swing 0 dc 0 ac 1
 
 .control
-set pmos = ( xmt xm1a xm1b xm2a xm2b xmp1 xmp2 xmpc1 xmpc2 xmop1 xmop2 )
-set nmos = ( xmn1 xmn2 xmc1 xmc2 xmnc1 xmnc2 xmon1 xmon2 )
+set pmos = ( xmt xm1a xm1b xm2a xm2b xmp1 xmp2 xmpc1 xmpc2 xmb3 xmb3b xmop1 xmop2 )
+set nmos = ( xmn1 xmn2 xmc1 xmc2 xmnc1 xmnc2 xmb4 xmb4b xmon1 xmon2 )
 
 * OPEN-LOOP GAIN
 op

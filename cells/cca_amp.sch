@@ -215,13 +215,13 @@ C {lab_pin.sym} 1820 1170 0 1 {name=l151 sig_type=std_logic lab=pc2}
 C {lab_pin.sym} 1780 1200 0 0 {name=l152 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1820 1230 0 1 {name=l153 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1820 1200 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MON1 l=3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MON1 l=1.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l155 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 2080 1200 0 0 {name=l156 sig_type=std_logic lab=ng1}
 C {lab_pin.sym} 2120 1230 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1200 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {10 x MB2, long for a low output conductance} 2040 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MON2 l=3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 8 x MB2, 80 uA, wide for the lowest Vdsat at the 0.15 V output} 2040 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MON2 l=1.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l159 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 1500 0 0 {name=l160 sig_type=std_logic lab=ng2}
 C {lab_pin.sym} 20 1530 0 1 {name=l161 sig_type=std_logic lab=vss}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 320 1470 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1500 0 0 {name=l164 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 1530 0 1 {name=l165 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 320 1500 0 1 {name=l166 sig_type=std_logic lab=vdd}
-T {driven by the first stage, strong inversion so x1 stays near mid-supply} 240 1550 0 0 0.15 0.15 {}
+T {driven by the first stage, strong inversion so x1 sits between the two fold stacks} 240 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MOP2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1500 0 0 {name=l168 sig_type=std_logic lab=x2}
@@ -244,25 +244,25 @@ T {quasi-floating gate bias from vbn} 840 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1200 1500 0 0 {name=RQ2 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1470 0 1 {name=l173 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1200 1530 0 1 {name=l174 sig_type=std_logic lab=ng2}
-C {sg13g2_pr/cap_cmim.sym} 1500 1500 0 0 {name=CAB1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1500 0 0 {name=CAB1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1470 0 1 {name=l175 sig_type=std_logic lab=ng1}
 C {lab_pin.sym} 1500 1530 0 1 {name=l176 sig_type=std_logic lab=x1}
-T {couples x1 to the NMOS for push-pull} 1440 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CAB2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {couples x1 to the NMOS for push-pull, large against its 1 pF gate} 1440 1550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CAB2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1470 0 1 {name=l177 sig_type=std_logic lab=ng2}
 C {lab_pin.sym} 1800 1530 0 1 {name=l178 sig_type=std_logic lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CC1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CC1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1470 0 1 {name=l179 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2100 1530 0 1 {name=l180 sig_type=std_logic lab=zc1}
 T {Miller cap, top plate on the high-impedance node} 2040 1550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZ1 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZ1 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l181 sig_type=std_logic lab=zc1}
 C {lab_pin.sym} 0 1830 0 1 {name=l182 sig_type=std_logic lab=dp}
-T {6k nulling resistor, puts the Miller zero in the left half-plane for 75 deg with the reset closed} -60 1850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CC2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+T {8k nulling resistor, puts the Miller zero in the left half-plane for 75 deg with the reset closed} -60 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CC2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1770 0 1 {name=l183 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 300 1830 0 1 {name=l184 sig_type=std_logic lab=zc2}
-C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RZ2 w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RZ2 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1770 0 1 {name=l185 sig_type=std_logic lab=zc2}
 C {lab_pin.sym} 600 1830 0 1 {name=l186 sig_type=std_logic lab=dn}
 C {sg13g2_pr/rhigh.sym} 900 1800 0 0 {name=RS1 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -289,10 +289,10 @@ C {lab_pin.sym} 20 2070 0 1 {name=l199 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2100 0 0 {name=l200 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 2130 0 1 {name=l201 sig_type=std_logic lab=cs2}
 C {lab_pin.sym} 20 2100 0 1 {name=l202 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 300 2100 0 0 {name=RCD w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 2100 0 0 {name=RCD w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2070 0 1 {name=l203 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 300 2130 0 1 {name=l204 sig_type=std_logic lab=cs2}
-T {15k degeneration, twice the CMFB gain of 30k for common-mode accuracy, the nulling resistors keep its margin} 240 2150 0 0 0.15 0.15 {}
+T {22k degeneration, 45 deg on the whole common-mode loop at ff_hot} 240 2150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MCA l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2070 0 1 {name=l205 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 580 2100 0 0 {name=l206 sig_type=std_logic lab=cmi}
