@@ -160,13 +160,13 @@ C {lab_pin.sym} 1180 900 0 0 {name=l112 sig_type=std_logic lab=vip}
 C {lab_pin.sym} 1220 930 0 1 {name=l113 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1220 900 0 1 {name=l114 sig_type=std_logic lab=tail}
 T {common-centroid quad ABBA, four separate devices} 1140 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MN1 l=3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MN1 l=3u w=21u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 1 {name=l115 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1480 900 0 0 {name=l116 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 930 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 900 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {fixed fold sink small against the CMFB sink, so a high output common mode cannot hold the pair off} 1440 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MN2 l=3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed fold sink small against the CMFB sink, 21 um against MB2 20 um centres the output common mode on vcm} 1440 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MN2 l=3u w=21u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 1 {name=l119 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1780 900 0 0 {name=l120 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 930 0 1 {name=l121 sig_type=std_logic lab=vss}
