@@ -16,32 +16,30 @@ The CMFB transconductance put the whole loop's crossover near 13 MHz at ff_hot, 
 
 ## Fix
 
-The CMFB degeneration (RCD) is now 30k instead of 20k. The whole loop crosses over at 8.7 to 11.5 MHz with 49.7 degrees or more at every corner:
+The CMFB degeneration (RCD) went from 20k to 30k in the first cut, which brought the whole loop to 49.7 degrees or more. The redesigned amplifier (see "CCA open-loop gain and headroom below the review's budget", section Fix) has a 7.8k nulling resistor in series with each Miller capacitor, which adds phase to the common-mode loop as well, so RCD is now 22k for more CMFB gain and a smaller common-mode offset. 15k gave 42.95 degrees at ff_hot and was dropped.
 
-| Corner | cm_margin_deg | cm_unity_mhz | T at 10 Hz | Tgate at 10 Hz | Theld at 10 Hz | cm_factor_error_pct |
-|---|---|---|---|---|---|---|
-| tt | 53.80 | 9.75 | 737 | -14.1 | -57.6 | 0.16 |
-| ss_cold | 58.08 | 8.68 | 1280 | -12.6 | -112 | 0.14 |
-| ss_hot | 51.29 | 9.50 | 477 | -6.5 | -87.9 | 0.19 |
-| ff_cold | 52.27 | 11.55 | 1180 | -19.8 | -63.7 | 0.20 |
-| ff_hot | 49.67 | 10.65 | 81 | -16.6 | -6.3 | 0.16 |
+| Corner | cm_margin_deg | cm_unity_mhz | cm_margin_reset_deg | cm_factor_error_pct |
+|---|---|---|---|---|
+| tt | 58.53 | 16.39 | 58.74 | 0.30 |
+| ss_cold | 63.17 | 14.90 | 63.34 | 0.27 |
+| ss_hot | 60.16 | 14.72 | 60.38 | 0.22 |
+| ff_cold | 55.80 | 18.85 | 56.02 | 0.22 |
+| ff_hot | 51.65 | 18.36 | 51.95 | 0.25 |
 
-Figures from the schematic, `signoff sim signoff/nanchop.toml cca_loop --corner C`, DC path closed, reset open. With the reset closed the margins are within 0.2 degrees of these.
+The whole loop's gain at 10 Hz is now 8,760 (ff_hot) to 20,400 (ss_cold), so the CMFB overpowers the positive loop through the DC path there. Held at its gate, the loop left through the DC path is strongly positive (Theld from -406 to -1,290, larger than before because the amplifier's gain is), which is why the gate break alone (Tgate from -14 to -27) is negative at low frequency and has no margin.
 
-The whole loop's gain is large and positive at 10 Hz at every corner, so the CMFB overpowers the positive loop through the DC path there. Held at its gate, the loop left through the DC path is strongly positive (Theld from -6 to -112), which is why the gate break alone is negative at low frequency and has no margin.
-
-The price is common-mode accuracy. The output common mode rose from 0.436 V to 0.449 V at tt and from 0.473 V to 0.492 V at ff_hot. It is 0.406 V at ss_cold, the corner that sets the input headroom (0.42 V ceiling). The note on the open-loop gain covers the ratio errors behind this offset.
+Figures from the schematic, benches/cca_loop.sp with its post script through `signoff sim` at each corner, DC path closed. The configuration's own cca_loop entry does not list chopper_n among its cells, which the core now instantiates, so these runs use a scratch configuration that includes signoff/nanchop.toml and adds chopper_n to the same command.
 
 ## One operating point
 
 cca_rails starts one copy of the loaded core with its outputs and virtual grounds at vdd (pair cut off) and one at vss, wakes the amplifier 20 ns in and runs 200 us with the DC path closed. Both starts end at the same output common mode within 0.2 mV at every corner:
 
-| Corner | Output CM (V) | Error against the bias cell's vcm, either start (mV) | Virtual grounds minus outputs (mV) |
+| Corner | Output CM (V) | Error against the bias cell's vcm, high / low start (mV) | Virtual grounds minus outputs (mV) |
 |---|---|---|---|
-| tt | 0.4486 | 49.3 | -1.7 |
-| ss_cold | 0.4050 | 25.5 | -13.9 |
-| ss_hot | 0.4715 | 92.2 | -3.4 |
-| ff_cold | 0.4451 | 25.7 | 0.9 |
-| ff_hot | 0.4926 | 73.5 | 3.2 |
+| tt | 0.4003 | 1.00 / 1.02 | -1.8 |
+| ss_cold | 0.3876 | 8.16 / 8.30 | -14.2 |
+| ss_hot | 0.3921 | 12.97 / 13.03 | -3.6 |
+| ff_cold | 0.4081 | -11.28 / -11.27 | 0.0 |
+| ff_hot | 0.4148 | -4.26 / -4.26 | 1.7 |
 
-Figures from the schematic, `signoff sim signoff/nanchop.toml cca_rails --corner C`. The errors are the CMFB's own offset against the vcm that the bias cell makes at that corner, not a failure to return. At ss_cold the virtual grounds are still 2.4 mV from their end value over the last 10 us, because the DC path settles them with a time constant near 50 us.
+Figures from the schematic, `signoff sim signoff/nanchop.toml cca_rails --corner C`. The first cut sat 25 to 92 mV from vcm. What is left is the CMFB's own offset. The bias cell's vcm is a third of vdd and moves 40 mV between the ss and ff corners, while the amplifier's offset moves the other way by about 24 mV, so the fixed fold sinks are trimmed to split the error between the two supply extremes. The input common mode at ss_cold stays under the 0.42 V tail headroom. At ss_cold the virtual grounds are still about 2.6 mV from their end value over the last 10 us, because the DC path settles them with a time constant near 50 us.

@@ -2,7 +2,7 @@
 
 ## What happened
 
-The new DC bench (cca_dc) holds the amplifier alone in DC feedback, inputs tied to the crossed outputs as through the DC path, and reads the open-loop gain as 1/(1 + A0) from a `tf` analysis. It then sweeps the differential output to ±0.5 V (0.40 ± 0.25 V a side) and reads Vds minus Vdsat (PSP's `vdss`) of every signal-path device. The first-cut amplifier misses both figures of the review at every corner:
+The DC bench (cca_dc) holds the amplifier alone in DC feedback, inputs tied to the crossed outputs as through the DC path, and reads the open-loop gain as 1/(1 + A0) from a 1 Hz AC point. It then sweeps the differential output to ±0.5 V (0.40 ± 0.25 V a side) and reads Vds minus Vdsat (PSP's `vdss`) of every signal-path device. The first-cut amplifier missed both figures of the review at every corner:
 
 | Corner | a0_db | sat_margin_mv | Device | Output CM (V) |
 |---|---|---|---|---|
@@ -12,25 +12,67 @@ The new DC bench (cca_dc) holds the amplifier alone in DC feedback, inputs tied 
 | ff_cold | 79.36 | -43.5 | MP2 | 0.445 |
 | ff_hot | 56.81 | -127.7 | MNC1 | 0.492 |
 
-Figures from the schematic, `signoff sim signoff/nanchop.toml cca_dc --corner C`. The review asks for 90 dB and 50 mV.
+Figures from the first-cut schematic, `signoff sim signoff/nanchop.toml cca_dc --corner C`. The review asks for 90 dB and 50 mV.
 
 ## Cause
 
-Estimated from the device operating points at tt, the gain splits into about 50 dB in the folded cascode and 20 to 25 dB in the output stage.
+About 50 dB came from the folded cascode and 20 to 25 dB from the output stage.
 
-- The output NMOS (MON, 10/0.5 um at 100 uA) has a large output conductance, so the second stage gives a gain below 20. At the low full-scale output (0.15 V) it also drops into triode, because the PMOS source above it is a fixed 100 uA at DC.
-- The fold node sees the output conductance of the CMFB sinks (MC), and the short NMOS cascode (L = 0.5 um) multiplies it by less than 20.
-- The stack under the first-stage output (MON's gate) has no room. MON's Vgs sets that node near 0.45 V, and the NMOS cascode and the fold sinks share it. At quiescent the top fold sources (MP) are already in triode, and at ff_hot the NMOS cascode is too, where the gain falls furthest.
-- The cascode bias vcn comes from an IR drop on rppd that grows with the bias current at hot corners, while MON's Vgs falls.
+- The output NMOS (MON, 10/0.5 um at 100 uA, driven from the first stage) had a large output conductance, so the second stage gave a gain near 20.
+- The fold node saw the CMFB sinks in triode (MC, Vdsat 0.24 V at 0.26 V) and a short NMOS cascode, 36 uS in all, and the cascode multiplied it by about 13.
+- MON's Vgs set the first-stage output near 0.45 V, so the NMOS cascode and the fold sinks had no room under it. The top fold sources (MP, W/L of 3 at 27 uA) were in triode at quiescent.
+- The CMFB offset came from ratio errors in its mirror (diode MCD1 at a different Vds and finger width from MC).
 
-The CMFB's own offset (output common mode 0.449 V at tt and 0.492 V at ff_hot in the table) comes mostly from ratio errors in its mirror. The CMFB diode (MCD1) sits at a Vds near 0.39 V and the sinks it drives (MC) near 0.25 V, and the two use different finger widths, so the sink current falls short of the drawn ratio. With a CMFB transconductance of about 40 uS, a few microamps of error become tens of millivolts.
+## Fix
 
-## Direction
+The amplifier keeps its family (PMOS folded cascode, common-centroid input quad, class-AB Miller output, continuous-time CMFB) with these changes:
 
-A study on scratch copies of the netlist (not in the repository) showed what helps and what does not:
+- The first stage drives the output PMOS (MOP, 40/1 um in strong inversion). The first-stage output x1 then sits a PMOS Vsg below vdd, between the two fold stacks, at 0.52 to 0.75 V over the corners.
+- The output NMOS (MON, 96/1.5 um, about 80 uA) is biased from vbn through rhigh and coupled to x1 by a 0.94 pF MIM for push-pull.
+- The NMOS cascode (MNC, 24/1 um) is regulated. A booster NMOS (MB4, 6/2 um at 5 uA from MB3) senses the fold node and drives the cascode gate, and its Vgs sets the fold node near 0.3 V. This replaces the IR-drop cascode bias.
+- Every vbn mirror is 3 um long, the CMFB sinks are 3 times the diode in equal 15 um fingers, and the top sources are 2.5 times their reference in equal 12 um fingers, wide for a low Vdsat. The fixed fold sinks are 21 um against the 20 um reference, which centres the output common mode on vcm.
+- A 7.8k nulling resistor in series with each 0.6 pF Miller capacitor moves the zero into the left half-plane. The CMFB degeneration is 22k.
 
-- Matching finger widths in every mirror (MCD1 against MC, MB8 against MP, MB2 against MN) and a cascode on the CMFB diode at the fold node's Vds moved the output common mode much closer to VCM_CCA at every corner.
-- Driving the output PMOS directly from the first stage and biasing the output NMOS as an AC-coupled source frees the fold stack (the first-stage output then sits a PMOS Vsg below vdd), but the gain does not reach 90 dB, because the output NMOS's conductance still sets the second stage.
-- 90 dB at ff_hot with 50 mV of margin at 0.15 V needs more than sizing: a gain-boosted (regulated) cascode on the fold node, or an output stage whose DC current falls at the low output, so that the output device can be long.
+| Corner | a0_db | sat_margin_mv | Device | Least other device (mV) | Output CM (V) | Amplifier current (uA) |
+|---|---|---|---|---|---|---|
+| tt | 99.71 | 15.5 | MON1 | MP1 84.8 | 0.4004 | 459.9 |
+| ss_cold | 102.22 | 39.8 | MON1 | MP1 56.6 | 0.3885 | 281.5 |
+| ss_hot | 98.07 | -18.2 | MON1 | MNC1 36.8 | 0.3924 | 485.2 |
+| ff_cold | 100.40 | 51.8 | MON1 | MP1 80.2 | 0.4081 | 420.5 |
+| ff_hot | 95.75 | -8.9 | MON1 | MPC1 46.2 | 0.4147 | 708.0 |
 
-None of this is in the schematic yet, so DR-14 stays open.
+Figures from the schematic, `signoff sim signoff/nanchop.toml cca_dc --corner C`. The bench now also checks the boosters and their loads (MB3, MB3B, MB4, MB4B).
+
+The loop, bandwidth and noise stay within their rows:
+
+| Corner | dm_margin_deg, reset open / closed | cm_margin_deg | f3db_mhz | density_nv |
+|---|---|---|---|---|
+| tt | 95.00 / 87.12 | 58.53 | 11.02 | 19.34 |
+| ss_cold | 95.79 / 89.99 | 63.17 | 9.28 | 16.92 |
+| ss_hot | 96.67 / 89.13 | 60.16 | 9.29 | 21.13 |
+| ff_cold | 93.33 / 84.78 | 55.80 | 13.29 | 17.21 |
+| ff_hot | 93.62 / 82.82 | 51.65 | 13.75 | 21.39 |
+
+Figures from the schematic, benches/cca_loop.sp, benches/cca_ac.sp and benches/cca_noise.sp through benches/settled.py with `signoff sim` at each corner, in a scratch configuration that adds chopper_n to the cells of the three benches (the core instantiates it). The core still settles: `signoff sim signoff/nanchop.toml cca_settle --corner tt` gives settle_us = 10.16 (schematic).
+
+## What is still short
+
+The gain is met at every corner. The saturation margin is not.
+
+The least margin is the output NMOS at the low full-scale output (0.15 V). PSP's Vdsat does not fall below a floor of about four thermal voltages, however weakly the device is inverted. A single 100/1 um NMOS at Vds = 0.15 V (tt models, operating-point sweep of Vgs) gives a Vdsat of 0.109 V at 27 C and 0.128 V at 85 C at currents from 1 to 50 uA. So any device that pulls a 0.15 V output to vss has at most 41 mV of margin at 27 C and 22 mV at 85 C, and the 50 mV row cannot be met at the warm corners by sizing. It needs either a smaller full-scale swing or a margin row that follows the device's Vdsat floor, and the review must decide which.
+
+The other devices miss 50 mV at ss_hot (MNC1, 36.8 mV) and ff_hot (MPC1, 46.2 mV). x1 follows the output PMOS's Vsg, so it is low at ss_hot and high at ff_hot, and one fixed pair of cascode biases cannot centre both stacks on it.
+
+## Attempts that failed
+
+Each line is one `cca_dc` run (or the bench named) on a scratch netlist at the corner given.
+
+| Attempt | Corner | Figure | Why |
+|---|---|---|---|
+| Original topology, fold sinks 1.5 um and wider, MNC 1 um, MON 40/1 um | tt | a0_db 60.24, sat -155.7 mV, output CM 0.292 V | the longer MON has a lower Vgs, so x1 fell to 0.34 V and MNC went into triode |
+| First stage drives MOP, plain cascode, MON 100/1.5 um | tt | a0_db 72.48, output CM 0.289 V | 1.5 um vbn mirrors at unequal Vds put 37 uA instead of 30 uA in the top sources |
+| Same with 3 um vbn mirrors and 2 um CMFB sinks | tt | a0_db 74.67 | the fold node still saw 36 uS and the plain cascode gave only 24 |
+| Regulated cascode, MON 200/3 um, no nulling resistor | tt | dm_margin_reset_deg 67.1 (cca_loop) | MON's 5 pF gate left the coupling cap almost no push-pull, so the output pole came in |
+| Output PMOS 60/1 um | ff_hot | MPC1 and MC1 in triode at quiescent | x1 rose to 0.755 V and the booster's Vgs put the fold node at 0.194 V |
+| CMFB degeneration 15k | ff_hot | cm_margin_deg 42.95 (cca_loop) | twice the CMFB gain put the whole common-mode loop's crossover past 18 MHz |
+| Miller cap 0.79 pF with 6k, MON 160/3 um | ss_cold | f3db_mhz 7.41 (cca_ac) | the nulling resistor over-damped the loop, and the weak push-pull kept the Miller cap large |
