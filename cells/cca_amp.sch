@@ -33,13 +33,13 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {5 uA booster load} 1140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MB4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MB4 l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {booster, its Vgs sets the fold node near 0.3 V} 1440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB4B l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster, its Vgs sets the fold node between the MC floor at ff_hot and the MNC floor at ss_hot} 1440 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MB4B l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -56,16 +56,16 @@ C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 330 0 1 {name=l35 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {cascode replica at the cascode current density} -60 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB2 w=0.5u l=39u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB2 w=0.5u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 330 0 1 {name=l38 sig_type=std_logic lab=vcpr}
-T {25k leaves the top sources 0.25 V} 240 350 0 0 0.15 0.15 {}
+T {18k leaves the top sources 0.18 V at tt and MPC its room at ff_hot} 240 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MB9 l=3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l39 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 580 300 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 330 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MB8 l=2u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MB8 l=2u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l44 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 920 330 0 1 {name=l45 sig_type=std_logic lab=vbp2}
@@ -171,13 +171,13 @@ C {lab_pin.sym} 1820 870 0 1 {name=l119 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1780 900 0 0 {name=l120 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 930 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 900 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MC1 l=2u w=45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MC1 l=2u w=60u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 1 {name=l123 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 2080 900 0 0 {name=l124 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 2120 930 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 900 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {CMFB sink, 3 x MCD1 in equal 15 um fingers} 2040 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MC2 l=2u w=45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink, 3 x MCD1 in equal 20 um fingers, wide for 50 mV at ff_hot} 2040 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MC2 l=2u w=60u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l127 sig_type=std_logic lab=f2}
 C {lab_pin.sym} -20 1200 0 0 {name=l128 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 20 1230 0 1 {name=l129 sig_type=std_logic lab=vss}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 620 1170 0 1 {name=l135 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 1200 0 0 {name=l136 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 620 1230 0 1 {name=l137 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 620 1200 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP1 l=2u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MP1 l=2u w=180u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1200 0 0 {name=l140 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 920 1230 0 1 {name=l141 sig_type=std_logic lab=pc1}
 C {lab_pin.sym} 920 1200 0 1 {name=l142 sig_type=std_logic lab=vdd}
 T {2.5 x MB8, 30 uA top source, wide for a low Vdsat} 840 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP2 l=2u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP2 l=2u w=180u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l144 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 1220 1230 0 1 {name=l145 sig_type=std_logic lab=pc2}
@@ -303,13 +303,13 @@ C {lab_pin.sym} 920 2070 0 1 {name=l209 sig_type=std_logic lab=cs2}
 C {lab_pin.sym} 880 2100 0 0 {name=l210 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 2130 0 1 {name=l211 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 920 2100 0 1 {name=l212 sig_type=std_logic lab=cs2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MCD1 l=2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MCD1 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 1 {name=l213 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 1180 2100 0 0 {name=l214 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 1220 2130 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2100 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {CMFB diode, finger width of MC} 1140 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MCD2 l=2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MCD2 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2070 0 1 {name=l217 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 1480 2100 0 0 {name=l218 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 1520 2130 0 1 {name=l219 sig_type=std_logic lab=vss}
