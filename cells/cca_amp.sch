@@ -59,7 +59,7 @@ T {cascode replica at the cascode current density} -60 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB2 w=0.5u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 330 0 1 {name=l38 sig_type=std_logic lab=vcpr}
-T {18k leaves the top sources 0.18 V at tt and MPC its room at ff_hot} 240 350 0 0 0.15 0.15 {}
+T {19k leaves the top sources 0.18 V at tt and MPC its room at ff_hot} 240 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MB9 l=3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l39 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 580 300 0 0 {name=l40 sig_type=std_logic lab=vbn}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 320 1170 0 1 {name=l131 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 280 1200 0 0 {name=l132 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 320 1230 0 1 {name=l133 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 320 1200 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {regulated cascode, gate driven by MB4} 240 1250 0 0 0.15 0.15 {}
+T {regulated cascode, gate driven by MB4, wide for a low Vdsat at ss_hot} 240 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MNC2 l=1u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l135 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 1200 0 0 {name=l136 sig_type=std_logic lab=gb2}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 2120 1170 0 1 {name=l155 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 2080 1200 0 0 {name=l156 sig_type=std_logic lab=ng1}
 C {lab_pin.sym} 2120 1230 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1200 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {about 8 x MB2, 80 uA, wide for the lowest Vdsat at the 0.15 V output} 2040 1250 0 0 0.15 0.15 {}
+T {9.6 x MB2 by W/L, about 80 uA, wide for the lowest Vdsat at the 0.15 V output} 2040 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MON2 l=1.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l159 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 1500 0 0 {name=l160 sig_type=std_logic lab=ng2}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1800 1530 0 1 {name=l178 sig_type=std_logic lab=x2}
 C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CC1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1470 0 1 {name=l179 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2100 1530 0 1 {name=l180 sig_type=std_logic lab=zc1}
-T {Miller cap, top plate on the high-impedance node} 2040 1550 0 0 0.15 0.15 {}
+T {0.6 pF Miller cap for 9 MHz closed-loop bandwidth at ss_cold, top plate on the high-impedance node} 2040 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZ1 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l181 sig_type=std_logic lab=zc1}
 C {lab_pin.sym} 0 1830 0 1 {name=l182 sig_type=std_logic lab=dp}
