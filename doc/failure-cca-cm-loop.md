@@ -20,13 +20,13 @@ The CMFB degeneration (RCD) went from 20k to 30k in the first cut, which brought
 
 | Corner | cm_margin_deg | cm_unity_mhz | cm_margin_reset_deg | cm_factor_error_pct |
 |---|---|---|---|---|
-| tt | 58.53 | 16.39 | 58.74 | 0.30 |
-| ss_cold | 63.17 | 14.90 | 63.34 | 0.27 |
-| ss_hot | 60.16 | 14.72 | 60.38 | 0.22 |
-| ff_cold | 55.80 | 18.85 | 56.02 | 0.22 |
-| ff_hot | 51.65 | 18.36 | 51.95 | 0.25 |
+| tt | 55.62 | 16.09 | 55.83 | 0.25 |
+| ss_cold | 60.42 | 14.68 | 60.59 | 0.22 |
+| ss_hot | 57.23 | 14.43 | 57.46 | 0.22 |
+| ff_cold | 52.86 | 18.52 | 53.08 | 0.30 |
+| ff_hot | 48.62 | 17.98 | 48.92 | 0.27 |
 
-The whole loop's gain at 10 Hz is now 8,760 (ff_hot) to 20,400 (ss_cold), so the CMFB overpowers the positive loop through the DC path there. Held at its gate, the loop left through the DC path is strongly positive (Theld from -406 to -1,290, larger than before because the amplifier's gain is), which is why the gate break alone (Tgate from -14 to -27) is negative at low frequency and has no margin.
+The whole loop's gain at 10 Hz is now 9,280 (ff_hot) to 20,600 (ss_cold), so the CMFB overpowers the positive loop through the DC path there. Held at its gate, the loop left through the DC path is strongly positive (Theld from -429 to -1,300, larger than in the first cut with the higher amplifier gain), which is why the gate break alone (Tgate from -14 to -27) is negative at low frequency and has no margin.
 
 Figures from the schematic, benches/cca_loop.sp with its post script through `signoff sim` at each corner, DC path closed. The configuration's own cca_loop entry does not list chopper_n among its cells, which the core now instantiates, so these runs use a scratch configuration that includes signoff/nanchop.toml and adds chopper_n to the same command.
 
@@ -36,10 +36,10 @@ cca_rails starts one copy of the loaded core with its outputs and virtual ground
 
 | Corner | Output CM (V) | Error against the bias cell's vcm, high / low start (mV) | Virtual grounds minus outputs (mV) |
 |---|---|---|---|
-| tt | 0.4003 | 1.00 / 1.02 | -1.8 |
-| ss_cold | 0.3876 | 8.16 / 8.30 | -14.2 |
-| ss_hot | 0.3921 | 12.97 / 13.03 | -3.6 |
-| ff_cold | 0.4081 | -11.28 / -11.27 | 0.0 |
-| ff_hot | 0.4148 | -4.26 / -4.26 | 1.7 |
+| tt | 0.4010 | 1.69 / 1.71 | -1.8 |
+| ss_cold | 0.3881 | 8.62 / 8.76 | -14.2 |
+| ss_hot | 0.3926 | 13.46 / 13.52 | -3.6 |
+| ff_cold | 0.4090 | -10.38 / -10.37 | 0.0 |
+| ff_hot | 0.4161 | -2.93 / -2.93 | 1.6 |
 
-Figures from the schematic, `signoff sim signoff/nanchop.toml cca_rails --corner C`. The first cut sat 25 to 92 mV from vcm. What is left is the CMFB's own offset. The bias cell's vcm is a third of vdd and moves 40 mV between the ss and ff corners, while the amplifier's offset moves the other way by about 24 mV, so the fixed fold sinks are trimmed to split the error between the two supply extremes. The input common mode at ss_cold stays under the 0.42 V tail headroom. At ss_cold the virtual grounds are still about 2.6 mV from their end value over the last 10 us, because the DC path settles them with a time constant near 50 us.
+Figures from the schematic, `signoff sim signoff/nanchop.toml cca_rails --corner C`. The first cut sat 25 to 92 mV from vcm. What is left is the CMFB's own offset. The bias cell's vcm is a third of vdd and moves 40 mV between the ss and ff corners, while the output common mode follows it by only about half, so the fixed fold sinks are trimmed to split the error between the two supply extremes. The input common mode at ss_cold stays under the 0.42 V tail headroom. At ss_cold the virtual grounds are still about 2.5 mV from their end value over the last 10 us, because the DC path settles them with a time constant near 50 us.
