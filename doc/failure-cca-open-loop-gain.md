@@ -61,7 +61,7 @@ The gain is met at every corner. The saturation margin is met by every device ex
 
 The least margin is the output NMOS at the low full-scale output (0.15 V). PSP's Vdsat does not fall below a floor of about four thermal voltages, however weakly the device is inverted. A single 100/1 um NMOS at Vds = 0.15 V (tt models, operating-point sweep of Vgs) gives a Vdsat of 0.109 V at 27 C and 0.128 V at 85 C at currents from 1 to 50 uA. So any device that pulls a 0.15 V output to vss has at most 41 mV of margin at 27 C and 22 mV at 85 C, and the 50 mV row cannot be met at the warm corners by sizing. It needs either a smaller full-scale swing or a margin row that follows the device's Vdsat floor, and the review must decide which.
 
-Every other device keeps 50 mV, but only just at ss_hot (MNC1) and ff_hot (MC1). x1 follows the output PMOS's Vsg, so it is low at ss_hot and high at ff_hot, and the booster's Vgs puts the fold node low at ff_hot, where the CMFB sinks carry the most current. The booster's width (7 um) and the top-source drop (RB2, 18k) are set between those two ends.
+Every other device keeps 50 mV, but only just at ss_hot (MNC1) and ff_hot (MC1). x1 follows the output PMOS's Vsg, so it is low at ss_hot and high at ff_hot, and the booster's Vgs puts the fold node low at ff_hot, where the CMFB sinks carry the most current. The booster's width (7 um) and the top-source drop (RB2, 19k) are set between those two ends.
 
 ## Attempts that failed
 
@@ -74,6 +74,6 @@ Each line is one `cca_dc` run (or the bench named) on a scratch netlist at the c
 | Same with 3 um vbn mirrors and 2 um CMFB sinks | tt | a0_db 74.67 | the fold node still saw 36 uS and the plain cascode gave only 24 |
 | Regulated cascode, MON 200/3 um, no nulling resistor | tt | dm_margin_reset_deg 67.1 (cca_loop) | MON's 5 pF gate left the coupling cap almost no push-pull, so the output pole came in |
 | Output PMOS 60/1 um | ff_hot | MPC1 and MC1 in triode at quiescent | x1 rose to 0.755 V and the booster's Vgs put the fold node at 0.194 V |
-| Booster 6 um and 8 um wide, top-source drop 18k | ss_hot, ff_hot | MNC1 36 mV (6 um, ss_hot), MC1 37 mV (8 um, ff_hot) | the fold node moves about 15 mV per step of the booster's width |
+| Booster 6 um and 8 um wide, top-source drop 18k (RB2 35 um) | ss_hot, ff_hot | MNC1 36 mV (6 um, ss_hot), MC1 37 mV (8 um, ff_hot) | the fold node moves about 15 mV per step of the booster's width |
 | CMFB degeneration 15k | ff_hot | cm_margin_deg 42.95 (cca_loop) | twice the CMFB gain put the whole common-mode loop's crossover past 18 MHz |
 | Miller cap 0.79 pF with 6k, MON 160/3 um | ss_cold | f3db_mhz 7.41 (cca_ac) | the nulling resistor over-damped the loop, and the weak push-pull kept the Miller cap large |
