@@ -40,6 +40,11 @@ Xload_valid valid_load valid vddbench 0 sg13g2_buf_1
 * Between clock edges the step is held by TMAX alone, so a longer TMAX saves
 * about half the time points. The truncation error still sets the step at
 * every edge.
+* At the default chgtol the macro stopped with 'timestep too small' at the start
+* of a ph1 ramp at some corners and inputs (8.40 us at tt and +40 mV with the
+* regulated-cascode amplifier). A tenfold tighter charge tolerance ran through
+* there at about 1.35 times the time points (doc/failure-conversion-timestep.md).
+.option chgtol=1e-15
 .tran 1n 71u 0 10n
 
 .control
