@@ -36,10 +36,9 @@ that covers the case and says whether it has run.
      - A bare reset switch across Cfb makes the feedback factor unity and the
        Miller loop unstable during reset.
      - blocks settling
-     - Each reset switch is in series with 0.5 MOhm of rhigh.
-     - cca_loop prints the margins with the reset closed: 79.3 to 80.8 deg
-       differential at tt, ss_hot, ff_cold and ff_hot. The common-mode margin
-       is not measured yet and ss_cold has no operating point.
+     - Each reset switch is in series with rhigh, now 0.2 MOhm (DR-18).
+     - cca_loop prints the margins with the reset closed: 82.8 to 90.0 deg
+       differential at all five corners (regulated-cascode amplifier).
    * - DR-4
      - A 0.60 V reference common mode against the CCA's 0.40 V moves 200 fC a
        cycle into Ci1 and turns off OTA1's PMOS half.
@@ -80,8 +79,9 @@ that covers the case and says whether it has run.
      - degrades gain drift and noise
      - Band designed for 8 MHz at ss_cold with no ceiling, rppd bias resistor,
        12 nV/rtHz spot noise.
-     - cca_ac: 8.03 to 11.6 MHz at tt, ss_hot, ff_cold and ff_hot. ss_cold has
-       no operating point yet. Model inband_noise not built.
+     - cca_ac: 9.29 MHz at ss_cold to 13.77 MHz at ff_hot. cca_noise: 17.3 to
+       21.8 nV/rtHz, above the 12 aimed at and under the 30 of the row. Model
+       inband_noise not built.
    * - DR-10
      - CI time was underestimated.
      - degrades the CI aim
@@ -92,31 +92,92 @@ that covers the case and says whether it has run.
    * - DR-11
      - A narrow segment leaks only about 1 nS during its 2 ns closure.
      - degrades droop
-     - Segment width chosen from a simulated transient.
-     - cca_gain prints the leak in nS. Under chgtol 1e-13 it read 11.7 at tt,
-       4.4 at the ss corners, 6.7 and 7.6 at the ff corners. With the default
-       chgtol the last CI read 6.74 at tt. The other corners were not reached
-       within the bench's time limit. Still open.
+     - Segment of a 2.75 um strip, with 20 and 60 um devices at each end
+       around twelve of 152.4 um, switch 1u NMOS and 6u PMOS.
+     - cca_gain prints the leak as the conduction of the held path (DR-15):
+       6.125 nS at tt, 5.76 to 6.88 nS over the corners.
+   * - DR-12
+     - The CCA had a second state with the pair cut off at ss_hot, and its
+       common-mode return ratio at the CMFB gate was negative below 30 kHz,
+       so no common-mode margin could be measured.
+     - blocks cca_cm_margin
+     - The fold sinks are weaker than the fold sources, so the outputs come
+       back with the pair off. cca_amp has separate pins for the output-stage
+       drains and the driven outputs, and cca_loop breaks the whole
+       common-mode loop there (doc/failure-cca-cm-loop.md).
+     - cca_loop: cm margin 48.6 to 60.4 deg at the five corners, with the
+       cross-check 1 + T = (1 + Tgate)(1 + Theld) within 0.2%. cca_rails
+       returns to the same output common mode from vdd and from vss at every
+       corner, 1.7 to 13.5 mV from the bias cell's vcm.
+   * - DR-13
+     - No DC operating point at ss_cold with the DC path closed.
+     - blocks cca_noise, cca_bandwidth, cca_dm_margin
+     - cca_ac, cca_noise, cca_loop and cca_dc start from the last point of a
+       400 us settling transient of the same circuit (benches/settled.py) and
+       fail if their operating point is more than 10 mV from it.
+     - All four run at ss_cold; the largest difference printed is 0.4 mV.
+       int1_loop and int2_loop still converge through the transient fallback
+       (their capacitor-only nodes moved up to 300 mV from the transient).
+   * - DR-14
+     - The closed-loop gain fell 2.45% at ff_hot with the open-loop gain.
+     - blocks cca_gain_drift
+     - Regulated NMOS fold cascode, the first stage driving the output PMOS,
+       the output NMOS AC-coupled (doc/failure-cca-open-loop-gain.md).
+     - cca_dc: a0_db 96.2 to 102.3 at the five corners (own row). The
+       saturation margin is met except by the output NMOS at the 0.15 V low
+       output (16.2 mV at tt, -17.7 at ss_hot, -7.5 at ff_hot), which PSP's
+       Vdsat floor bounds; listed in signoff/pending. cca_gain_drift -0.013%
+       at ss_hot and -0.014% at ff_hot.
+   * - DR-15
+     - The leak spread from 4.4 to 11.7 nS, and a single decay toward a fixed
+       end was biased by the charge injected at each closure.
+     - blocks cca_gain_drift
+     - Leak measured as the conduction of the path held 0.1 V either side of
+       its far end, the two signs giving the leak and the charge apart
+       (doc/failure-cca-leak-measure.md). The first cut's 6.74 nS was
+       injection: its two-sign decay gave -0.95 nS.
+     - cca_gain: 6.125 nS at tt, within 0.76 nS of it at every corner and
+       within 1.25 nS at the crossed corners (doc/crossed-corners.md).
    * - DR-16
      - The conversion took 54 min a polarity, so CI could not hold it at five
        corners.
      - blocks every conversion row in CI
-     - The sequencer's XSPICE devices had made ngspice run with trtol 1, so
-       xtrtol is set to the configuration's trtol. The conversion's TMAX is
-       10 ns, because between clock edges TMAX alone held the step.
-     - Profile of the time points in doc/simulation-profile.md: 1,538 points
-       a microsecond before, 666 now, 28.6 min at tt. CI took 6347 s. The
-       18 min target and the CPU-minute table of every CI job are not done
-       yet.
+     - xtrtol set to the configuration's trtol, conversion TMAX 10 ns, gain
+       records of 30 us after the 100 us comparison (doc/gain-record-length.md),
+       two gain records at a time.
+     - doc/simulation-profile.md: 613 points a microsecond, of which about
+       287 come from the 16 edge instants of each chop period. The 18 min
+       target is not reached (27.6 min at ss_cold, alone). doc/ci-budget.md
+       has the CPU minutes of every CI job.
+   * - DR-17
+     - CHI's PMOS halves never conduct at a 0 V input common mode.
+     - degrades offset and simulation cost
+     - NMOS-only input chopper (chopper_n).
+     - cca_offset in CI (20 samples at tt).
+   * - DR-18
+     - With 0.5 MOhm the virtual grounds are 35 mV low at release at ss_cold,
+       and the net charge of each DC-path closure shifts the common mode.
+     - degrades ss_cold headroom
+     - Reset resistor 0.2 MOhm.
+     - cca_settle prints the gap at release: -17.6 mV at ss_cold and +10.4 mV
+       at ff_hot, because the closed DC path's own capacitance charges slowly
+       (doc/failure-cca-reset-cm.md). The charge per closure shifts the common
+       mode by -144 to +91 mV (-7.3 at tt) against 10 mV
+       (doc/failure-cca-dc-path-charge.md). Both open.
+   * - DR-19
+     - At 60 deg about 1% of the ph1 kick is left at sampling.
+     - degrades gain drift at ss_cold
+     - Differential loop designed for 75 deg.
+     - cca_loop: 93.3 to 96.7 deg with the reset open, 82.8 to 90.0 with it
+       closed, at the five corners.
    * - DR-20
      - The conversion stopped with 'timestep too small' on a ph1 edge.
      - blocks conversion_typical and the main command
-     - chgtol back at its default. At 1e-13 the stack nodes of kit cells
-       drifted past the rails (1.57 V and -1.22 V at tt) and Newton then
-       failed at a later edge (doc/failure-conversion-timestep.md).
-     - In CI the conversion completed at tt, ss_cold and ss_hot (both
-       polarities) and at ff_cold -40 mV. It still stops at ff_hot -40 mV
-       (39.65 us) and ff_cold +40 mV (12.31 us), so DR-20 stays open there.
+     - chgtol back at its default in the configuration. The stops that remain
+       land at the start of a ph1 source ramp, and the conversion deck runs
+       with chgtol 1e-15, which ran through the one at 8.40 us at tt
+       (doc/failure-conversion-timestep.md). The cause is not found.
+     - The conversion at both polarities and every corner in CI.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

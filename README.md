@@ -10,7 +10,7 @@ Nanchop is a power-gated shunt-readout macro for IHP SG13G2 at 1.2 V (1.14 to 1.
  bias (beta multiplier, start-up, vcm, vcmo) ─ all blocks   sequencer ─ bias_en, run, resets, valid
 ```
 
-The CCA's DC path across each Cfb is a chain of short rhigh devices closed for 2 ns once per chop period, in alternating chop halves. During reset the input chopper holds both Cin plates on inn, and each Cfb is shorted through 0.5 MOhm of rhigh. In power-down the CCA outputs, and through the reset path its virtual grounds, are pulled to vss.
+The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose first stage drives the class-AB output's PMOS, and a continuous-time CMFB. The DC path across each Cfb is six segments of short rhigh devices (a 2.75 um strip) closed for 2 ns once per chop period, in alternating chop halves. The input chopper has NMOS switches only, because the input common mode is 0 V. During reset it holds both Cin plates on inn, and each Cfb is shorted through 0.2 MOhm of rhigh. In power-down the CCA outputs, and through the reset path its virtual grounds, are pulled to vss.
 
 ## Results
 
@@ -75,10 +75,10 @@ enable is the only reset of the sequencer. It must be held low until vdd is with
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells: cca_amp, chopper, rseg, ota, strongarm, bias |
+| cells/ | xschem leaf cells: cca_amp, chopper, chopper_n, rseg, ota, strongarm, bias |
 | spice/ | hand-written levels: dc_path, cca_core, integrator, modulator, sequencer, nanchop |
 | rtl/ | the wake-up sequencer in SystemVerilog and its single-vector wrapper for d_cosim |
 | benches/ | ngspice testbenches, one for each row, and their post-processing scripts |
-| meas/, tests/ | measurement code and its unit tests |
+| meas/, tests/ | measurement code and its unit tests; tests/faults holds the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, and a note for each design failure met |
+| doc/ | design review, a note for each design failure met, the simulation profile, the CI budget, the gain record length and the crossed corners |

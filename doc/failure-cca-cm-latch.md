@@ -12,8 +12,8 @@ In the product, power-down pulls the outputs and virtual grounds to vss, so the 
 
 ## Fix
 
-The fixed fold sinks must be clearly weaker than the fold sources, so that with the pair off and the CMFB at its limit the cascode nodes rise. In a scratch copy of the amplifier, MN1 and MN2 at 4 um (about 13 uA) with MC1 and MC2 at 14.6 um (the CMFB diode keeps about 20 uA at balance) give the normal operating point at ss_hot, with differential margins of 85.2 degrees (normal) and 80.8 degrees (reset) at 7.1 MHz. The amplifier's cell (cells/cca_amp.sch) carries the change, which has not been made yet. The noise, gain and CMFB margin must be rerun after it.
+The fixed fold sinks must be clearly weaker than the fold sources, so that with the pair off and the CMFB at its limit the cascode nodes rise. In a scratch copy of the amplifier, MN1 and MN2 at 4 um (about 13 uA) with MC1 and MC2 at 14.6 um (the CMFB diode keeps about 20 uA at balance) give the normal operating point at ss_hot, with differential margins of 85.2 degrees (normal) and 80.8 degrees (reset) at 7.1 MHz. The first cut's cell took this change. The regulated-cascode amplifier that replaced it has its own sizes (doc/failure-cca-open-loop-gain.md), and cca_rails shows that it keeps one operating point: started with its outputs and virtual grounds at vdd (pair cut off) or at vss, the loaded core ends at the same output common mode at every corner.
 
 ## Still open
 
-The common-mode return ratio at the CMFB gate stays negative below about 30 kHz, at tt (-16 at 1 kHz) and with the fold change at ss_hot (-10). This is the same positive loop seen as a small signal. With the CMFB broken, the loop from the outputs through the DC path, the virtual grounds and the input pair back to the outputs has a gain above one, so the plant seen from the CMFB gate has a right-half-plane pole. The closed loop is stable (one counterclockwise encirclement of -1, and the transient testbenches settle), but a phase margin is not defined for such a return ratio, so cm_margin_deg and cm_margin_reset_deg are not reported. A tail four times longer at the same W/L did not reduce it (-15 at 1 kHz), so the pair's sensitivity to its input common mode has a cause beyond the tail's output conductance, which must be found before the loop can be removed.
+The common-mode return ratio at the CMFB gate is negative at low frequency, because held at its gate the loop left through the DC path and the pair is positive. That is the expected reading of a break inside a plant with a positive local loop, not a second state. The margin is now taken on the whole common-mode loop, broken inside cca_amp at its output node (doc/failure-cca-cm-loop.md).

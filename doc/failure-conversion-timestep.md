@@ -43,8 +43,20 @@ Changing the clock edges or replacing the co-simulated sequencer moves the stop,
 
 Only the sequencer sees ph1 through an XSPICE bridge, and d_cosim, which cannot undo a step of Icarus, truncates the analog step whenever its output lags. We therefore suspect the event handling around the co-simulated sequencer at a ph1 breakpoint, but we have not shown it: the stops are rare (one rising ph1 edge in several hundred), and any change to the deck moves the whole run, so a run that passes proves little. The sequencer's own activity at those edges is not the trigger, because an RTL that writes each release once, which changes no output, stops at the same instant. The PWL sequencer is not the product and is not used.
 
+## Charge tolerance in the conversion deck
+
+With the regulated-cascode amplifier and the short-ended DC path in place, the conversion at tt and +40 mV, run as `make conversion` runs it, stopped at 8.40112 us, again at the start of a rising ph1 ramp (the 21st), with 5,134 accepted points. We ran three copies of the deck to 12 us at tt and +40 mV (`signoff sim` of a scratch configuration, schematic):
+
+| Copy | Result | Accepted points |
+|---|---|---|
+| the deck as it was | stopped at 8.40112 us, as before | 5,134 |
+| adc_bridge delays of 1 ns instead of 100 ps at the sequencer's inputs | stopped at 8.40112 us, 'cause unrecorded' | |
+| chgtol 1e-15 | passed 12 us | 9,987 |
+
+The bridge delay moves the sequencer's input events well away from the ramp and changes nothing, which speaks against the event handling as the trigger. The stop message without a node ('cause unrecorded') points to the truncation-error test rather than Newton, and a tighter charge tolerance carried the run through, as it had carried ff_hot -40 mV before. The conversion deck now sets chgtol 1e-15 for itself, at about 1.35 times the points (832 a microsecond against 611 to the stop), and the rest of the configuration keeps the default. This avoids the stop without explaining it, so it stays on signoff/pending (conversion_timestep) until the cause is found.
+
 ## Status
 
-The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but three of the five conversions run with them stopped, tt +40 mV among them, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too, but both only move the trajectory and neither is kept.
+The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but three of the five conversions run with them stopped, tt +40 mV among them, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too. The conversion deck now keeps chgtol 1e-15 (above); trap is not used.
 
 The tt +40 mV run with the bench clocks behind 400 Ohm reaches its stop in 5.3 minutes and stops there every time, so it is the bench for the next step: log the d_cosim and bridge events and every rejected step over the last nanoseconds before 15.43 us, and find which step is sent back and why.
