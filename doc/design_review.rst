@@ -147,20 +147,22 @@ that covers the case and says whether it has run.
        two gain records at a time.
      - doc/simulation-profile.md: 613 points a microsecond, of which about
        287 come from the 16 edge instants of each chop period. The 18 min
-       target is not reached (27.6 min at ss_cold, alone). doc/ci-budget.md
-       has the CPU minutes of every CI job.
+       target is not reached (27.6 min at ss_cold alone, 41 to 46 min a run
+       in CI with chgtol 1e-15). The last CI run took 4525 s and about 675
+       process minutes (doc/ci-budget.md).
    * - DR-17
      - CHI's PMOS halves never conduct at a 0 V input common mode.
      - degrades offset and simulation cost
      - NMOS-only input chopper (chopper_n).
-     - cca_offset in CI (20 samples at tt).
+     - cca_offset in CI, 20 samples at tt: -2.42 to +1.76 uV (mean -3 sigma
+       to mean +3 sigma).
    * - DR-18
      - With 0.5 MOhm the virtual grounds are 35 mV low at release at ss_cold,
        and the net charge of each DC-path closure shifts the common mode.
      - degrades ss_cold headroom
      - Reset resistor 0.2 MOhm.
-     - cca_settle prints the gap at release: -17.6 mV at ss_cold and +10.4 mV
-       at ff_hot, because the closed DC path's own capacitance charges slowly
+     - cca_settle prints the gap at release: -10.1 mV at ss_cold and +7.3 mV
+       at ff_hot in CI, because the closed DC path's own capacitance charges slowly
        (doc/failure-cca-reset-cm.md). The charge per closure shifts the common
        mode by -144 to +91 mV (-7.3 at tt) against 10 mV
        (doc/failure-cca-dc-path-charge.md). Both open.
@@ -177,7 +179,9 @@ that covers the case and says whether it has run.
        land at the start of a ph1 source ramp, and the conversion deck runs
        with chgtol 1e-15, which ran through the one at 8.40 us at tt
        (doc/failure-conversion-timestep.md). The cause is not found.
-     - The conversion at both polarities and every corner in CI.
+     - The last CI run completed 8 of 10 conversions, tt among them, within
+       0.098 to 0.391%. ss_cold -40 mV and ss_hot +40 mV stopped at 7.04 and
+       6.64 us, away from the ph1 ramps, so DR-20 stays open.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

@@ -23,6 +23,23 @@ The CI columns come from the last clean-clone CI run (`bash .ci/run`, 6347 s of 
 
 Counted this way the CI run used about 1,000 CPU minutes, over the 960 ceiling. The gain command alone took 549, because at four corners it ran into its 60-minute limit with two records still running, and the conversion took 283.
 
+## Last CI run
+
+The clean-clone CI run after the second design review's repairs (`bash .ci/run`, 4525 s of wall time, SIGNOFF OPEN, schematic) is counted the same way, with cca_gain counted twice for its two ngspice processes.
+
+| Job | Runs | Minutes a run | Total |
+|---|---|---|---|
+| conversion | 10 | 40.9 to 46.2 for the eight that completed; ss_cold -40 mV and ss_hot +40 mV stopped after 4.5 and 4.3 | 361 |
+| cca_gain | 5 | 11.0 at tt, 20.2 to 20.7 at the other four (30 us records, two at a time) | 186 |
+| cca_offset | 20 samples at tt | 3.0 to 4.3 | 74 |
+| cca_settle | 5 | 8.5 to 9.2 | 44 |
+| cca_loop, cca_ac, cca_noise, cca_dc | 5 each | 0.1 to 0.9 | 7 |
+| int1_loop, int2_loop, bias_startup, powerdown | | under 2 | 4 |
+| fault (cca_ac at five corners) | 1 | 14 s | under 1 |
+| Total | | | 675 |
+
+The gain command fell from 549 to 186 and no longer hits its limit. The conversion rose from 283 to 361, because the deck now runs with a charge tolerance of 1e-15 (about 1.35 times the points), and CI's wall time was set by the ten conversions, which started 23 minutes in and ran eight at a time. The total is over the 480 target and under the 960 ceiling, with the model bench, the analog configuration, two faults and the sequencer's flow still to come.
+
 ## Conversion with the bench clocks behind a driver resistance
 
 These runs drove the bench clocks from pulse sources behind 400 Ohm instead of kit buffers, which saves about 11% of the time (Simulation profile of the whole-macro conversion). The deck keeps the kit buffers, because with the sources the tt +40 mV conversion stops at 15.43 us. The runs were made with `signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=MV`, at most two conversions at a time, from the schematic.

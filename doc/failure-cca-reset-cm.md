@@ -23,3 +23,5 @@ After release the gap moves toward the shift that the DC-path charge sets (see "
 ## Fix
 
 Not made yet. A smaller reset resistor is bounded by the loop's feedback factor during reset. Keeping the DC path open during reset would leave its segments to be charged through the pulsed closures after release, which is worse. The segments could instead start from the output common mode, which needs the power-down state of the core's nodes to change.
+
+With the regulated-cascode amplifier the clean-clone CI run reads -10.14 mV at ss_cold, +4.82 mV at tt, +7.32 mV at ff_hot, -2.45 mV at ss_hot and +6.68 mV at ff_cold at release (cca_settle, schematic), still short of the 1 mV planned.

@@ -55,6 +55,8 @@ With the regulated-cascode amplifier and the short-ended DC path in place, the c
 
 The bridge delay moves the sequencer's input events well away from the ramp and changes nothing, which speaks against the event handling as the trigger. The stop message without a node ('cause unrecorded') points to the truncation-error test rather than Newton, and a tighter charge tolerance carried the run through, as it had carried ff_hot -40 mV before. The conversion deck now sets chgtol 1e-15 for itself, at about 1.35 times the points (832 a microsecond against 611 to the stop), and the rest of the configuration keeps the default. This avoids the stop without explaining it, so it stays on signoff/pending (conversion_timestep) until the cause is found.
 
+In the next clean-clone CI run with chgtol 1e-15, eight of the ten conversions completed, ff_cold and ff_hot among them, but ss_cold -40 mV stopped at 7.03518 us (about 4 ns after a rising chop edge) and ss_hot +40 mV at 6.63741 us (about 1.4 ns after ph1 falls and the comparator fires). These are new places, away from the ph1 ramps, so the tighter tolerance moves the stops rather than removing them.
+
 ## Status
 
 The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but three of the five conversions run with them stopped, tt +40 mV among them, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too. The conversion deck now keeps chgtol 1e-15 (above); trap is not used.
