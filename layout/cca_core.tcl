@@ -45,6 +45,230 @@ proc draw_dc_pair {} {
 
 # ---------------------------------------------------------------- CAPACITOR ARRAY
 proc draw_caps {} {
+    global out
+    file delete -force [file join $out cap_array.mag]
+    load cap_array
+
+    # Pitches in um: unit Metal5 plate 17.53 square, TopMetal1 top plate 15.93
+    set plate 8.765
+    set top 7.965
+    set gap 4.0
+    set pitch_x 25.0
+    set pitch_y [expr {2*$plate + $gap}]
+    set columns 6
+    set rows 8
+    for {set i 0} {$i < $columns} {incr i} {
+        set x($i) [expr {5.5 + $plate + $i*$pitch_x}]
+    }
+    for {set j 0} {$j < $rows} {incr j} {
+        set y($j) [expr {$gap + $plate + $j*$pitch_y}]
+    }
+    set width [expr {$x(5) + 15.635}]
+    set strip [expr {$y(7) + $plate}]
+    set height [expr {$strip + 15.0}]
+
+    # Unit roles: column 0 and 5, row 0 and 7 are the dummy ring.
+    # Columns 1 to 4 hold P N N P; the feedback units sit side by side in
+    # row 4 and their point images in row 3 are inner dummies, so both
+    # sides keep the same input centroid.
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {$i == 0 || $i == 5 || $j == 0 || $j == 7} {
+                set role($i,$j) dummy
+            } elseif {$j == 3 && ($i == 1 || $i == 2)} {
+                set role($i,$j) dummy
+            } elseif {$j == 4 && $i == 3} {
+                set role($i,$j) ap
+            } elseif {$j == 4 && $i == 4} {
+                set role($i,$j) an
+            } elseif {$i == 1 || $i == 4} {
+                set role($i,$j) cip
+            } else {
+                set role($i,$j) cin
+            }
+        }
+    }
+    # Track 1 (upper) takes the P side's bottom plates, track 2 the N side's
+    array set track {cip 1 an 1 cin 2 ap 2}
+
+    # UNITS
+    device cap_cmim unit_0_0 [expr {$x(0) - $plate}] [expr {$y(0) - $plate}] w 16.33 l 16.33
+    set unit [lindex [cellname list children cap_array] 0]
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {$i == 0 && $j == 0} continue
+            place $unit unit_${i}_$j [format %.3f [expr {$x($i) - $plate}]] \
+                [format %.3f [expr {$y($j) - $plate}]]
+        }
+    }
+
+    # METAL5 VSS MESH
+    cap_rect metal5 0.5 0.6 4.9 $height
+    for {set i 0} {$i < $columns} {incr i} {
+        cap_rect metal5 [expr {$x($i) + 9.365}] 0.6 [expr {$x($i) + 15.635}] $height
+    }
+    for {set k 0} {$k < $rows} {incr k} {
+        set base [expr {$k*$pitch_y}]
+        cap_rect metal5 0.5 [expr {$base + 0.6}] $width [expr {$base + 3.4}]
+    }
+    cap_rect metal5 0.5 [expr {$strip + 0.6}] $width $height
+
+    # BOTTOM PLATES
+    # Every unit has the same Metal5 tab down into the gap below it. A
+    # dummy's tab joins the vss strip; an active one lands on its track.
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set base [expr {$j*$pitch_y}]
+            set edge [expr {$y($j) - $plate + 0.1}]
+            set net $role($i,$j)
+            if {$net eq "dummy"} {
+                cap_rect metal5 [expr {$x($i) - 1}] [expr {$base + 3.3}] [expr {$x($i) + 1}] $edge
+                continue
+            }
+            cap_erase metal5 [expr {$x($i) - 1.6}] [expr {$base + 0.6}] [expr {$x($i) + 1.6}] [expr {$base + 3.4}]
+            set low [expr {$track($net) == 1 ? $base + 2.2 : $base + 0.8}]
+            cap_rect metal5 [expr {$x($i) - 1}] $low [expr {$x($i) + 1}] $edge
+            cap_rect via4 [expr {$x($i) - 0.9}] [expr {$low + 0.1}] [expr {$x($i) + 0.9}] [expr {$low + 0.9}]
+            lappend taps($j,$net) $x($i)
+        }
+    }
+
+    # Metal4 tracks: input nets to the spines on the left, outputs to the right edge
+    set spine(cip) 1.0
+    set spine(cin) 2.6
+    for {set j 1} {$j < 7} {incr j} {
+        set base [expr {$j*$pitch_y}]
+        foreach net {cip cin an ap} {
+            if {![info exists taps($j,$net)]} continue
+            set low [expr {$track($net) == 1 ? $base + 2.2 : $base + 0.8}]
+            set xs [lsort -real $taps($j,$net)]
+            if {$net in {cip cin}} {
+                cap_rect metal4 $spine($net) $low [expr {[lindex $xs end] + 1}] [expr {$low + 1}]
+                cap_rect via3 [expr {$spine($net) + 0.05}] [expr {$low + 0.05}] \
+                    [expr {$spine($net) + 0.95}] [expr {$low + 0.95}]
+            } else {
+                cap_rect metal4 [expr {[lindex $xs 0] - 1}] $low $width [expr {$low + 1}]
+                set output($net) [list metal4 [expr {$width - 1.2}] $low $width [expr {$low + 1}]]
+            }
+        }
+    }
+    set cip_top [expr {6*$pitch_y + 3.2}]
+    set cin_top [expr {6*$pitch_y + 1.8}]
+    cap_rect metal3 1.0 [expr {$pitch_y + 2.2}] 2.0 $cip_top
+    cap_rect metal3 2.6 13.5 3.6 $cin_top
+
+    # TOP PLATES
+    # Active units tab east onto their column's trunk; dummies tab west onto
+    # the vss shield of the channel to their left (column 0 tabs east onto
+    # the vss rail of channel 0).
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {$role($i,$j) ne "dummy" || $i == 0} {
+                cap_rect metal6 [expr {$x($i) + 7.9}] [expr {$y($j) - 1}] [expr {$x($i) + 9.7}] [expr {$y($j) + 1}]
+            } else {
+                cap_rect metal6 [expr {$x($i) - 9.8}] [expr {$y($j) - 1}] [expr {$x($i) - 7.9}] [expr {$y($j) + 1}]
+            }
+        }
+    }
+
+    # Channels: trunk next to its own column, vss shield next to the following one
+    set trunk_low [expr {$y(0) - $top}]
+    foreach i {1 2 3 4} reach [list [expr {$strip + 10.78}] [expr {$strip + 3.5}] \
+                                   [expr {$strip + 3.5}] [expr {$strip + 10.78}]] {
+        cap_rect metal6 [expr {$x($i) + 9.605}] $trunk_low [expr {$x($i) + 11.605}] $reach
+    }
+    foreach i {1 2 3 4} reach [list [expr {$strip + 7.14}] [expr {$strip - 0.14}] \
+                                   [expr {$strip + 7.14}] [expr {$strip + 14.42}]] {
+        cap_rect metal6 [expr {$x($i) + 13.3}] 0.3 [expr {$x($i) + 15.3}] $reach
+    }
+    foreach i {0 5} {
+        cap_rect metal6 [expr {$x($i) + 9.605}] 0.3 [expr {$x($i) + 15.3}] [expr {$strip + 14.42}]
+    }
+    cap_rect metal6 0.5 0.3 $width 2.3
+    cap_rect metal6 0.5 [expr {$strip + 12.42}] $width [expr {$strip + 14.42}]
+
+    # Virtual-ground buses above the array, vgn below vgp with vss between
+    cap_rect metal6 [expr {$x(2) + 9.605}] [expr {$strip + 1.5}] [expr {$x(3) + 11.605}] [expr {$strip + 3.5}]
+    cap_rect metal6 [expr {$x(1) + 13.3}] [expr {$strip + 5.14}] [expr {$x(4) + 7.965}] [expr {$strip + 7.14}]
+    cap_rect metal6 [expr {$x(1) + 9.605}] [expr {$strip + 8.78}] [expr {$x(4) + 11.605}] [expr {$strip + 10.78}]
+
+    # TopVia1 from every vss TopMetal1 line to the Metal5 mesh
+    for {set j 0} {$j < $rows} {incr j} {
+        foreach i {1 2 3 4} {
+            cap_rect via5 [expr {$x($i) + 13.72}] [expr {$y($j) - 6}] [expr {$x($i) + 14.88}] [expr {$y($j) + 6}]
+        }
+        foreach i {0 5} {
+            cap_rect via5 [expr {$x($i) + 10.03}] [expr {$y($j) - 6}] [expr {$x($i) + 14.88}] [expr {$y($j) + 6}]
+        }
+    }
+    foreach line [list 0.72 [expr {$strip + 12.84}]] {
+        for {set i 0} {$i < $columns} {incr i} {
+            cap_rect via5 [expr {$x($i) - 6}] $line [expr {$x($i) + 6}] [expr {$line + 1.16}]
+        }
+    }
+    cap_rect via5 [expr {$x(2) - 6}] [expr {$strip + 5.56}] [expr {$x(2) + 6}] [expr {$strip + 6.72}]
+    cap_rect via5 [expr {$x(3) - 6}] [expr {$strip + 5.56}] [expr {$x(3) + 6}] [expr {$strip + 6.72}]
+
+    # METAL4 PLANE ABOVE THE ARRAY
+    cap_rect metal4 0.5 [expr {$strip + 0.2}] $width $height
+    foreach i {0 1 2 5} {
+        foreach level {5.0 12.3} {
+            cap_rect via4 [expr {$x($i) - 1}] [expr {$strip + $level}] [expr {$x($i) + 1}] [expr {$strip + $level + 2}]
+        }
+    }
+
+    # Virtual grounds down to Metal4, to the top and right edges
+    foreach net {vgn vgp} column {3 4} centre {2.5 9.78} {
+        set xc $x($column)
+        set yc [expr {$strip + $centre}]
+        cap_erase metal5 [expr {$xc - 2.2}] [expr {$yc - 1.28}] [expr {$xc + 2.2}] [expr {$yc + 1.28}]
+        cap_erase metal4 [expr {$xc - 2.2}] [expr {$yc - 1.2}] $width [expr {$yc + 1.2}]
+        cap_erase metal4 [expr {$xc - 1.2}] [expr {$yc - 1.2}] [expr {$xc + 1.2}] $height
+        cap_rect metal5 [expr {$xc - 1.6}] [expr {$yc - 0.68}] [expr {$xc + 1.6}] [expr {$yc + 0.68}]
+        cap_rect metal4 [expr {$xc - 1.6}] [expr {$yc - 0.6}] $width [expr {$yc + 0.6}]
+        cap_rect metal4 [expr {$xc - 0.6}] [expr {$yc - 0.6}] [expr {$xc + 0.6}] $height
+        cap_rect via5 [expr {$xc - 1.5}] [expr {$yc - 0.58}] [expr {$xc + 1.5}] [expr {$yc + 0.58}]
+        cap_rect via4 [expr {$xc - 1.5}] [expr {$yc - 0.58}] [expr {$xc + 1.5}] [expr {$yc + 0.58}]
+        set edge_pin($net) [list [list metal4 [expr {$xc - 0.6}] [expr {$height - 1.2}] [expr {$xc + 0.6}] $height] \
+                                [list metal4 [expr {$width - 1.2}] [expr {$yc - 0.6}] $width [expr {$yc + 0.6}]]]
+    }
+
+    # VSS PINS
+    cap_rect via4 0.6 [expr {$y(5) - 0.9}] 1.9 [expr {$y(5) + 0.9}]
+    cap_rect via4 [expr {$width - 1.9}] [expr {$y(5) - 0.9}] [expr {$width - 0.1}] [expr {$y(5) + 0.9}]
+    cap_rect via4 [expr {$x(1) - 0.9}] 0.7 [expr {$x(1) + 0.9}] 1.9
+    set edge_pin(vss) [list \
+        [list metal4 0 [expr {$y(5) - 1}] 2.0 [expr {$y(5) + 1}]] \
+        [list metal4 [expr {$width - 2.0}] [expr {$y(5) - 1}] $width [expr {$y(5) + 1}]] \
+        [list metal4 [expr {$x(1) - 1}] 0 [expr {$x(1) + 1}] 2.0] \
+        [list metal4 [expr {$x(1) - 1}] [expr {$height - 2.0}] [expr {$x(1) + 1}] $height]]
+    set edge_pin(cip) [list [list metal3 0 [expr {$pitch_y + 2.2}] 2.0 [expr {$pitch_y + 3.2}]]]
+    set edge_pin(cin) [list [list metal3 0 13.5 3.6 14.5]]
+    set edge_pin(ap) [list $output(ap)]
+    set edge_pin(an) [list $output(an)]
+
+    # PORTS
+    foreach net {vgp vgn cip cin ap an vss} {
+        foreach shape $edge_pin($net) {
+            lassign $shape layer x1 y1 x2 y2
+            pin $net $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+        }
+        set ::pins(cap_array,$net) $edge_pin($net)
+    }
+
+    save cap_array
+    load $unit
+    save $unit
+    load cap_array
+}
+
+proc cap_rect {layer x1 y1 x2 y2} {
+    rect $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+}
+
+proc cap_erase {layer x1 y1 x2 y2} {
+    box [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
+    erase $layer
 }
 # ---------------------------------------------------------------- CAPACITOR ARRAY END
 
