@@ -146,9 +146,29 @@ proc draw_caps {} {
                 cap_rect metal4 $spine($net) $low [expr {[lindex $xs end] + 1}] [expr {$low + 1}]
                 cap_rect via3 [expr {$spine($net) + 0.05}] [expr {$low + 0.05}] \
                     [expr {$spine($net) + 0.95}] [expr {$low + 0.95}]
-            } else {
+            } elseif {$net eq "an"} {
                 cap_rect metal4 [expr {[lindex $xs 0] - 1}] $low $width [expr {$low + 1}]
-                set output($net) [list metal4 [expr {$width - 1.2}] $low $width [expr {$low + 1}]]
+                set output(an) [list metal4 [expr {$width - 1.2}] $low $width [expr {$low + 1}]]
+            } else {
+                # ap drops one row through its channel and runs on Metal3
+                # under a vss Metal4 line, so it never runs beside an and is
+                # screened from the cip track above it
+                set xc [lindex $xs 0]
+                set lane [expr {$xc + 12.0}]
+                set down [expr {$low - $pitch_y}]
+                cap_rect metal4 [expr {$xc - 1}] $low [expr {$lane + 1}] [expr {$low + 1}]
+                cap_rect metal3 $lane $down [expr {$lane + 1}] [expr {$low + 1}]
+                cap_rect metal3 $lane $down $width [expr {$down + 1}]
+                cap_rect metal4 [expr {$width - 1.2}] $down $width [expr {$down + 1}]
+                cap_rect metal4 $lane $down [expr {$width - 1.6}] [expr {$down + 1}]
+                foreach spot [list [expr {$xc + 30}] [expr {$xc + 37}] [expr {$xc + 50}] [expr {$xc + 62}]] {
+                    cap_rect via4 [expr {$spot - 0.9}] [expr {$down + 0.1}] [expr {$spot + 0.9}] [expr {$down + 0.9}]
+                }
+                cap_rect via3 [expr {$lane + 0.05}] [expr {$low + 0.05}] \
+                    [expr {$lane + 0.95}] [expr {$low + 0.95}]
+                cap_rect via3 [expr {$width - 1.15}] [expr {$down + 0.05}] \
+                    [expr {$width - 0.05}] [expr {$down + 0.95}]
+                set output(ap) [list metal4 [expr {$width - 1.2}] $down $width [expr {$down + 1}]]
             }
         }
     }
@@ -177,8 +197,8 @@ proc draw_caps {} {
                                    [expr {$strip + 3.5}] [expr {$strip + 10.78}]] {
         cap_rect metal6 [expr {$x($i) + 9.605}] $trunk_low [expr {$x($i) + 11.605}] $reach
     }
-    foreach i {1 2 3 4} reach [list [expr {$strip + 7.14}] [expr {$strip - 0.14}] \
-                                   [expr {$strip + 7.14}] [expr {$strip + 14.42}]] {
+    foreach i {1 2 3 4} reach [list [expr {$strip - 0.14}] [expr {$strip - 0.14}] \
+                                   [expr {$strip - 0.14}] [expr {$strip + 14.42}]] {
         cap_rect metal6 [expr {$x($i) + 13.3}] 0.3 [expr {$x($i) + 15.3}] $reach
     }
     foreach i {0 5} {
@@ -187,8 +207,9 @@ proc draw_caps {} {
     cap_rect metal6 0.5 0.3 $width 2.3
     cap_rect metal6 0.5 [expr {$strip + 12.42}] $width [expr {$strip + 14.42}]
 
-    # Virtual-ground buses above the array, vgn below vgp with vss between
-    cap_rect metal6 [expr {$x(2) + 9.605}] [expr {$strip + 1.5}] [expr {$x(3) + 11.605}] [expr {$strip + 3.5}]
+    # Virtual-ground buses above the array, vgn below vgp with vss between.
+    # The vgn bus runs on past its trunks to nearly the vgp bus's length.
+    cap_rect metal6 [expr {$x(1) + 13.3}] [expr {$strip + 1.5}] [expr {$x(4) + 7.965}] [expr {$strip + 3.5}]
     cap_rect metal6 [expr {$x(1) + 13.3}] [expr {$strip + 5.14}] [expr {$x(4) + 7.965}] [expr {$strip + 7.14}]
     cap_rect metal6 [expr {$x(1) + 9.605}] [expr {$strip + 8.78}] [expr {$x(4) + 11.605}] [expr {$strip + 10.78}]
 
@@ -217,9 +238,11 @@ proc draw_caps {} {
         }
     }
 
-    # Virtual grounds down to Metal4, to the top and right edges
-    foreach net {vgn vgp} column {3 4} centre {2.5 9.78} {
-        set xc $x($column)
+    # Virtual grounds down to Metal4, to the top and right edges. The vgn
+    # stack sits 20 um left of the vgp one; its longer Metal4 route brings
+    # the extracted vgn and vgp totals within 0.3 fF of each other.
+    foreach net {vgn vgp} offset {-20.0 0} centre {2.5 9.78} {
+        set xc [expr {$x(4) + $offset}]
         set yc [expr {$strip + $centre}]
         cap_erase metal5 [expr {$xc - 2.2}] [expr {$yc - 1.28}] [expr {$xc + 2.2}] [expr {$yc + 1.28}]
         cap_erase metal4 [expr {$xc - 2.2}] [expr {$yc - 1.2}] $width [expr {$yc + 1.2}]
@@ -229,31 +252,42 @@ proc draw_caps {} {
         cap_rect metal4 [expr {$xc - 0.6}] [expr {$yc - 0.6}] [expr {$xc + 0.6}] $height
         cap_rect via5 [expr {$xc - 1.5}] [expr {$yc - 0.58}] [expr {$xc + 1.5}] [expr {$yc + 0.58}]
         cap_rect via4 [expr {$xc - 1.5}] [expr {$yc - 0.58}] [expr {$xc + 1.5}] [expr {$yc + 0.58}]
-        set edge_pin($net) [list [list metal4 [expr {$xc - 0.6}] [expr {$height - 1.2}] [expr {$xc + 0.6}] $height] \
-                                [list metal4 [expr {$width - 1.2}] [expr {$yc - 0.6}] $width [expr {$yc + 0.6}]]]
+        set edge_pin($net,top) [list metal4 [expr {$xc - 0.6}] [expr {$height - 1.2}] [expr {$xc + 0.6}] $height]
+        set edge_pin($net,right) [list metal4 [expr {$width - 1.2}] [expr {$yc - 0.6}] $width [expr {$yc + 0.6}]]
     }
 
     # VSS PINS
     cap_rect via4 0.6 [expr {$y(5) - 0.9}] 1.9 [expr {$y(5) + 0.9}]
     cap_rect via4 [expr {$width - 1.9}] [expr {$y(5) - 0.9}] [expr {$width - 0.1}] [expr {$y(5) + 0.9}]
     cap_rect via4 [expr {$x(1) - 0.9}] 0.7 [expr {$x(1) + 0.9}] 1.9
-    set edge_pin(vss) [list \
-        [list metal4 0 [expr {$y(5) - 1}] 2.0 [expr {$y(5) + 1}]] \
-        [list metal4 [expr {$width - 2.0}] [expr {$y(5) - 1}] $width [expr {$y(5) + 1}]] \
-        [list metal4 [expr {$x(1) - 1}] 0 [expr {$x(1) + 1}] 2.0] \
-        [list metal4 [expr {$x(1) - 1}] [expr {$height - 2.0}] [expr {$x(1) + 1}] $height]]
-    set edge_pin(cip) [list [list metal3 0 [expr {$pitch_y + 2.2}] 2.0 [expr {$pitch_y + 3.2}]]]
-    set edge_pin(cin) [list [list metal3 0 13.5 3.6 14.5]]
-    set edge_pin(ap) [list $output(ap)]
-    set edge_pin(an) [list $output(an)]
+    set edge_pin(vss,left) [list metal4 0 [expr {$y(5) - 1}] 2.0 [expr {$y(5) + 1}]]
+    set edge_pin(vss,right) [list metal4 [expr {$width - 2.0}] [expr {$y(5) - 1}] $width [expr {$y(5) + 1}]]
+    set edge_pin(vss,bottom) [list metal4 [expr {$x(1) - 1}] 0 [expr {$x(1) + 1}] 2.0]
+    set edge_pin(vss,top) [list metal4 [expr {$x(1) - 1}] [expr {$height - 2.0}] [expr {$x(1) + 1}] $height]
+    set edge_pin(cip,left) [list metal3 0 [expr {$pitch_y + 2.2}] 2.0 [expr {$pitch_y + 3.2}]]
+    set edge_pin(cin,left) [list metal3 0 13.5 3.6 14.5]
+    set edge_pin(ap,right) $output(ap)
+    set edge_pin(an,right) $output(an)
 
     # PORTS
-    foreach net {vgp vgn cip cin ap an vss} {
-        foreach shape $edge_pin($net) {
-            lassign $shape layer x1 y1 x2 y2
-            pin $net $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    # ::pins(cap_array,NET,SIDE) holds every pin; ::pins(cap_array,NET) is the
+    # right-hand one where a net has one, else the left-hand one.
+    foreach key [lsort [array names edge_pin]] {
+        lassign [split $key ,] net side
+        set shape [list [lindex $edge_pin($key) 0]]
+        foreach value [lrange $edge_pin($key) 1 end] {
+            lappend shape [format %.3f $value]
         }
-        set ::pins(cap_array,$net) $edge_pin($net)
+        pin $net {*}$shape
+        set ::pins(cap_array,$net,$side) $shape
+    }
+    foreach net {vgp vgn cip cin ap an vss} {
+        foreach side {right left} {
+            if {[info exists ::pins(cap_array,$net,$side)]} {
+                set ::pins(cap_array,$net) $::pins(cap_array,$net,$side)
+                break
+            }
+        }
     }
 
     save cap_array
