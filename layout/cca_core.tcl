@@ -238,10 +238,10 @@ proc amp_res {name gen w l nseg x0 step base netA netB chan} {
 
 # MIM capacitor with its plates brought down to the channel below: the bottom
 # plate by a Metal5 tab, the top plate by a TopMetal1 tab and a via stack.
-proc amp_cap {name w x y top bottom chan} {
+proc amp_cap {name w x y top bottom chan {mirror 0}} {
     set x [amp_x $x]
     device cap_cmim $name $x $y w $w l $w
-    set xb [expr {$x + 1.5}]
+    set xb [expr {$mirror ? $x + $w + 0.6 - 1.5 : $x + 1.5}]
     rect metal5 [expr {$xb - 0.5}] [expr {$y - 3.0}] [expr {$xb + 0.5}] [expr {$y + 0.2}]
     rect via4 [expr {$xb - 0.1}] [expr {$y - 2.9}] [expr {$xb + 0.1}] [expr {$y - 2.7}]
     amp_column $bottom $xb [list $chan] "" [expr {$y - 2.6}]
@@ -420,11 +420,11 @@ proc draw_amp {} {
 
     # CAPACITORS
     amp_cap XCS1 8.2 -11.0 $cbase cms outp c4
-    amp_cap XCS2 8.2 2.2 $cbase cms outn c4
+    amp_cap XCS2 8.2 2.2 $cbase cms outn c4 1
     amp_cap XCC1 20 -36.0 $cbase x1 zc1 c4
-    amp_cap XCC2 20 15.4 $cbase x2 zc2 c4
+    amp_cap XCC2 20 15.4 $cbase x2 zc2 c4 1
     amp_cap XCAB1 25 -66.6 $cbase ng1 x1 c4
-    amp_cap XCAB2 25 41.0 $cbase ng2 x2 c4
+    amp_cap XCAB2 25 41.0 $cbase ng2 x2 c4 1
 
     # METAL4 COLUMNS
     foreach {net x chans} {
