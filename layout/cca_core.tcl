@@ -254,6 +254,7 @@ proc amp_cap {name w x y top bottom chan {mirror 0}} {
 }
 
 proc amp_pin {net layer x1 y1 x2 y2} {
+    foreach var {x1 y1 x2 y2} { set $var [format %.3f [set $var]] }
     pin $net $layer $x1 $y1 $x2 $y2
     lappend ::pins(cca_amp,$net) [list $layer $x1 $y1 $x2 $y2]
 }
