@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl deps conversion test unit clean modulator-dc sequencer-cosim strongarm
-all: cells rtl
+.PHONY: all cells rtl layout deps conversion test unit clean modulator-dc sequencer-cosim strongarm
+all: cells rtl layout
 
 # XSCHEM LEAF CELLS
 cells: $(CELL_NETLISTS)
@@ -18,6 +18,24 @@ build/cells/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/cells) $<
 	@test -s $@
+
+# DRAWN CCA CORE
+# cca_open's schematic for the LVS holds every level below it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+OPEN_PARTS := spice/cca_open.spice spice/dc_path.spice $(addprefix build/cells/,cca_amp.spice chopper.spice chopper_n.spice rseg.spice)
+
+cells: build/cells/cca_open.spice
+
+build/cells/cca_open.spice: $(OPEN_PARTS)
+	cat $^ > $@
+
+layout: build/gds/cca_open.gds
+
+build/gds/cca_open.gds: layout/cca_core.tcl layout/marks.py
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cca_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -q "^layout written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/marks.py build/layout/cca_open.gds $@
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/sequencer_cosim.vvp
@@ -39,7 +57,7 @@ conversion: deps cells rtl
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit cells rtl
+test: unit cells rtl layout
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # OWN CHECKS OUTSIDE THE ROWS

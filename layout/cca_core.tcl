@@ -1289,6 +1289,72 @@ proc draw_switch_row {cell devices tracks} {
     save $cell
 }
 
+# A block's pin in the core's coordinates, by index where the block keeps a
+# list of rectangles for a net (amplifier) or by side (capacitor array)
+proc core_pin {block net {index 0}} {
+    if {[string is integer $index]} {
+        set shape $::pins($block,$net)
+        if {[llength [lindex $shape 0]] > 1} { set shape [lindex $shape $index] }
+    } else {
+        set shape $::pins($block,$net,$index)
+    }
+    lassign $shape layer x1 y1 x2 y2
+    lassign $::origin($block) dx dy
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# A block with its own origin at (x, y)
+proc block {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify x$cell
+    set ::origin($cell) [list $x $y]
+}
+
+# A straight wire between two points on one axis, its ends extended by half
+# its width
+proc wire {layer x1 y1 x2 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Vias from metal N up to metal M at one point
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        rect via$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# A path of alternating horizontal and vertical wires through the corners
+# given, horizontal ones on hlayer, vertical ones on vlayer (metal numbers)
+proc path {hlayer vlayer points} {
+    set previous {}
+    foreach {x y} $points {
+        if {$previous ne ""} {
+            lassign $previous px py
+            set layer [expr {$py == $y ? $hlayer : $vlayer}]
+            wire metal$layer $px $py $x $y
+            if {$hlayer != $vlayer && $previous ne [lrange $points 0 1]} {
+                stack $px $py [expr {min($hlayer, $vlayer)}] [expr {max($hlayer, $vlayer)}]
+            }
+        }
+        set previous [list $x $y]
+    }
+}
+
+proc centre {rect} {
+    lassign $rect layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc label_at {net rect} {
+    lassign $rect layer x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
 proc draw_core {} {
     units microns
     draw_logic
@@ -1308,6 +1374,212 @@ proc draw_core {} {
         xmnd sg13_lv_nmos 4 1 in op gd
         xmnb sg13_lv_nmos 4 1 in on gb
     } {ip in op on}
+
+    load cca_open -silent
+    block core_logic 10 10
+    block chopper_n 60 32
+    block cap_array 80 10
+    block cca_amp 260 92.2
+    block chopper 330 276
+    block dc_pair 160 292
+
+    # INPUT CHOPPER TO THE INPUT CAPACITORS
+    lassign [centre [core_pin chopper_n op]] - y_op
+    lassign [centre [core_pin cap_array cip]] - y_cip
+    lassign [centre [core_pin chopper_n on]] - y_on
+    lassign [centre [core_pin cap_array cin]] - y_cin
+    path 3 3 [list 70.6 $y_op 76.0 $y_op 76.0 $y_cip 80.5 $y_cip]
+    path 3 4 [list 70.6 $y_on 74.0 $y_on 74.0 $y_cin 80.5 $y_cin]
+
+    # INPUT CHOPPER GATES
+    set turn 71.0
+    set top 39.5
+    foreach gate {ga gc gd gb} {
+        lassign [centre [core_pin core_logic $gate]] x0 y0
+        lassign [core_pin chopper_n $gate] - x1 - x2 y_pin
+        set xg [expr {($x1 + $x2) / 2.0}]
+        path 3 4 [list [expr {$x0 - 0.2}] $y0 $turn $y0 $turn $top $xg $top]
+        stack $xg $top 2 3
+        wire metal2 $xg $top $xg $y_pin 0.2
+        set turn [expr {$turn + 0.65}]
+        set top [expr {$top + 0.65}]
+    }
+
+    # AMPLIFIER INPUTS
+    # The virtual grounds stop short of the amplifier's inputs; cca_core
+    # joins them one level up, so that the loop bench can open them.
+    lassign [centre [core_pin cap_array vgp]] x_cap y_vgp
+    lassign [centre [core_pin cap_array vgn]] - y_vgn
+    lassign [centre [core_pin cca_amp vip]] x_amp y_vip
+    lassign [centre [core_pin cca_amp vin]] - y_vin
+    set x_end [expr {$x_amp - 1.8}]
+    path 4 3 [list $x_cap $y_vgp 244.0 $y_vgp 244.0 $y_vip $x_end $y_vip]
+    path 4 3 [list $x_cap $y_vgn 246.0 $y_vgn 246.0 $y_vin $x_end $y_vin]
+    label_at vgp [list metal4 [expr {$x_end - 0.2}] [expr {$y_vip - 0.2}] [expr {$x_end + 0.2}] [expr {$y_vip + 0.2}]]
+    label_at vgn [list metal4 [expr {$x_end - 0.2}] [expr {$y_vin - 0.2}] [expr {$x_end + 0.2}] [expr {$y_vin + 0.2}]]
+
+    # AMPLIFIER OUTPUTS TO THE FEEDBACK CAPACITORS
+    lassign [centre [core_pin cap_array an]] - y_an
+    lassign [centre [core_pin cap_array ap]] - y_ap
+    lassign [centre [core_pin cca_amp outn]] x_pin y_outn
+    lassign [centre [core_pin cca_amp outp]] - y_outp
+    wire metal4 $x_cap $y_an 236.5 $y_an
+    wire metal4 $x_cap $y_ap 236.5 $y_ap
+    set x_cap 236.5
+    stack $x_cap $y_an 3 4
+    stack $x_cap $y_ap 3 4
+    path 3 3 [list $x_cap $y_an 250.0 $y_an 250.0 $y_outn]
+    stack 250.0 $y_outn 3 4
+    wire metal4 250.0 $y_outn $x_pin $y_outn
+    stack $x_pin $y_outn 3 4
+    path 3 3 [list $x_cap $y_ap 252.0 $y_ap 252.0 $y_outp $x_pin $y_outp]
+
+    # AMPLIFIER OUTPUTS TO THE OUTPUT CHOPPER
+    lassign [centre [core_pin cca_amp outp 1]] x_outp y_top
+    lassign [centre [core_pin cca_amp outn 1]] x_outn -
+    lassign [centre [core_pin chopper ip]] - y_ip
+    lassign [centre [core_pin chopper in]] x_in y_in
+    wire metal4 $x_outp $y_top $x_outp $y_ip
+    stack $x_outp $y_ip 3 4
+    set x_in [expr {[lindex [core_pin chopper in] 3] - 0.4}]
+    path 4 4 [list $x_outn $y_top $x_outn 270.0 $x_in 270.0 $x_in $y_in]
+    stack $x_in $y_in 3 4
+
+    # CHOP PHASES TO THE OUTPUT CHOPPER
+    set gates {p1 {ga gb} p1b {gab gbb} p2 {gc gd} p2b {gcb gdb}}
+    set k 0
+    foreach {phase pins} $gates {
+        lassign [centre [core_pin core_logic $phase]] x0 y0
+        set x_left [expr {68.0 + 0.65 * $k}]
+        set y_low [expr {1.5 + 0.65 * $k}]
+        set x_right [expr {441.0 + 0.65 * $k}]
+        set y_high [expr {284.0 + 0.65 * $k}]
+        set xs {}
+        foreach gate $pins {
+            lassign [core_pin chopper $gate] - x1 - x2 y_pin
+            lappend xs [expr {($x1 + $x2) / 2.0}]
+        }
+        set x_far [tcl::mathfunc::min {*}$xs]
+        path 3 4 [list [expr {$x0 - 0.2}] $y0 $x_left $y0 $x_left $y_low $x_right $y_low \
+            $x_right $y_high $x_far $y_high]
+        foreach xg $xs {
+            stack $xg $y_high 2 3
+            wire metal2 $xg $y_high $xg $y_pin 0.2
+        }
+        incr k
+    }
+
+    # VIRTUAL GROUNDS AND OUTPUTS TO THE DC PATHS
+    lassign [centre [core_pin cap_array vgp top]] x_vgp y_cap
+    lassign [centre [core_pin cap_array vgn top]] x_vgn -
+    lassign [centre [core_pin dc_pair vgp]] x_dcp y_dc
+    lassign [centre [core_pin dc_pair vgn]] x_dcn -
+    set y_dc [expr {$y_dc - 2.0}]
+    path 3 4 [list $x_vgp $y_cap $x_vgp 240.0 $x_dcp 240.0 $x_dcp $y_dc]
+    path 3 4 [list $x_vgn $y_cap $x_vgn 236.0 $x_dcn 236.0 $x_dcn $y_dc]
+    foreach x [list $x_dcp $x_dcn] {
+        stack $x $y_dc 2 4
+        wire metal2 $x $y_dc $x [expr {$y_dc + 2.0}]
+    }
+
+    lassign [centre [core_pin dc_pair ap]] x_dc_ap -
+    lassign [centre [core_pin dc_pair an]] x_dc_an -
+    stack $x_outp 268.0 3 4
+    path 3 4 [list $x_outp 268.0 $x_dc_ap 268.0 $x_dc_ap $y_dc]
+    wire metal4 $x_outn $y_top $x_outn 272.0
+    stack $x_outn 272.0 3 4
+    path 3 4 [list $x_outn 272.0 $x_dc_an 272.0 $x_dc_an $y_dc]
+    foreach x [list $x_dc_ap $x_dc_an] {
+        stack $x $y_dc 2 4
+        wire metal2 $x $y_dc $x [expr {$y_dc + 2.0}]
+    }
+
+    # SWITCH DRIVE TO THE DC PATHS AND RESET
+    set x_up 76.6
+    foreach net {rst rstb dc dcb} {
+        lassign [centre [core_pin core_logic $net]] x0 y0
+        lassign [centre [core_pin dc_pair $net]] x1 y1
+        path 3 4 [list [expr {$x0 - 0.2}] $y0 $x_up $y0 $x_up $y1 $x1 $y1]
+        set x_up [expr {$x_up + 0.65}]
+    }
+
+    # SUPPLIES
+    # vss runs along the bottom on Metal5 and vdd along the top of the
+    # amplifier, with a second vss line above it for the blocks up there.
+    wire metal5 9.3 4.5 447.0 4.5 1.0
+    wire metal5 9.3 287.0 437.5 287.0 1.0
+    wire metal5 20.0 289.0 720.0 289.0 1.0
+    wire metal5 447.0 4.5 447.0 289.0 1.0
+    label_at vss {metal5 440.0 4.0 441.0 5.0}
+    label_at vdd {metal5 420.0 286.5 421.0 287.5}
+
+    stack 9.3 10.0 1 5
+    wire metal5 9.3 10.0 9.3 4.5 1.0
+    stack 9.3 13.78 1 5
+    wire metal5 9.3 13.78 9.3 287.0 1.0
+
+    lassign [core_pin chopper_n vss] - x1
+    set x_ring [expr {$x1 + 0.2}]
+    wire metal1 $x_ring 32.0 $x_ring 30.5
+    rect metal1 [expr {$x_ring - 0.3}] 30.2 [expr {$x_ring + 0.3}] 30.8
+    stack $x_ring 30.5 1 5
+    wire metal5 $x_ring 30.5 $x_ring 4.5 1.0
+
+    # the array's vss pads carry Metal5 already
+    lassign [core_pin cap_array vss bottom] - x1 y1 x2 y2
+    set x_pad [expr {($x1 + $x2) / 2.0}]
+    wire metal5 $x_pad [expr {$y1 + 1.0}] $x_pad 4.5 1.0
+
+    lassign [centre [core_pin cca_amp vss 1]] x_rail y_rail
+    wire metal2 $x_rail $y_rail 437.5 $y_rail 1.0
+    stack 437.5 $y_rail 2 5
+    wire metal5 437.5 $y_rail 437.5 4.5 1.0
+    lassign [centre [core_pin cca_amp vdd 1]] x_rail y_rail
+    wire metal2 $x_rail $y_rail 437.5 $y_rail 1.0
+    stack 437.5 $y_rail 2 5
+    wire metal5 437.5 $y_rail 437.5 287.0 1.0
+
+    foreach {net y_trunk} {vss 289.0 vdd 287.0} {
+        lassign [core_pin chopper $net] - x1
+        set x_ring [expr {$x1 + 0.2}]
+        wire metal1 $x_ring 276.0 $x_ring 274.6
+        rect metal1 [expr {$x_ring - 0.3}] 274.3 [expr {$x_ring + 0.3}] 274.9
+        stack $x_ring 274.6 1 4
+        wire metal4 $x_ring 274.6 $x_ring $y_trunk
+        stack $x_ring $y_trunk 4 5
+    }
+
+    lassign [core_pin cap_array vss top] - x1 y1 x2 y2
+    set x_pad [expr {($x1 + $x2) / 2.0}]
+    wire metal4 $x_pad [expr {$y2 - 1.0}] $x_pad 289.0
+    stack $x_pad 289.0 4 5
+
+    lassign [core_pin dc_pair vss] - x1 y1 x2 y2
+    set y_rail [expr {($y1 + $y2) / 2.0}]
+    foreach x_tie [list [expr {$x1 + 3.0}] [expr {$x2 - 3.0}]] {
+        stack $x_tie $y_rail 3 5
+        wire metal5 $x_tie $y_rail $x_tie 289.0 1.0
+    }
+    lassign [core_pin dc_pair vdd] - x1 y1 x2 y2
+    set y_rail [expr {($y1 + $y2) / 2.0}]
+    set x_tie [expr {$x1 + 5.0}]
+    stack $x_tie $y_rail 3 4
+    wire metal4 $x_tie $y_rail $x_tie 287.0
+    stack $x_tie 287.0 4 5
+
+    # PORTS
+    foreach {net block pin} {
+        inp chopper_n ip  inn chopper_n in  outp chopper op  outn chopper on
+        chop core_logic chop  rst core_logic rst  dcp core_logic dcp
+        gp cca_amp vip  gn cca_amp vin  dap cca_amp dp  dan cca_amp dn
+        cms cca_amp cms  cmi cca_amp cmi  ib cca_amp ib  en cca_amp en  vcm cca_amp vcm
+        ap cap_array ap  an cap_array an
+    } {
+        lassign [core_pin $block $pin] layer x1 y1 x2 y2
+        if {$block in {chopper_n chopper}} { set x2 [expr {$x1 + 0.5}] }
+        label_at $net [list $layer $x1 $y1 $x2 $y2]
+    }
+    save cca_open
 }
 # ---------------------------------------------------------------- ASSEMBLY END
 
