@@ -182,37 +182,18 @@ proc amp_tap {type net x1 x2 base} {
     lappend ::amp_taps [list $net [amp_x $x1] [amp_x $x2] [expr {($y1 + $y2)/2}]]
 }
 
-# One resistor segment as a read-only GDS cell. Magic writes rppd and rhigh
-# without EXTBlock (111/0), and rhigh without nSD (7/0), so both are added
-# over the pSD of the generated segment, as the kit's PCell draws them.
+# One resistor segment, generated once into a scratch cell and placed by
+# name. layout/marks.py adds the EXTBlock and nSD that Magic leaves out.
 proc amp_segment {gen w l} {
-    set name [string map {. p} amp_${gen}_w${w}_l${l}]
-    if {[lsearch [cellname list allcells] $name] >= 0} { return $name }
+    set key $gen,$w,$l
+    if {[info exists ::amp_segments($key)]} { return $::amp_segments($key) }
     load amp_scratch
     box 0 0 0 0
     magic::gencell sg13g2::$gen SEG w $w l $l bar 0 guard 0
     set generated [lindex [cellname list children amp_scratch] end]
-    load $generated
-    gds write ${name}_raw.gds
-    set layers [expr {$gen eq "rhigh" ? "111 7" : "111"}]
-    exec python3 -c {
-import sys
-import klayout.db as db
-src, dst, name = sys.argv[1:4]
-layout = db.Layout()
-layout.read(src)
-cell = layout.top_cell()
-cell.name = name
-psd = cell.shapes(layout.layer(14, 0))
-for number in sys.argv[4:]:
-    cell.shapes(layout.layer(int(number), 0)).insert(psd)
-layout.write(dst)
-} ${name}_raw.gds $name.gds $name {*}$layers
-    gds readonly true
-    gds read $name.gds
-    gds readonly false
+    set ::amp_segments($key) $generated
     load cca_amp
-    return $name
+    return $generated
 }
 
 # Resistor as nseg equal segments in series, both ends on top
