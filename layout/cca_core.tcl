@@ -1055,6 +1055,11 @@ proc cap_erase {layer x1 y1 x2 y2} {
 }
 # ---------------------------------------------------------------- CAPACITOR ARRAY END
 
+# ---------------------------------------------------------------- BIAS
+proc draw_bias {} {
+}
+# ---------------------------------------------------------------- BIAS END
+
 # ---------------------------------------------------------------- ASSEMBLY
 # Chop phases, reset hold and switch drive, one row of kit cells. Each
 # pin leaves its cell on a Metal2 column through a Via1 at the place given
@@ -1568,8 +1573,13 @@ draw_amp
 draw_dc_pair
 draw_caps
 draw_core
+draw_bias
 
 load cca_open
 gds write cca_open.gds
+if {[cellname list exists bias] && [llength [cellname list children bias]] > 0} {
+    load bias
+    gds write bias.gds
+}
 puts "layout written"
 quit -noprompt
