@@ -1056,7 +1056,397 @@ proc cap_erase {layer x1 y1 x2 y2} {
 # ---------------------------------------------------------------- CAPACITOR ARRAY END
 
 # ---------------------------------------------------------------- BIAS
+# Three rows of devices between routing channels, as in the amplifier:
+# strips reach Metal3 tracks on Metal2 stubs, gates leave on the other side,
+# and Metal4 columns join the channels. The lower NMOS row has its gates at
+# the bottom, so both NMOS rows face the channel that holds the nodes
+# between each mirror device and its cascode. The resistors sit beside the
+# lower row and the capacitors stand in one column on the right, their top
+# plates brought down to Metal4 columns in a corridor left of them.
+
+namespace eval bias {
+    variable pitch 0.8
+}
+
+# Tracks of one channel, listed top to bottom
+proc bias::channel {name y0 nets} {
+    variable pitch
+    variable track
+    set y $y0
+    foreach net [lreverse $nets] {
+        set y [expr {$y + $pitch/2 + 0.2}]
+        set track($name,$net) [list $y 0.4]
+        set y [expr {$y + $pitch/2}]
+    }
+    return [expr {$y + 0.4}]
+}
+
+proc bias::touch {chan net x} {
+    variable track
+    variable span
+    if {![info exists track($chan,$net)]} { error "bias: no track for $net in $chan" }
+    if {[info exists span($chan,$net)]} {
+        lassign $span($chan,$net) x1 x2
+        set span($chan,$net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set span($chan,$net) [list $x $x]
+    }
+}
+
+proc bias::ty {chan net} {
+    variable track
+    return [lindex $track($chan,$net) 0]
+}
+
+# Metal2 stub from (x, y) to the net's track, Via2 at the track
+proc bias::stub {chan net x y} {
+    variable stubs
+    lappend stubs [list $chan $net $x $y]
+    touch $chan $net $x
+}
+
+# Metal4 column of one net through several channels, reaching extra heights
+proc bias::column {net x chans {extra {}}} {
+    variable columns
+    set ys $extra
+    foreach chan $chans {
+        touch $chan $net $x
+        lappend ys [ty $chan $net]
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    lappend columns [list $net $x $y1 $y2 $chans]
+}
+
+# MOS with one finger: x is the left edge of its diffusion, base its bottom
+# edge, d on the left strip and s on the right. The gate contact is on top
+# and the strips leave downwards, or the other way round with down set.
+proc bias::fet {name type w l x base d g s sd gate {down 0}} {
+    # A gate via on a finger under 0.6 um comes too close to the drain's
+    # Metal2, so such a gate is lifted on Metal1 first.
+    set narrow [expr {$w < 0.6}]
+    set viagate [expr {$narrow ? 0 : 100}]
+    if {$type eq "p"} {
+        device sg13_lv_pmos $name [expr {$x - 0.31}] [expr {$base - 0.31}] \
+            w $w l $l nf 1 topc 1 botc 0 guard 0 viagate $viagate
+    } else {
+        device sg13_lv_nmos $name $x [expr {$base - ($down ? 0.37 : 0.18)}] \
+            w $w l $l nf 1 topc [expr {!$down}] botc $down guard 0 viagate $viagate
+    }
+    set top [expr {$base + $w}]
+    set xg [expr {$x + 0.34 + $l/2.0}]
+    # dummy gates go straight to the rail on their side
+    if {$g eq "vdd"} { set gate rt }
+    if {$g eq "vss" && $down} { set gate rb }
+    foreach net [list $d $s] xs [list [expr {$x + 0.15}] [expr {$x + 0.53 + $l}]] {
+        stub $sd $net $xs [expr {$down ? $top - 0.2 : $base + 0.2}]
+    }
+    if {$down} {
+        stub $gate $g $xg [expr {$base - 0.1}]
+    } elseif {$narrow} {
+        rect metal1 [expr {$xg - 0.15}] [expr {$top + 0.2}] [expr {$xg + 0.15}] [expr {$top + 0.95}]
+        rect via1 [expr {$xg - 0.1}] [expr {$top + 0.65}] [expr {$xg + 0.1}] [expr {$top + 0.85}]
+        stub $gate $g $xg [expr {$top + 0.6}]
+    } else {
+        stub $gate $g $xg [expr {$top + 0.1}]
+    }
+    return [expr {$x + 0.68 + $l}]
+}
+
+# Devices left to right from x: {name w l d g s}, gap between them
+proc bias::row {type x base gap sd gate devices {down 0}} {
+    foreach dev $devices {
+        lassign $dev name w l d g s
+        set x [expr {[fet $name $type $w $l $x $base $d $g $s $sd $gate $down] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# Tap strip below a row, joined to every stub of its net that crosses it
+proc bias::tap {type net x1 x2 base {welltop ""}} {
+    variable taps
+    set y1 [expr {$base - 1.6}]
+    set y2 [expr {$base - 0.6}]
+    if {$type eq "p"} {
+        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.3}] [expr {$x2 + 0.6}] $welltop
+        rect ntap $x1 $y1 $x2 $y2
+        rect ntapc [expr {$x1 + 0.2}] [expr {$y1 + 0.25}] [expr {$x2 - 0.2}] [expr {$y2 - 0.25}]
+    } else {
+        rect ptap $x1 $y1 $x2 $y2
+        rect ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.25}] [expr {$x2 - 0.2}] [expr {$y2 - 0.25}]
+    }
+    rect metal1 $x1 $y1 $x2 $y2
+    lappend taps [list $net $x1 $x2 [expr {($y1 + $y2)/2}]]
+}
+
+# One resistor segment, generated once into its own scratch cell
+proc bias::segment {gen w l} {
+    variable segments
+    set key $gen,$w,$l
+    if {![info exists segments($key)]} {
+        set scratch bias_scratch[array size segments]
+        load $scratch
+        box 0 0 0 0
+        magic::gencell sg13g2::$gen SEG w $w l $l bar 0 guard 0
+        set segments($key) [lindex [cellname list children $scratch] 0]
+        load bias
+    }
+    return $segments($key)
+}
+
+# Segments side by side from xc0 (body centre), joined in series by Metal1
+# at alternate ends. nets names node 0 (first top end) to node n (last
+# free end); node i joins segments i-1 and i, at the bottom when i is odd.
+# Top nodes rise to chan_up, bottom ones drop to chan_down; "" is left.
+proc bias::chain {name gen w l n xc0 step base nets chan_up chan_down} {
+    set hw [expr {$w/2 - 0.02}]
+    set hx [expr {max(0.18, $w/2 - 0.07)}]
+    set cell [segment $gen $w $l]
+    for {set i 0} {$i < $n} {incr i} {
+        set xc [expr {$xc0 + $i*$step}]
+        # by origin, the body's centre: the bounding box of an rppd is not
+        # centred on its body
+        box ${xc}um [expr {$base + $l/2.0}]um ${xc}um [expr {$base + $l/2.0}]um
+        getcell $cell child 0 0
+        identify ${name}_$i
+        # head pads of a 0.5 um segment are under the Metal2 minimum area
+        rect metal2 [expr {$xc - $hx}] [expr {$base - 0.425}] [expr {$xc + $hx}] [expr {$base + 0.2}]
+        rect metal2 [expr {$xc - $hx}] [expr {$base + $l - 0.2}] [expr {$xc + $hx}] [expr {$base + $l + 0.425}]
+        if {$i < $n - 1} {
+            set xn [expr {$xc + $step}]
+            if {$i % 2 == 0} {
+                rect metal1 [expr {$xc - $hw}] [expr {$base - 0.385}] [expr {$xn + $hw}] [expr {$base - 0.095}]
+            } else {
+                rect metal1 [expr {$xc - $hw}] [expr {$base + $l + 0.095}] [expr {$xn + $hw}] [expr {$base + $l + 0.385}]
+            }
+        }
+    }
+    for {set i 0} {$i <= $n} {incr i} {
+        set net [lindex $nets $i]
+        if {$net eq ""} continue
+        set xc [expr {$xc0 + max(0, $i - 1)*$step}]
+        if {$i % 2 == 1 && $i < $n} {
+            stub $chan_down $net $xc [expr {$base - 0.1}]
+        } else {
+            stub $chan_up $net $xc [expr {$base + $l + 0.1}]
+        }
+    }
+}
+
+# MIM capacitor with its lower-left corner at (x, y). The top plate leaves
+# to the left on TopMetal1 and drops to a Metal4 column at xcol.
+proc bias::cap {name w x y xcol net chans} {
+    device cap_cmim $name $x $y w $w l $w
+    set yt [expr {$y + ($w + 1.2)/2}]
+    rect metal6 [expr {$xcol - 1.0}] [expr {$yt - 1.0}] [expr {$x + 2.0}] [expr {$yt + 1.0}]
+    rect via5 [expr {$xcol - 0.5}] [expr {$yt - 0.5}] [expr {$xcol + 0.5}] [expr {$yt + 0.5}]
+    rect metal5 [expr {$xcol - 0.7}] [expr {$yt - 2.2}] [expr {$xcol + 0.7}] [expr {$yt + 0.7}]
+    rect via4 [expr {$xcol - 0.1}] [expr {$yt - 2.0}] [expr {$xcol + 0.1}] [expr {$yt - 1.8}]
+    column $net $xcol $chans [list [expr {$yt - 1.9}]]
+}
+
+proc bias::pin {net layer x1 y1 x2 y2} {
+    foreach var {x1 y1 x2 y2} { set $var [format %.3f [set $var]] }
+    ::pin $net $layer $x1 $y1 $x2 $y2
+    set ::pins(bias,$net) [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc bias::wires {} {
+    variable stubs
+    variable columns
+    variable taps
+    variable span
+    variable track
+
+    # stubs, and their clashes on Metal2
+    set drawn {}
+    foreach stub $stubs {
+        lassign $stub chan net x y
+        set t [ty $chan $net]
+        set y1 [expr {min($y, $t - 0.25)}]
+        set y2 [expr {max($y, $t + 0.25)}]
+        rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        rect via2 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
+        foreach tap $taps {
+            lassign $tap tnet tx1 tx2 tapy
+            if {$tnet eq $net && $x > $tx1 && $x < $tx2 && $tapy > $y1 && $tapy < $y2} {
+                rect via1 [expr {$x - 0.1}] [expr {$tapy - 0.1}] [expr {$x + 0.1}] [expr {$tapy + 0.1}]
+            }
+        }
+        foreach other $drawn {
+            lassign $other onet ox oy1 oy2
+            if {$onet ne $net && abs($ox - $x) < 0.45 && $oy1 < $y2 && $oy2 > $y1} {
+                puts "BIAS STUB CLASH $net $onet at $x $y"
+            }
+        }
+        lappend drawn [list $net $x $y1 $y2]
+    }
+
+    # Metal4 columns
+    set drawn {}
+    foreach column $columns {
+        lassign $column net x y1 y2 chans
+        rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        foreach chan $chans {
+            set t [ty $chan $net]
+            rect via3 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
+        }
+        foreach other $drawn {
+            lassign $other onet ox oy1 oy2
+            if {$onet ne $net && abs($ox - $x) < 0.6 && $oy1 < $y2 && $oy2 > $y1} {
+                puts "BIAS COLUMN CLASH $net $onet at $x"
+            }
+        }
+        lappend drawn [list $net $x $y1 $y2]
+    }
+
+    # Metal3 tracks
+    foreach key [array names span] {
+        lassign $span($key) x1 x2
+        lassign $track($key) y h
+        rect metal3 [expr {$x1 - 0.3}] [expr {$y - $h/2}] [expr {$x2 + 0.3}] [expr {$y + $h/2}]
+    }
+}
+
 proc draw_bias {} {
+    load bias
+    box -100um -100um 1000um 1000um
+    select area
+    delete
+    foreach var {track span segments} { array unset bias::$var }
+    set bias::stubs {}
+    set bias::columns {}
+    set bias::taps {}
+    array unset ::pins bias,*
+
+    # CHANNELS AND ROWS, BOTTOM UP
+    set bias::track(rb,vss) {1.25 2.5}
+    set y [bias::channel c0 3.0 {vn vcmo}]
+    set base_a [expr {$y + 2.1}]
+    set y [bias::channel c1 [expr {$base_a + 8.5}] {
+        kick kick_g live enb ib_ota2 vc ib_ota1 vp ib_cca vn b3 b2 b1 a2 a1 vss top vcm rs
+    }]
+    set base_b [expr {$y + 2.1}]
+    set y [bias::channel c2 [expr {$base_b + 8.9}] {vdd top vp vn kick_g live enb vc en vss}]
+    set base_p [expr {$y + 2.1}]
+    set y [bias::channel c3 [expr {$base_p + 4.9}] {enb live en vp}]
+    set x_cap 70.0
+    set height [expr {max($y + 2.5, 74.5)}]
+    set width [expr {$x_cap + 21.8}]
+    set bias::track(rt,vdd) [list [expr {$height - 1.25}] 2.5]
+
+    # MIRROR ROWS
+    # Five equal units of the 1:4 pair in common centroid, M1 in the middle
+    # and dummies at both ends, then the output mirrors; the cascodes stand
+    # above in the same order, shifted so that no two stubs meet.
+    set units {
+        XDA0 vss vss vss  XDB0 vss vss vss
+        XM2_0 a2 vn rs    XMc2_0 vp vc a2
+        XM2_1 a2 vn rs    XMc2_1 vp vc a2
+        XM1 a1 vn vss     XMc1 vn vc a1
+        XM2_2 a2 vn rs    XMc2_2 vp vc a2
+        XM2_3 a2 vn rs    XMc2_3 vp vc a2
+        XDA1 vss vss vss  XDB1 vss vss vss
+        XMo1 b1 vn vss    XMoc1 ib_cca vc b1
+        XMo2 b2 vn vss    XMoc2 ib_ota1 vc b2
+        XMo3 b3 vn vss    XMoc3 ib_ota2 vc b3
+        XDA2 vss vss vss  XDB2 vss vss vss
+    }
+    set x 3.0
+    foreach {lower d1 g1 s1 upper d2 g2 s2} $units {
+        bias::fet $lower n 8 2 $x $base_a $d1 $g1 $s1 c1 c0 1
+        bias::fet $upper n 8 1 [expr {$x + 0.5}] $base_b $d2 $g2 $s2 c1 c2
+        set x [expr {$x + 3.4}]
+    }
+    set edge_a [expr {$x - 0.72}]
+    bias::tap n vss 2.4 [expr {$edge_a + 0.6}] $base_a
+
+    # SMALL NMOS
+    set edge_b [bias::row n 41.0 $base_b 1.0 c1 c2 {
+        {XMb    2   4    vc vc vss}
+        {XMpd2  1   0.13 vn enb vss}
+        {XMpd3  1   0.13 vc enb vss}
+        {XMi1   0.5 0.13 enb en vss}
+        {XMlive 0.5 0.13 live enb vss}
+        {XMkn   0.5 0.13 kick_g live vss}
+        {XMst   0.5 0.5  vp kick_g kick}
+        {XMen   2   0.13 kick en vss}
+    }]
+    bias::tap n vss 2.9 [expr {$edge_b + 0.6}] $base_b
+
+    # PMOS ROW
+    # The core mirror in ABBA between dummies; Msw is two parallel halves.
+    set edge_p [bias::row p 3.0 $base_p 0.72 c2 c3 {
+        {XDP0   4 2 vdd vdd vdd}
+        {XM3_0  4 2 vn vp vdd}
+        {XM4_0  4 2 vp vp vdd}
+        {XM4_1  4 2 vp vp vdd}
+        {XM3_1  4 2 vn vp vdd}
+        {XDP1   4 2 vdd vdd vdd}
+    }]
+    set edge_p [bias::row p [expr {$edge_p + 1.5}] $base_p 1.0 c2 c3 {
+        {XMpb   4   2    vc vp vdd}
+        {XMrun  1   2    live vp vdd}
+        {XMpd1  1   0.13 vp en vdd}
+        {XMi2   1   0.13 enb en vdd}
+        {XMkp   0.5 0.13 kick_g live vdd}
+        {XMsw_0 4   0.13 top enb vdd}
+        {XMsw_1 4   0.13 top enb vdd}
+    }]
+    bias::tap p vdd 2.4 [expr {$edge_p + 0.6}] $base_p [expr {$base_p + 4.5}]
+
+    # RESISTORS
+    # vcmo is the join of Rs3 and Rs4 (bottom), vcm that of Rs4 and Rs5 (top).
+    bias::chain XRs rhigh 0.5 7 6 44.0 2.0 $base_a {top "" "" vcmo vcm "" vss} c1 c0
+    bias::chain XR1 rppd 1 7.25 4 57.5 2.0 $base_a {rs "" "" "" vss} c1 c0
+
+    # CAPACITORS
+    set y_cap 3.5
+    set caps {Ccmo 20 vcmo {c0} Ccm 20 vcm {c1} Clive 8 live {c1 c2 c3} Ckick 8 kick_g {c1 c2}}
+    set xcol [expr {$x_cap - 1.8}]
+    foreach {name w net chans} $caps {
+        bias::cap X$name $w $x_cap $y_cap $xcol $net $chans
+        set cap_y($name) $y_cap
+        set y_cap [expr {$y_cap + $w + 1.2 + 2.0}]
+        set xcol [expr {$xcol - 0.8}]
+    }
+
+    # Bottom plates: Ccmo to the vss rail, Ccm and Clive on to it through
+    # Metal5 bridges, Ckick to the vdd rail.
+    foreach x {5.0 16.0} {
+        rect metal5 [expr {$x_cap + $x - 1.0}] 0.5 [expr {$x_cap + $x + 1.0}] [expr {$cap_y(Ccmo) + 0.5}]
+        stack [expr {$x_cap + $x}] 1.25 3 5
+        rect metal5 [expr {$x_cap + $x - 1.0}] [expr {$cap_y(Ccm) - 2.5}] [expr {$x_cap + $x + 1.0}] [expr {$cap_y(Ccm) + 0.5}]
+    }
+    rect metal5 [expr {$x_cap + 4.0}] [expr {$cap_y(Clive) - 2.5}] [expr {$x_cap + 6.0}] [expr {$cap_y(Clive) + 0.5}]
+    set x [expr {$x_cap + 4.6}]
+    rect metal5 [expr {$x - 1.0}] [expr {$cap_y(Ckick) + 8.7}] [expr {$x + 1.0}] [expr {$height - 0.5}]
+    stack $x [expr {$height - 1.25}] 3 5
+
+    # COLUMNS BETWEEN CHANNELS
+    foreach {net x chans} {
+        vss 19.2 {rb c1 c2}  vss 42.4 {rb c1 c2}
+        vdd 18.2 {c2 rt}     vdd 40.6 {c2 rt}
+        vn 20.2 {c0 c1 c2}   vp 21.2 {c1 c2 c3}   vc 22.2 {c1 c2}
+        enb 23.2 {c1 c2 c3}  en 24.2 {c2 c3}      top 25.2 {c1 c2}
+    } {
+        bias::column $net $x $chans
+    }
+
+    # PINS
+    foreach {net chan} {vcmo c0 vcm c1 ib_cca c1 ib_ota1 c1 ib_ota2 c1 en c2} {
+        bias::touch $chan $net 0.6
+        set t [bias::ty $chan $net]
+        bias::pin $net metal3 0 [expr {$t - 0.6}] 1.2 [expr {$t + 0.6}]
+    }
+    set bias::span(rb,vss) [list 0.3 [expr {$width - 0.3}]]
+    set bias::span(rt,vdd) [list 0.3 [expr {$width - 0.3}]]
+    bias::wires
+    bias::pin vss metal3 0 0 $width 2.5
+    bias::pin vdd metal3 0 [expr {$height - 2.5}] $width $height
+
+    puts "BIAS SIZE $width x $height"
+    writeall force bias {*}[cellname list children bias]
 }
 # ---------------------------------------------------------------- BIAS END
 
