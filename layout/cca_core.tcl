@@ -1324,14 +1324,14 @@ proc draw_bias {} {
     set y [bias::channel c0 3.0 {vn vcmo}]
     set base_a [expr {$y + 2.1}]
     set y [bias::channel c1 [expr {$base_a + 8.5}] {
-        kick kick_g live enb ib_ota2 vc ib_ota1 vp ib_cca vn b3 b2 b1 a2 a1 vss top vcm rs
+        kick kick_g live enb ib_ota2 vc ib_ota1 vp ib_cca vn b3 b2 b1 a2 a1 vss vcm top rs
     }]
     set base_b [expr {$y + 2.1}]
     set y [bias::channel c2 [expr {$base_b + 8.9}] {vdd top vp vn kick_g live enb vc en vss}]
     set base_p [expr {$y + 2.1}]
     set y [bias::channel c3 [expr {$base_p + 4.9}] {enb live en vp}]
     set x_cap 70.0
-    set height [expr {max($y + 2.5, 74.5)}]
+    set height [expr {max($y + 2.5, 74.5)}]     ;# the capacitor column needs 74.5
     set width [expr {$x_cap + 21.8}]
     set bias::track(rt,vdd) [list [expr {$height - 1.25}] 2.5]
 
@@ -1375,7 +1375,8 @@ proc draw_bias {} {
     bias::tap n vss 2.9 [expr {$edge_b + 0.6}] $base_b
 
     # PMOS ROW
-    # The core mirror in ABBA between dummies; Msw is two parallel halves.
+    # The core mirror in ABBA between dummies. M3, M4 and Msw are each
+    # drawn as two parallel 4 um halves.
     set edge_p [bias::row p 3.0 $base_p 0.72 c2 c3 {
         {XDP0   4 2 vdd vdd vdd}
         {XM3_0  4 2 vn vp vdd}
@@ -1401,6 +1402,7 @@ proc draw_bias {} {
     bias::chain XR1 rppd 1 7.25 4 57.5 2.0 $base_a {rs "" "" "" vss} c1 c0
 
     # CAPACITORS
+    # The Metal4 column of each top plate also joins its net's channels.
     set y_cap 3.5
     set caps {Ccmo 20 vcmo {c0} Ccm 20 vcm {c1} Clive 8 live {c1 c2 c3} Ckick 8 kick_g {c1 c2}}
     set xcol [expr {$x_cap - 1.8}]
