@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout deps conversion test unit clean modulator-dc sequencer-cosim strongarm
+.PHONY: all cells rtl layout layout-picture deps conversion test unit clean modulator-dc sequencer-cosim strongarm
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -29,13 +29,20 @@ cells: build/cells/cca_open.spice
 build/cells/cca_open.spice: $(OPEN_PARTS)
 	cat $^ > $@
 
-layout: build/gds/cca_open.gds
+layout: build/gds/cca_open.gds build/gds/bias.gds
 
-build/gds/cca_open.gds: layout/cca_core.tcl layout/marks.py
-	@mkdir -p build/gds build/layout
+build/layout/cca_open.gds build/layout/bias.gds &: layout/cca_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cca_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@grep -q "^layout written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/marks.py build/layout/cca_open.gds $@
+
+build/gds/%.gds: build/layout/%.gds layout/marks.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/marks.py $< $@
+
+# PICTURE OF THE DRAWN CORE, committed as doc/cca_core_layout.png
+layout-picture: build/gds/cca_open.gds
+	$(PYTHON) layout/picture.py $< doc/cca_core_layout.png
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/sequencer_cosim.vvp

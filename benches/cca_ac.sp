@@ -1,7 +1,6 @@
 CCA loaded closed-loop response, DC path closed
 .include benches/lib/cca_static.sp
 .include benches/lib/cca_load.sp
-.include spice/dc_path.spice
 .include spice/cca_core.spice
 
 Vdd vdd 0 {vdd}

@@ -26,7 +26,6 @@ GAIN_DECK = """CCA gain record, {label}
 .include benches/lib/shunt.sp
 .include benches/lib/cca_load.sp
 .include benches/lib/cca_static.sp
-.include spice/dc_path.spice
 .include spice/cca_core.spice
 
 Vdd vdd 0 {{vdd}}

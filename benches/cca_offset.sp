@@ -3,7 +3,6 @@ CCA input-referred offset from reset release, inputs at 0 mV
 .include benches/lib/shunt.sp
 .include benches/lib/cca_load.sp
 .include benches/lib/cca_static.sp
-.include spice/dc_path.spice
 .include spice/cca_core.spice
 
 Vdd vdd 0 {vdd}

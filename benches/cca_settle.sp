@@ -3,7 +3,6 @@ CCA settling from the enable edge at +50 mV full scale
 .include benches/lib/shunt.sp
 .include benches/lib/cca_load.sp
 .include benches/lib/cca_static.sp
-.include spice/dc_path.spice
 .include spice/cca_core.spice
 .include spice/sequencer.spice
 

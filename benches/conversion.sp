@@ -1,6 +1,5 @@
 Nanchop converts a DC shunt voltage
 
-.include spice/dc_path.spice
 .include spice/cca_core.spice
 .include spice/integrator.spice
 .include spice/modulator.spice

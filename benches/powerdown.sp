@@ -1,6 +1,5 @@
 Nanchop supply current in power-down with the clocks running
 
-.include spice/dc_path.spice
 .include spice/cca_core.spice
 .include spice/integrator.spice
 .include spice/modulator.spice

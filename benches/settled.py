@@ -41,7 +41,7 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--settle-us", type=float, default=400.0)
     parser.add_argument("--post", help="post script to run on the records")
-    parser.add_argument("--watch", default=r"(^|\.)[cd]?(vgp|vgn|ap|an|tail)$",
+    parser.add_argument("--watch", default=r"(^|[._])[cd]?(vgp|vgn|ap|an|tail)$",
                         help="nodes whose operating point is printed beside the transient's")
     args = parser.parse_args()
 

@@ -1969,9 +1969,7 @@ draw_bias
 
 load cca_open
 gds write cca_open.gds
-if {[cellname list exists bias] && [llength [cellname list children bias]] > 0} {
-    load bias
-    gds write bias.gds
-}
+load bias
+gds write bias.gds
 puts "layout written"
 quit -noprompt
