@@ -1806,11 +1806,26 @@ proc draw_core {} {
     set x_cap 236.5
     stack $x_cap $y_an 3 4
     stack $x_cap $y_ap 3 4
-    path 3 3 [list $x_cap $y_an 250.0 $y_an 250.0 $y_outn]
+    # The outputs pass under the virtual grounds on Metal2, below a vss
+    # plate on Metal3 that is tied to the amplifier's vss rail.
+    set y_below [expr {min($y_vip, $y_vin) - 5.0}]
+    set y_above [expr {max($y_vip, $y_vin) + 5.0}]
+    foreach x {250.0 252.0} y_start [list $y_an $y_ap] {
+        path 3 3 [list $x_cap $y_start $x $y_start $x $y_below]
+        stack $x $y_below 2 3
+        wire metal2 $x $y_below $x $y_above
+        stack $x $y_above 2 3
+    }
+    wire metal3 250.0 $y_above 250.0 $y_outn
     stack 250.0 $y_outn 3 4
     wire metal4 250.0 $y_outn $x_pin $y_outn
     stack $x_pin $y_outn 3 4
-    path 3 3 [list $x_cap $y_ap 252.0 $y_ap 252.0 $y_outp $x_pin $y_outp]
+    path 3 3 [list 252.0 $y_above 252.0 $y_outp $x_pin $y_outp]
+    rect metal3 248.8 [expr {$y_below + 0.8}] 253.2 [expr {$y_above - 0.8}]
+    lassign [centre [core_pin cca_amp vss]] x_rail y_rail
+    path 3 3 [list 253.0 [expr {$y_below + 1.0}] 254.5 [expr {$y_below + 1.0}] 254.5 $y_rail]
+    stack 254.5 $y_rail 2 3
+    wire metal2 254.5 $y_rail $x_rail $y_rail
 
     # AMPLIFIER OUTPUTS TO THE OUTPUT CHOPPER
     lassign [centre [core_pin cca_amp outp 1]] x_outp y_top
