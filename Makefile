@@ -58,7 +58,7 @@ clean:
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-conversion: deps cells rtl
+conversion: deps cells rtl layout
 	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner tt --at vin_mv=-40,40
 
 unit: deps
@@ -68,11 +68,11 @@ test: unit cells rtl layout
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # OWN CHECKS OUTSIDE THE ROWS
-modulator-dc: deps cells
+modulator-dc: deps cells layout
 	$(SIGNOFF) sim signoff/nanchop.toml modulator_dc --corner tt
 
-sequencer-cosim: deps rtl
+sequencer-cosim: deps cells rtl layout
 	$(SIGNOFF) sim signoff/nanchop.toml sequencer_cosim --corner tt
 
-strongarm: deps cells
+strongarm: deps cells layout
 	$(SIGNOFF) sim signoff/nanchop.toml strongarm_decide --corner tt

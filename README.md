@@ -43,7 +43,7 @@ One whole-macro conversion takes 41 to 46 minutes of one core in CI, with the ch
 
 ## Set-up
 
-The machine needs ngspice, xschem, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` decides: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The machine needs ngspice, xschem, Icarus Verilog, Magic, GNU make, Python 3 with the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` decides: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do everything on a fresh machine:
 
@@ -51,6 +51,8 @@ Two commands do everything on a fresh machine:
 make conversion     # the main job: the whole macro converts +40 and -40 mV at tt
 make test           # unit tests of the measurement code, then signoff run on each configuration
 ```
+
+`make layout` draws the CCA core and the bias generator into build/gds (Magic, then layout/marks.py), and the two commands above run it where they need it.
 
 Both install the Python packages of requirements.txt first. CI runs `bash .ci/run`, which also installs the system packages and prints its own wall time.
 
@@ -76,9 +78,10 @@ enable is the only reset of the sequencer. It must be held low until vdd is with
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: cca_amp, chopper, chopper_n, rseg, ota, strongarm, bias |
-| spice/ | hand-written levels: dc_path, cca_core, integrator, modulator, sequencer, nanchop |
+| spice/ | hand-written levels: dc_path, cca_open (the drawn core's schematic), cca_core, integrator, modulator, sequencer, nanchop |
+| layout/ | the Magic script that draws the CCA core and the bias generator, the GDS marks step and the layout picture |
 | rtl/ | the wake-up sequencer in SystemVerilog and its single-vector wrapper for d_cosim |
 | benches/ | ngspice testbenches, one for each row, and their post-processing scripts |
 | meas/, tests/ | measurement code and its unit tests; tests/faults holds the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, a note for each design failure met, the simulation profile, the CI budget, the gain record length and the crossed corners |
+| signoff/ | the configurations (nanchop, and cca_core for the drawn core), the locked limits and the pending list |
+| doc/ | design review, the drawn core (layout.md), a note for each design failure met, the simulation profile, the CI budget, the gain record length and the crossed corners |
