@@ -57,6 +57,10 @@ The bridge delay moves the sequencer's input events well away from the ramp and 
 
 In the next clean-clone CI run with chgtol 1e-15, eight of the ten conversions completed, ff_cold and ff_hot among them, but ss_cold -40 mV stopped at 7.03518 us (about 4 ns after a rising chop edge) and ss_hot +40 mV at 6.63741 us (about 1.4 ns after ph1 falls and the comparator fires). These are new places, away from the ph1 ramps, so the tighter tolerance moves the stops rather than removing them.
 
+## On the extracted core
+
+With the drawn core simulated from its extracted netlist, both conversions at tt run to the end with the deck's charge tolerance of 1e-15 (0.195% error, 58,724 and 59,143 accepted time points, 55 and 57 minutes each with seven other runs on the machine). A copy of the deck with the default charge tolerance stopped with 'timestep too small' at tt in both polarities, at 16.40 us (+40 mV) and 35.35 us (-40 mV), naming refp (`signoff sim` of a scratch configuration, extracted core). The tighter tolerance therefore stays, and the cause is still not found.
+
 ## Status
 
 The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but three of the five conversions run with them stopped, tt +40 mV among them, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too. The conversion deck now keeps chgtol 1e-15 (above); trap is not used.
