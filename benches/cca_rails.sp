@@ -30,7 +30,7 @@ Xlow vdd 0 lop lon en_i rails_fixture
 .control
 set wr_singlescale
 set wr_vecnames
-save xhigh.xdut.ap xhigh.xdut.an xhigh.xdut.vgp xhigh.xdut.vgn xhigh.vcm xlow.xdut.ap xlow.xdut.an xlow.xdut.vgp xlow.xdut.vgn xlow.vcm xhigh.xdut.xopen.xamp_tail xlow.xdut.xopen.xamp_tail
+save xhigh.xdut.ap xhigh.xdut.an xhigh.xdut.vgp xhigh.xdut.vgn xhigh.vcm xlow.xdut.ap xlow.xdut.an xlow.xdut.vgp xlow.xdut.vgn xlow.vcm xhigh.xdut.xopen.xamp.tail xlow.xdut.xopen.xamp.tail
 tran 1n 200u 0 1u uic
 let high_out = (v(xhigh.xdut.ap) + v(xhigh.xdut.an)) / 2
 let high_in = (v(xhigh.xdut.vgp) + v(xhigh.xdut.vgn)) / 2
