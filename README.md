@@ -14,7 +14,7 @@ The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models). "CI run" is the last `bash .ci/run` on a clean clone (8 cores, empty HOME), which exited 0 with SIGNOFF OPEN in 4525 s. Nothing has been drawn or extracted yet, and the real-number model does not exist yet. The full list of open rows is signoff/pending.
+The first table comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models, wire loads estimated). "CI run" is the `bash .ci/run` on a clean clone of 4291959 (8 cores, empty HOME), which exited 0 with SIGNOFF OPEN in 4525 s. Since then the core and the bias are drawn (Drawn core, below), the macro configuration simulates the bias from its extracted netlist, and the core's schematic has lost its wire-load estimates, which its LVS does not allow. A clean-clone CI run of 4262d0a with these changes had not finished when this was written: cca_core ended SIGNOFF PASS, and the nanchop rows it had finished were cca_gain_drift -0.0140 to +0.0126%, cca_noise 17.3 to 21.95 nV/rtHz, cca_bandwidth 9.13 to 13.45 MHz and cca_settle 10.136 to 10.156 us, with the conversion at ss_hot +40 mV stopping again with 'timestep too small'. The real-number model does not exist yet. The full list of open rows is signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Margin | Run |
 |---|---|---|---|---|---|
@@ -37,7 +37,31 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | | |
 
-The planted fault (tests/faults/miller_cap_length.patch, the Miller capacitors drawn ten times too long) is caught by cca_bandwidth in CI. The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there.
+### Drawn core
+
+The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them in the CI run: DRC clean in the kit's deck, LVS match, and the extracted bandwidth at every corner.
+
+| Row | Limit | Figure (extracted layout) | Worst corner | Margin | Run |
+|---|---|---|---|---|---|
+| cca_bandwidth (cca_core) | ≥ 6 MHz | 10.54 at tt, 8.92 to 13.10 | ss_cold | 2.92 MHz | CI run |
+
+Every CCA bench and the conversion were also run once at tt on the extracted core, outside CI (`signoff sim signoff/nanchop.toml BENCH --corner tt` with cca_open from its layout; the bias from its schematic in the first five, from its extracted netlist in the rest). All met their rows:
+
+| Bench | Figure at tt, extracted core |
+|---|---|
+| cca_ac | 10.74 MHz |
+| cca_noise | 20.3 nV/rtHz |
+| cca_loop | dm 93.1 deg, cm 57.9 deg (ff_hot: dm 91.3, cm 50.0) |
+| cca_rails | returns to 0.401 V from either rail |
+| cca_settle | 10.156 us, virtual grounds 0.54 mV from the output common mode at release |
+| cca_offset | -1.89 to +1.44 uV over 20 samples |
+| cca_gain | gain 9.9824 (9.9959 on the schematic) |
+| conversion | ±40 mV decoded within 0.195%, 891 uA, 55 and 57 min a run |
+| powerdown | 2.34 uA |
+
+The macro configuration still simulates cca_open's schematic, because the whole run on the extracted core needs about 960 process minutes, more than CI's two hours on eight cores (signoff/pending, extracted_core).
+
+Two planted faults are run in CI. tests/faults/miller_cap_length.patch enters the Miller capacitors ten times too long in the schematic alone, and the drawn core's LVS catches it. tests/faults/cmfb_degeneration_length.patch draws the CMFB degeneration resistor 4.5 um instead of 45 um in both the schematic and the layout, and cca_cm_margin catches it (21.6 deg at ff_hot when tried by hand). A third, the Miller capacitors drawn 10 um square in the layout alone, waits for the extracted core in the macro configuration (signoff/pending). The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there.
 
 One whole-macro conversion takes 41 to 46 minutes of one core in CI, with the charge tolerance of 1e-15 that the conversion deck runs at (doc/failure-conversion-timestep.md). doc/simulation-profile.md has the profile of its time points, and doc/ci-budget.md the CPU minutes of every CI job.
 

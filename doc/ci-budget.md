@@ -60,3 +60,18 @@ The deck in use, with the kit buffers, took 27.6 minutes for the same ss_cold co
 - conversion: the bench-side levers are spent (Simulation profile of the whole-macro conversion, Conclusion). The rest lies in fewer cell stages between the clock pins and the switches inside the macro, and in a shorter record.
 - cca_offset: twenty samples of 4.4 minutes cost 88, twice the plan.
 - The faults, the model bench and the analog configuration of the drawn core are not built yet and take 115 of the plan, so the jobs measured here must come down to about 365 for the target to hold.
+
+## The extracted core in the macro configuration
+
+With cca_open simulated from its extracted netlist (3,183 coupling capacitors and 235 resistor-body nets on top of its devices), single runs at tt outside CI took these times, several runs sharing the machine:
+
+| Job | Minutes a run, extracted core | Estimated CI total |
+|---|---|---|
+| conversion | 55 and 57 (58,724 and 59,143 accepted points, about 1.4 times the schematic's time a point) | 570 |
+| cca_gain | 21 process minutes at tt, about twice that at each other corner | 190 |
+| cca_offset | 6.4 a sample | 128 |
+| cca_settle | 9.3 | 47 |
+| cca_loop, cca_ac, cca_noise, cca_dc, cca_rails | 0.3 to 4.4 | 15 |
+| faults (cca_loop at five corners, twice) | 1.5 to 4.4 | 30 |
+
+That is about 960 process minutes, or two hours on eight cores with no slack at all. A clean-clone CI run of it was stopped after 36 minutes: cca_gain's ten records on eight cores were still running and the conversions had only just started. The macro configuration therefore keeps the core's schematic (signoff/pending, extracted_core) until the conversion costs less.

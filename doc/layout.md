@@ -46,6 +46,8 @@ The amplifier's resistors are drawn in series segments to fit its resistor row (
 
 No LEF is written, because nothing places the core yet.
 
+signoff/nanchop.toml simulates the drawn bias from its extracted netlist, but the core still from its schematic, because the whole configuration on the extracted core does not fit CI's two hours (doc/ci-budget.md). Every CCA bench and the conversion were run once at tt on the extracted core, and each met its row (README, Drawn core).
+
 ## Extracted wiring
 
 Capacitance of the wiring on the core's nets, from the netlist that `signoff extract signoff/cca_core.toml cca_open` writes (MIM devices left out).
