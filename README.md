@@ -14,7 +14,7 @@ The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose 
 
 ## Results
 
-The first table comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models, wire loads estimated). "CI run" is the `bash .ci/run` on a clean clone of 4291959 (8 cores, empty HOME), which exited 0 with SIGNOFF OPEN in 4525 s. Since then the core and the bias are drawn (Drawn core, below), the macro configuration simulates the bias from its extracted netlist, and the core's schematic has lost its wire-load estimates, which its LVS does not allow. A clean-clone CI run of 4262d0a with these changes had not finished when this was written: cca_core ended SIGNOFF PASS, and the nanchop rows it had finished were cca_gain_drift -0.0140 to +0.0126%, cca_noise 17.3 to 21.95 nV/rtHz, cca_bandwidth 9.13 to 13.45 MHz, cca_settle 10.136 to 10.156 us, cca_dm_margin 93.4 to 96.7 deg, cca_cm_margin 48.6 to 60.5 deg, the int1 and int2 margins within 0.6 deg of the table, bias_startup 0.110 to 0.139 us on the extracted bias, and the conversion within 0.098% at tt and ss_cold (888 uA at tt), with ss_hot +40 mV stopping again with 'timestep too small'. The real-number model does not exist yet. The full list of open rows is signoff/pending.
+The first table comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models, wire loads estimated). "CI run" is the `bash .ci/run` on a clean clone of 4291959 (8 cores, empty HOME), which exited 0 with SIGNOFF OPEN in 4525 s. Since then the core and the bias are drawn (Drawn core, below), the macro configuration simulates the bias from its extracted netlist, and the core's schematic has lost its wire-load estimates, which its LVS does not allow. A clean-clone CI run of 4262d0a with these changes exited 0 in 5571 s, with SIGNOFF PASS on cca_core and SIGNOFF OPEN on nanchop, faults 2 of 2 caught. Its rows, where they differ from the table: cca_gain_drift -0.0140 to +0.0126%, cca_offset -1.98 to +1.76 uV, cca_noise 17.3 to 21.95 nV/rtHz, cca_bandwidth 9.13 to 13.45 MHz, cca_settle 10.136 to 10.156 us, cca_dm_margin 93.4 to 96.7 deg, cca_cm_margin 48.6 to 60.5 deg, bias_startup 0.110 to 0.139 us on the extracted bias, supply_current 888 uA, and the conversion within 0.098% at tt, ss_cold and ff_cold, 0.391% at ss_hot -40 mV and ff_hot +40 mV and 0.488% at ff_hot -40 mV, with ss_hot +40 mV stopping with 'timestep too small' at 6.25 us. The real-number model does not exist yet. The full list of open rows is signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Margin | Run |
 |---|---|---|---|---|---|

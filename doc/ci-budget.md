@@ -78,4 +78,4 @@ That is about 960 process minutes, or two hours on eight cores with no slack at 
 
 ## Wall time and the conversion waves
 
-signoff runs eight jobs at a time and starts the conversions after the gain, offset and other CCA jobs, about 22 minutes into the macro run. Ten conversions of about 45 minutes on eight slots need a second wave unless two of them stop early. The clean-clone run of 4291959 had two early stops and took 75 minutes. In the run of 4262d0a only ss_hot +40 mV stopped early (6.6 us), so its tenth conversion could start only when the first of the others ended, which puts the whole run near two hours. A conversion that costs less, or one that starts earlier, is needed before CI is well inside its limit.
+signoff runs eight jobs at a time and starts the conversions after the gain, offset and other CCA jobs, about 22 minutes into the macro run. Ten conversions of about 45 minutes on eight slots need a second wave unless two of them stop early. The clean-clone run of 4291959 had two early stops and took 75 minutes. In the run of 4262d0a only ss_hot +40 mV stopped early (6.25 us), so its tenth conversion (ff_hot +40 mV) could start only when the first of the others ended, and the run took 5571 s. A conversion that costs less, or one that starts earlier, is needed before CI is well inside its limit.
