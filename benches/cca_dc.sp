@@ -14,11 +14,13 @@ Cw_an an 0 25f
 
 * DC FEEDBACK
 * The inputs follow the crossed outputs, as through the DC path, so the input
-* common mode equals the output common mode. Vswing sets the differential
-* output, and the transfer from it to the amplifier inputs, 1/(1 + A0), gives the
-* open-loop gain.
-Esp gp an swing 0 0.5
-Esn gn ap swing 0 -0.5
+* common mode is the output common mode moved by the steady shift that the
+* DC-path charge sets. Vswing sets the differential output, and the transfer
+* from it to the amplifier inputs, 1/(1 + A0), gives the open-loop gain.
+Esp gsp an swing 0 0.5
+Esn gsn ap swing 0 -0.5
+Vshp gp gsp dc {cm_shift_v}
+Vshn gn gsn dc {cm_shift_v}
 Vswing swing 0 dc 0 ac 1
 
 .control

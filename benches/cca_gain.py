@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import spiceinit
+import steady_cm
 from meas import edges, leak, waves
 
 ROOT = os.path.abspath(os.getcwd())
@@ -36,74 +37,29 @@ Vrst rst_i 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 Xbrst rst rst_i vdd 0 sg13g2_buf_2
 Xben en vdd vdd 0 sg13g2_buf_2
 Xdut vdd 0 inp inn outp outn chop {dcp} rst en ib vcm cca_core
-{dcp_off}Vrefp refp 0 0.8
+{dcp_off}
+* STEADY COMMON MODE
+* While the reset holds them, the virtual grounds are pulled to the common
+* mode that the DC-path charge sets in steady state, shift_v from the
+* amplifier outputs', so the record starts where the product runs and not
+* 0.8 ms of common-mode settling before it. The pull acts through 20 kOhm
+* and ends with the reset.
+Bsteadyp 0 xdut.vgp i=((v(xdut.ap) + v(xdut.an)) / 2 + {shift} - v(xdut.vgp)) / 20k * v(rst_i) / {{vdd}}
+Bsteadyn 0 xdut.vgn i=((v(xdut.ap) + v(xdut.an)) / 2 + {shift} - v(xdut.vgn)) / 20k * v(rst_i) / {{vdd}}
+Vrefp refp 0 0.8
 Vvbot vbot 0 0.4
 Xload vdd 0 outp outn ph1 ph1e ph2 refp 0 vbot cca_load
 
 .tran 1n {stop} 0 {tmax}n uic
 .control
-save v(outp) v(outn) v(ph1e)
+save v(outp) v(outn) v(ph1e) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(outp) v(outn) v(ph1e)
+wrdata {data} v(outp) v(outn) v(ph1e) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)
 .endc
 .end
 """
-
-# The DC path alone between held ends, swung 0.1 V either way about the far
-# end. Its floating segments start at the steady drop of a pulsed chain
-# (the first switch, into a stiff node, has half the drop of the others),
-# because from rest the chain needs hundreds of microseconds to carry
-# its current through.
-LEAK_DECK = """CCA DC-path leak
-.include {header}
-.include {netlist}
-.include benches/lib/clocks.sp
-.include spice/dc_path.spice
-
-Vdd vdd 0 {{vdd}}
-Xclk vdd 0 chop ph1 ph1e ph2 ph2d dcp clockgen
-Vrst rst 0 0
-Xdc dco dcp rst vdd 0 sg13g2_or2_1
-Xdcbuf dc dco vdd 0 sg13g2_buf_8
-Xdcb dcb dco vdd 0 sg13g2_inv_8
-Vtoph toph 0 {high}
-Vtopl topl 0 {low}
-Vfarh farh 0 {far}
-Vfarl farl 0 {far}
-Xpathh vdd 0 toph farh dc dcb dc_path
-Xpathl vdd 0 topl farl dc dcb dc_path
-{ic}
-
-.tran 1n {stop} 0 5n
-.control
-save i(vtoph) i(vtopl) i(vfarh) i(vfarl)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {data} i(vtoph) i(vtopl) i(vfarh) i(vfarl)
-.endc
-.end
-"""
-LEAK_FAR = 0.4
-LEAK_SWING = 0.1
-LEAK_SEGMENTS = 6
-LEAK_START = 3 * 2 * CHOP_PERIOD
-LEAK_STOP = 9 * 2 * CHOP_PERIOD
-
-
-def leak_initial(netlist):
-    """.ic lines that set each floating segment of both paths to its steady level."""
-    _, internal = leak.subckt_nodes(netlist, "rseg")
-    lines = []
-    for path, top in (("xpathh", LEAK_FAR + LEAK_SWING), ("xpathl", LEAK_FAR - LEAK_SWING)):
-        for segment in range(1, LEAK_SEGMENTS):
-            level = top + (LEAK_FAR - top) * (segment - 0.5) / (LEAK_SEGMENTS - 0.5)
-            nodes = [f"{path}.xs{segment}.{node}" for node in internal] + [f"{path}.n{segment}"]
-            lines += [f".ic v({node})={level:.5f}" for node in nodes]
-    return "\n".join(lines)
-
 
 def typical_header(text):
     """The corner's header with process, devices, temperature and supply at tt."""
@@ -159,12 +115,11 @@ def settled_output(folder, name, vdd, record_us):
                                    vdd / 2, "fall", SAMPLE_LEAD, end - average)
 
 
-def leak_figures(folder, name):
+def common_mode_shift(folder, name, start, stop):
     record = waves.load(os.path.join(folder, name + ".dat"))
-    time = record["time"]
-    currents = [leak.mean_current(time, waves.column(record, vector), LEAK_START, LEAK_STOP)
-                for vector in ("i(vtoph)", "i(vtopl)", "i(vfarh)", "i(vfarl)")]
-    return leak.path_figures(*currents, LEAK_SWING, CHOP_PERIOD)
+    grounds = [waves.column(record, f"v(xdut.{node})") for node in ("vgp", "vgn")]
+    outputs = [waves.column(record, f"v(xdut.{node})") for node in ("ap", "an")]
+    return leak.common_mode_offset(record["time"], grounds, outputs, start, stop)
 
 
 def options():
@@ -176,6 +131,8 @@ def options():
     parser.add_argument("--corner-only", action="store_true")
     parser.add_argument("--no-leak", action="store_true")
     parser.add_argument("--no-gain", action="store_true")
+    parser.add_argument("--fresh-cm", action="store_true",
+                        help="release from the output common mode, not the steady one")
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--dc-path-open", action="store_true",
                         help="no dcp pulses after release, to isolate the DC path's share")
@@ -192,8 +149,6 @@ def main():
     vdd_corner = float(os.environ["SIGNOFF_VDD"])
     with open(corner_header) as handle:
         corner_text = handle.read()
-    with open(netlist) as handle:
-        netlist_text = handle.read()
     typical = typical_header(corner_text)
     tt_header = os.path.join(folder, "header_tt.spice")
     with open(tt_header, "w") as handle:
@@ -207,22 +162,28 @@ def main():
     if not at_tt and not args.corner_only:
         labels.append(("typical", tt_header, 1.2))
     signs = {"both": (1, -1), "pos": (1,), "neg": (-1,)}[args.signs]
-    decks = {}
+    # STEADY COMMON MODE
+    # The leak runs come first, because each gain record starts from the
+    # common mode that its corner's DC-path charge sets.
+    steady = {}
     if not args.no_leak:
-        ic = leak_initial(netlist_text)
-        for label, header in [("corner", corner_header)] + ([] if at_tt else [("typical", tt_header)]):
-            decks[f"leak_{label}"] = LEAK_DECK.format(
-                header=header, netlist=netlist, high=LEAK_FAR + LEAK_SWING,
-                low=LEAK_FAR - LEAK_SWING, far=LEAK_FAR, ic=ic, stop=f"{LEAK_STOP + 50e-9:.4e}",
-                data=f"leak_{label}.dat")
+        steady["corner"] = steady_cm.shift(folder, corner_header, netlist, "corner")
+        if not at_tt:
+            steady["typical"] = steady_cm.shift(folder, tt_header, netlist, "typical")
+        if at_tt:
+            steady["typical"] = steady["corner"]
+    decks = {}
     for label, header, vdd in [] if args.no_gain else labels:
+        shift = 0.0
+        if label in steady and not args.fresh_cm:
+            shift = steady[label]["shift"]
         for sign in signs:
             name = f"gain_{label}_{'pos' if sign > 0 else 'neg'}"
             decks[name] = GAIN_DECK.format(
                 label=name, header=header, netlist=netlist,
                 vin_mv=sign * INPUT_MV, release=f"{RELEASE:.4e}",
                 release_end=f"{RELEASE + 0.1e-9:.4e}", stop=f"{stop:.6e}",
-                tmax=f"{args.tmax_ns:g}", data=name + ".dat",
+                tmax=f"{args.tmax_ns:g}", data=name + ".dat", shift=f"{shift:.5f}",
                 dcp="dcp_held" if args.dc_path_open else "dcp",
                 dcp_off="Vdcp_held dcp_held 0 0\n" if args.dc_path_open else "")
     run_all(folder, decks, args.jobs)
@@ -241,14 +202,21 @@ def main():
             low = settled_output(folder, f"gain_{label}_neg", vdd, args.record_us)
             gains[label] = (high - low) / (2 * INPUT_MV * 1e-3)
         print(f"gain = {gains['corner']:.6f}")
+        for label, _, _ in labels:
+            for side in ("pos", "neg"):
+                name = f"gain_{label}_{side}"
+                release = common_mode_shift(folder, name, RELEASE + 0.2e-6, RELEASE + 2.2e-6)
+                end = common_mode_shift(folder, name, stop - 2e-6, stop)
+                print(f"{name}_release_shift_mv = {release * 1e3:.2f}")
+                print(f"{name}_end_shift_mv = {end * 1e3:.2f}")
         if "typical" in gains or at_tt:
             typical_gain = gains.get("typical", gains["corner"])
             print(f"drift_pct = {(gains['corner'] / typical_gain - 1) * 100:.4f}")
 
     # LEAK
     if not args.no_leak:
-        corner = leak_figures(folder, "leak_corner")
-        typical_leak = corner if at_tt else leak_figures(folder, "leak_typical")
+        corner = steady["corner"]
+        typical_leak = steady["typical"]
         print(f"leak_ns = {corner['leak'] * 1e9:.3f}")
         print(f"leak_tt_ns = {typical_leak['leak'] * 1e9:.3f}")
         print(f"leak_delta_ns = {(corner['leak'] - typical_leak['leak']) * 1e9:.3f}")

@@ -40,6 +40,14 @@ Icn 0 cdan dc 0 ac 0
 Vgc ccmi ccms dc 0 ac 0
 Igc 0 ccms dc 0 ac 0
 
+* STEADY COMMON MODE
+* The current that holds each virtual ground at the common mode the DC-path
+* charge sets in steady state, across the closed path
+Isteadydvgp 0 dvgp dc {steady_current}
+Isteadydvgn 0 dvgn dc {steady_current}
+Isteadycvgp 0 cvgp dc {steady_current}
+Isteadycvgn 0 cvgn dc {steady_current}
+
 .control
 set wr_singlescale
 set wr_vecnames

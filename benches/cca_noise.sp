@@ -13,6 +13,12 @@ Vrefp refp 0 0.8
 Vvbot vbot 0 0.4
 Xload vdd 0 outp outn ph1 ph1e ph2 refp 0 vbot cca_load
 
+* STEADY COMMON MODE
+* The current that holds each virtual ground at the common mode the DC-path
+* charge sets in steady state, across the closed path
+Isteadyvgp 0 xdut.vgp dc {steady_current}
+Isteadyvgn 0 xdut.vgn dc {steady_current}
+
 .noise v(outp,outn) Vsig lin 1 1.28Meg 1.28Meg
 .control
 run

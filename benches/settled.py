@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import spiceinit
+import steady_cm
 from meas import settled
 
 ROOT = os.path.abspath(os.getcwd())
@@ -41,6 +42,8 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--settle-us", type=float, default=400.0)
     parser.add_argument("--post", help="post script to run on the records")
+    parser.add_argument("--steady-cm", action="store_true",
+                        help="set steady_current and cm_shift_v from the leak run at the corner")
     parser.add_argument("--watch", default=r"(^|[._])[cd]?(vgp|vgn|ap|an|tail)$",
                         help="nodes whose operating point is printed beside the transient's")
     args = parser.parse_args()
@@ -49,6 +52,19 @@ def main():
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     spiceinit.write(folder, ROOT)
     title, circuit, analysis = settled.split_deck(Path(args.deck).read_text())
+
+    # STEADY COMMON MODE
+    # The DC-path charge sets the virtual grounds' common mode apart from the
+    # outputs' in steady state. With the path held closed, a current of
+    # shift / R into each virtual ground puts them there.
+    if args.steady_cm:
+        paths = steady_cm.shift(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        current = paths["shift"] / paths["dc_path_ohm"]
+        print(f"cm_shift_mv = {paths['shift'] * 1e3:.2f}")
+        print(f"dc_path_mohm = {paths['dc_path_ohm'] * 1e-6:.3f}")
+        header += f".param cm_shift_v={paths['shift']:.6e} steady_current={current:.6e}\n"
+    else:
+        header += ".param cm_shift_v=0 steady_current=0\n"
     body = title + "\n" + header + "\n".join(circuit) + "\n"
 
     # SETTLING TRANSIENT

@@ -60,3 +60,19 @@ def subckt_nodes(netlist, name):
             if node not in ports and node not in nodes:
                 nodes.append(node)
     return ports, nodes
+
+
+def common_mode_offset(time, grounds, outputs, start, stop):
+    """Mean of the virtual grounds' common mode less the outputs', start to stop.
+
+    grounds and outputs are pairs of equal arrays (positive and negative side).
+    """
+    time = np.asarray(time, dtype=float)
+    sides = [np.asarray(side, dtype=float) for side in (*grounds, *outputs)]
+    if any(side.shape != time.shape for side in sides):
+        raise ValueError("every side must be an array as long as the time")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two points from {start:g} to {stop:g} s")
+    difference = (sides[0] + sides[1]) / 2 - (sides[2] + sides[3]) / 2
+    return float(difference[inside].mean())

@@ -22,6 +22,23 @@ The split is very sensitive to the drive. At tt, delaying dcb by a buf_1 moved t
 
 ## Fix
 
-Not found yet. The next steps are a drive whose dc and dcb edges cross at the same instant at every corner (both from the same number of stages, sized together) and then the balance of the switch halves, judged at all five corners at once.
+The switch drive was not rebalanced. Every CCA bench now starts from the steady common mode that the charge sets, so the margins are judged where the product runs:
+
+- benches/steady_cm.py runs the leak deck at the bench's corner and measures the resistance of the closed DC path by an operating point.
+- cca_ac, cca_noise, cca_loop and cca_dc (benches/settled.py with `--steady-cm`) hold the DC path closed, so a current of shift / R into each virtual ground sets the shift. cca_dc, which has no DC path, moves its inputs' common mode by the shift.
+- cca_gain pulls the virtual grounds to the shift from the amplifier outputs' common mode while the reset holds them, through 20 kOhm of a bench source that ends with the reset. A fixed current through the reset path did not serve, because that path's time constant (1.7 us at ss_cold) is as long as the bench's reset. Each record prints the common-mode offset it had after release and at its end (`gain_*_release_shift_mv`, `gain_*_end_shift_mv`). In an 8 us record at ss_cold (schematic) the offset after release was -120.3 mV at +40 mV and -152.8 mV at -40 mV, against the -144.1 mV asked. The input's own common mode, half the shunt voltage, reaches the virtual grounds through Cin when the input chopper leaves its reset, which splits the two by 32 mV, and the steady state removes that only over the 0.8 ms common-mode time constant.
+
+The small-signal benches from the steady common mode, against the same benches started from the output common mode (`signoff sim` of signoff/nanchop.toml and of a scratch configuration without `--steady-cm`, schematic core):
+
+| Bench | ss_cold, steady (shift -144.1 mV) | ss_cold, from the output's | ff_hot, steady (shift +91.0 mV) | ff_hot, from the output's |
+|---|---|---|---|---|
+| cca_ac | 9.21 MHz | 9.13 MHz | 13.40 MHz | 13.45 MHz |
+| cca_noise | 17.31 nV/rtHz | 17.34 nV/rtHz | 21.97 nV/rtHz | 21.95 nV/rtHz |
+| cca_loop, dm | 95.8 deg | 95.8 deg | 93.8 deg | 93.7 deg |
+| cca_loop, cm | 60.7 deg | 60.5 deg | 48.5 deg | 48.6 deg |
+| cca_dc, A0 | 102.2 dB | 102.3 dB | 96.4 dB | 96.4 dB |
+| cca_dc, saturation margin | 33.4 mV | 40.2 mV | -2.5 mV | -7.2 mV |
+
+The virtual grounds settled 143.2 mV below the outputs at ss_cold and 91.8 mV above them at ff_hot, against the 144.1 and 91.0 mV asked. No row moves by more than 0.1 MHz or 0.2 deg, so the shift costs no stability or bandwidth. The saturation margin of the output NMOS falls by 6.8 mV at ss_cold and rises by 4.7 mV at ff_hot. The shift itself stays larger than the 10 mV that the plan set, and dc_path_charge stays on the pending list with it.
 
 The shift also slows the gain record. At ff_hot the gain still falls 0.015% between 8 and 100 us after release, so records of 30 us are needed (see "Length of the CCA gain record"), where tt and ss_cold hold at 8 us.
