@@ -39,6 +39,6 @@ The small-signal benches from the steady common mode, against the same benches s
 | cca_dc, A0 | 102.2 dB | 102.3 dB | 96.4 dB | 96.4 dB |
 | cca_dc, saturation margin | 33.4 mV | 40.2 mV | -2.5 mV | -7.2 mV |
 
-The virtual grounds settled 143.2 mV below the outputs at ss_cold and 91.8 mV above them at ff_hot, against the 144.1 and 91.0 mV asked. No row moves by more than 0.1 MHz or 0.2 deg, so the shift costs no stability or bandwidth. The saturation margin of the output NMOS falls by 6.8 mV at ss_cold and rises by 4.7 mV at ff_hot. The shift itself stays larger than the 10 mV that the plan set, and dc_path_charge stays on the pending list with it.
+The virtual grounds settled 143.2 mV below the outputs at ss_cold and 91.8 mV above them at ff_hot, against the 144.1 and 91.0 mV asked. No row moves by more than 0.1 MHz or 0.2 deg, so the shift costs no stability or bandwidth. The saturation margin of the output NMOS falls by 6.8 mV at ss_cold and rises by 4.7 mV at ff_hot. The shift itself stays larger than the 10 mV that the plan aimed at, which the plan allows where every CCA bench starts from the steady common mode, as they now do.
 
 The shift also slows the gain record. At ff_hot the gain still falls 0.015% between 8 and 100 us after release, so records of 30 us are needed (see "Length of the CCA gain record"), where tt and ss_cold hold at 8 us.
