@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout layout-picture deps conversion test unit clean modulator-dc sequencer-cosim strongarm
+.PHONY: all cells rtl layout extracted layout-picture deps conversion test unit clean modulator-dc sequencer-cosim strongarm
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -40,6 +40,18 @@ build/gds/%.gds: build/layout/%.gds layout/marks.py
 	@mkdir -p build/gds
 	$(PYTHON) layout/marks.py $< $@
 
+# EXTRACTED CCA CORE FOR THE MACRO CONFIGURATION
+# Magic's netlist has every finger as a device of its own. The merged copy
+# holds one device for each set of parallel fingers and grounds the small
+# couplings away from the signal nets.
+extracted: build/extracted/cca_open_merged.spice
+
+build/extracted/cca_open.spice: build/gds/cca_open.gds build/cells/cca_open.spice
+	$(SIGNOFF) extract signoff/cca_core.toml cca_open
+
+build/extracted/cca_open_merged.spice: build/extracted/cca_open.spice layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py $< $@
+
 # PICTURE OF THE DRAWN CORE, committed as doc/cca_core_layout.png
 layout-picture: build/gds/cca_open.gds
 	$(PYTHON) layout/picture.py $< doc/cca_core_layout.png
@@ -58,21 +70,21 @@ clean:
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-conversion: deps cells rtl layout
+conversion: deps cells rtl layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner tt --at vin_mv=-40,40
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit cells rtl layout
+test: unit cells rtl layout extracted
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # OWN CHECKS OUTSIDE THE ROWS
-modulator-dc: deps cells layout
+modulator-dc: deps cells layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml modulator_dc --corner tt
 
-sequencer-cosim: deps cells rtl layout
+sequencer-cosim: deps cells rtl layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml sequencer_cosim --corner tt
 
-strongarm: deps cells layout
+strongarm: deps cells layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml strongarm_decide --corner tt
