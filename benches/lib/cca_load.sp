@@ -16,11 +16,24 @@ Xcsn tn bn cap_cmim w=18.26u l=18.26u m=1
 Xbp bp vbot ph1e ph1eb vdd vss cca_tg
 Xbn bn vbot ph1e ph1eb vdd vss cca_tg
 
+* DAC PATTERN
+* The plates swap references in every other modulator cycle, as the bits of
+* a small input mostly alternate. The output is read once a cycle over an
+* even number of cycles, so the kicks cancel at either phase of the pattern,
+* and CHO turns the one sign that the amplifier then sees into chop-rate
+* ripple that the same reading removes. The flip-flop toggles as ph2 falls,
+* and holds still in the benches with static phases.
+Xswap swap swapb ph2b swapb vdd vdd vss sg13g2_dfrbp_1
+Xgs0 keepb ph2 swapb vdd vss sg13g2_nand2_1
+Xgs1 keep keepb vdd vss sg13g2_inv_1
+Xgx0 crossb ph2 swap vdd vss sg13g2_nand2_1
+Xgx1 cross crossb vdd vss sg13g2_inv_1
+
 * INTEGRATING PHASE
-* The plates are parked on the reference in ph2, so each ph1 opens with the
-* full kick of a DAC level against the CCA output.
-Xdp tp refp ph2 ph2b vdd vss cca_tg
-Xdn tn refn ph2 ph2b vdd vss cca_tg
+Xdp tp refp keep keepb vdd vss cca_tg
+Xdn tn refn keep keepb vdd vss cca_tg
+Xxp tp refn cross crossb vdd vss cca_tg
+Xxn tn refp cross crossb vdd vss cca_tg
 Xvp bp vbot ph2 ph2b vdd vss cca_tg
 Xvn bn vbot ph2 ph2b vdd vss cca_tg
 .ends cca_load
