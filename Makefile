@@ -42,7 +42,7 @@ build/gds/%.gds: build/layout/%.gds layout/marks.py
 
 # EXTRACTED CCA CORE FOR THE MACRO CONFIGURATION
 # Magic's netlist has every finger as a device of its own. The merged copy
-# holds one device for each set of parallel fingers and grounds the small
+# gives each set of parallel fingers one device with m, and grounds the small
 # couplings away from the signal nets.
 extracted: build/extracted/cca_open_merged.spice
 

@@ -22,7 +22,9 @@ KEPT_NETS = {
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos$")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+SIZES = ("w", "ng", "ad", "as", "pd", "ps")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+FLIPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 KIT_DEVICES = {"rhigh": 3, "rppd": 3, "rsil": 3, "cap_cmim": 2, "cap_rfcmim": 3}
 
 
@@ -126,12 +128,14 @@ def read_instance(tokens, where):
     for param in params:
         name, _, text = param.partition("=")
         number = value(text, where)
-        if name.lower() in SUMMED:
+        if name.lower() in SIZES:
             sizes[name.lower()] = number
         else:
             others.append(param)
     if "w" not in sizes or not any(param.lower().startswith("l=") for param in others):
         raise NetlistError(f"{where}: a MOS without w or l")
+    if any(param.lower().startswith("m=") for param in others):
+        raise NetlistError(f"{where}: a MOS already multiplied")
     sizes.setdefault("ng", 1.0)
     return {"kind": "mos", "name": tokens[0], "nets": nets, "model": model,
             "sizes": sizes, "others": others}
@@ -145,20 +149,25 @@ def merge_fingers(devices):
             merged.append(device)
             continue
         drain, gate, source, bulk = device["nets"]
-        key = (device["model"], gate, bulk, frozenset((drain, source)), tuple(sorted(device["others"])))
+        key = (device["model"], gate, bulk, frozenset((drain, source)),
+               device["sizes"]["w"], device["sizes"]["ng"], tuple(sorted(device["others"])))
         first = groups.get(key)
         if first is None:
-            groups[key] = device
-            merged.append(device)
-            continue
-        sizes = dict(device["sizes"])
-        if drain != first["nets"][0]:
-            for one, other in (("ad", "as"), ("pd", "ps")):
-                sizes[one], sizes[other] = sizes.get(other), sizes.get(one)
-        for name, number in sizes.items():
-            if number is None:
-                continue
-            first["sizes"][name] = first["sizes"].get(name, 0.0) + number
+            groups[key] = first = device
+            first["count"] = 0
+            first["junctions"] = dict.fromkeys(JUNCTIONS, 0.0)
+            merged.append(first)
+        first["count"] += 1
+        flipped = drain != first["nets"][0]
+        for name in JUNCTIONS:
+            side = FLIPPED[name] if flipped else name
+            first["junctions"][name] += device["sizes"].get(side, 0.0)
+
+    # Each copy of m gets the mean junction of the fingers.
+    for device in merged:
+        if device["kind"] == "mos":
+            for name in JUNCTIONS:
+                device["sizes"][name] = device["junctions"][name] / device["count"]
     return merged
 
 
@@ -202,8 +211,8 @@ def format_device(device):
         return f"{device['name']} {' '.join(device['nets'])} {spice_number(device['value'])}"
     sizes = device["sizes"]
     words = [device["name"], *device["nets"], device["model"]]
-    words += [f"{name}={spice_number(sizes[name])}" for name in SUMMED if name in sizes]
-    words += device["others"]
+    words += [f"{name}={spice_number(sizes[name])}" for name in SIZES if name in sizes]
+    words += device["others"] + [f"m={device['count']}"]
     return " ".join(words)
 
 

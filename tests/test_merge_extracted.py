@@ -27,7 +27,7 @@ def elements(path):
 
 def sizes(words):
     return {name: float(text) for name, _, text in (word.partition("=") for word in words if "=" in word)
-            if name in ("w", "ng", "ad", "as", "pd", "ps")}
+            if name in ("w", "ng", "m", "ad", "as", "pd", "ps")}
 
 
 def test_parallel_fingers_become_one_device(tmp_path):
@@ -37,19 +37,19 @@ def test_parallel_fingers_become_one_device(tmp_path):
     assert "X2" not in found
     assert found["X1"][1:6] == ["d1", "gp", "s1", "vdd", "sg13_lv_pmos"]
     merged = sizes(found["X1"])
-    assert merged["w"] == pytest.approx(4e-6)
-    assert merged["ng"] == 2
-    assert merged["ad"] == pytest.approx(6e-12)
-    assert merged["as"] == pytest.approx(5e-12)
-    assert merged["pd"] == pytest.approx(14e-6)
-    assert merged["ps"] == pytest.approx(14e-6)
+    assert merged["w"] * merged["m"] == pytest.approx(4e-6)
+    assert merged["m"] == 2 and merged["ng"] == 1
+    assert merged["ad"] * merged["m"] == pytest.approx(6e-12)
+    assert merged["as"] * merged["m"] == pytest.approx(5e-12)
+    assert merged["pd"] * merged["m"] == pytest.approx(14e-6)
+    assert merged["ps"] * merged["m"] == pytest.approx(14e-6)
 
 
 def test_other_length_or_nets_stay_apart(tmp_path):
     _, target = merge(CASE, tmp_path)
     found = elements(target)
-    assert sizes(found["X3"])["w"] == pytest.approx(2e-6)
-    assert sizes(found["X4"])["w"] == pytest.approx(2e-6)
+    assert sizes(found["X3"])["w"] == pytest.approx(2e-6) and sizes(found["X3"])["m"] == 1
+    assert sizes(found["X4"])["w"] == pytest.approx(2e-6) and sizes(found["X4"])["m"] == 1
     assert "X5" in found and "Rfloat0" in found
 
 
@@ -63,7 +63,8 @@ def test_small_coupling_goes_to_ground_unless_both_nets_are_kept(tmp_path):
     assert float(found["Cw3"][3]) == pytest.approx(0.6e-15)
 
 
-@pytest.mark.parametrize("line", ["X9 d1 gp", "Cw9 d1 1f", "X9 d1 gp s1 vdd sg13_lv_nmos w=1u l=x", "garbage"])
+@pytest.mark.parametrize("line", ["X9 d1 gp", "Cw9 d1 1f", "X9 d1 gp s1 vdd sg13_lv_nmos w=1u l=x",
+                                  "X9 d1 gp s1 vdd sg13_lv_nmos w=1u l=1u m=2", "garbage"])
 def test_garbled_line_fails(tmp_path, line):
     text = CASE.read_text().replace(".ends core", line + "\n.ends core")
     source = tmp_path / "garbled.spice"
