@@ -30,19 +30,14 @@ Cw_vcmo vcmo 0 30f ; wire load estimate
 Cw_en en 0 10f ; wire load estimate
 
 .control
+set wr_singlescale
+set wr_vecnames
 save i(vsense) i(vdd) v(vdd) v(en) v(vcm) v(vcmo)
 tran 10n $&tstop 0 20n
+wrdata bias_startup.dat i(vsense) v(en) v(vdd)
 
-* REFERENCE TIME
-if ramp > 0
-  let tref = ramp*1e-6
-else
-  let half = v(en)[length(time)-1]/2
-  let j = 0
-  while v(en)[j] < half
-    let j = j+1
-  end
-  let tref = time[j]
+* OFF CURRENT BEFORE ENABLE
+if ramp = 0
   let k = 0
   while time[k] < 0.9u
     let k = k+1
@@ -51,32 +46,12 @@ else
   echo "off_ua = $&off_ua"
 end
 
-* LAST EXCURSION OUTSIDE 2%
+* FINAL LEVELS
 let last = length(time)-1
-let ifinal = i(vsense)[last]
-let err = abs(i(vsense)-ifinal)/abs(ifinal)
-let k = last
-while k > 0
-  if err[k] > 0.02
-    break
-  end
-  let k = k-1
-end
-let tsettle = time[k+1]
-if ramp > 0
-  let start_vdd_v = v(vdd)[k+1]
-  echo "start_vdd_v = $&start_vdd_v"
-end
-let start_us = (tsettle - tref)*1e6
-if start_us < 0
-  let start_us = 0
-end
-
-let iout_ua = abs(ifinal)*1e6
+let iout_ua = abs(i(vsense)[last])*1e6
 let idd_ua = abs(i(vdd)[last])*1e6
 let vcm_v = v(vcm)[last]
 let vcmo_v = v(vcmo)[last]
-echo "start_us = $&start_us"
 echo "iout_ua = $&iout_ua"
 echo "idd_ua = $&idd_ua"
 echo "vcm_v = $&vcm_v"
