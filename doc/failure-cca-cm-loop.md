@@ -32,7 +32,7 @@ Figures from the schematic, benches/cca_loop.sp with its post script through `si
 
 ## One operating point
 
-cca_rails starts one copy of the loaded core with its outputs and virtual grounds at vdd (pair cut off) and one at vss, wakes the amplifier 20 ns in and runs 200 us with the DC path closed. Both starts end at the same output common mode within 0.2 mV at every corner:
+The first rail bench started one copy of the loaded core with its outputs and virtual grounds at vdd (pair cut off) and one at vss, woke the amplifier 20 ns in and ran 200 us with the DC path closed. Both starts ended at the same output common mode within 0.2 mV at every corner. Its start from vdd was lost before the amplifier woke, so cca_rails now pulls a running amplifier to each rail instead (doc/failure-cca-rails-start.md). The first bench's figures:
 
 | Corner | Output CM (V) | Error against the bias cell's vcm, high / low start (mV) | Virtual grounds minus outputs (mV) |
 |---|---|---|---|
