@@ -22,4 +22,4 @@ Schematic core, `signoff sim signoff/nanchop.toml cca_rails --corner C`, 30 to 4
 | ff_cold | 1.210 / 0.037 | -10.62 | +0.242 / -0.477 | 0.000 | 0.477 |
 | ff_hot | 1.217 / 0.034 | -3.98 | +0.317 / -0.456 | 0.000 | 0.456 |
 
-The settled common mode agrees with the 200 us ends of the first bench within 0.4 mV at every corner. The residual changes come from the virtual grounds, which the pull moves through Cfb and the DC path then restores with its 30 to 50 us time constant.
+The settled common mode agrees with the 200 us ends of the first bench within 1.1 mV at every corner. At tt the virtual-ground common mode is left about 0.3 to 0.5 mV away after each pull, and only the DC path restores it, with its 30 to 50 us time constant.
