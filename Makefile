@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout layout-picture deps conversion test unit clean modulator-dc sequencer-cosim strongarm
+.PHONY: all cells rtl layout layout-picture deps conversion conversion-full-scale test unit clean modulator-dc sequencer-cosim strongarm
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -60,6 +60,11 @@ deps:
 
 conversion: deps cells rtl layout
 	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner tt --at vin_mv=-40,40
+
+# Full scale (+50 and -50 mV) at the two hot corners, four whole-macro runs
+conversion-full-scale: deps cells rtl layout
+	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner ss_hot --at vin_mv=-50,50
+	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner ff_hot --at vin_mv=-50,50
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

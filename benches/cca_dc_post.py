@@ -5,7 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import headroom
+from meas import headroom, openloop
+
+FULL_SCALE_V = 0.5
 
 
 def read_values(path):
@@ -23,8 +25,26 @@ def main():
     print(f"amp_supply_ua = {point['amp_supply_ua']:.1f}")
     print(f"a0_db = {gain['a0_db']:.2f}")
 
-    tables = {}
+    # INCREMENTAL GAIN AT FULL SCALE
+    held = read_values(folder / "cca_dc_full_scale_op.txt")
+    inputs = read_values(folder / "cca_dc_full_scale_input.txt")
     failures = []
+    gains = {}
+    for side, sign in (("pos", 1), ("neg", -1)):
+        swing = held[f"swing_{side}"]
+        print(f"full_scale_swing_{side}_v = {swing:.4f}")
+        print(f"full_scale_ap_{side}_v = {held[f'out_{side}']:.4f}")
+        if abs(swing - sign * FULL_SCALE_V) > 0.01:
+            failures.append(f"full-scale copy not at full scale on the {side} side: {swing:.4f} V")
+            continue
+        gains[side] = openloop.gain_db(inputs[f"input_{side}"])
+        print(f"afs_{side}_db = {gains[side]:.2f}")
+    if gains and not failures:
+        value, side = openloop.least(gains)
+        print(f"afs_db = {value:.2f}")
+        print(f"least full-scale gain on the {side} side", file=sys.stderr)
+
+    tables = {}
     for side in ("pos", "neg"):
         swing = read_values(folder / f"cca_dc_swing_{side}.txt")["swing"]
         print(f"swing_{side}_v = {swing:.4f}")

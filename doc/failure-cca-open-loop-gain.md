@@ -77,3 +77,17 @@ Each line is one `cca_dc` run (or the bench named) on a scratch netlist at the c
 | Booster 6 um and 8 um wide, top-source drop 18k (RB2 35 um) | ss_hot, ff_hot | MNC1 36 mV (6 um, ss_hot), MC1 37 mV (8 um, ff_hot) | the fold node moves about 15 mV per step of the booster's width |
 | CMFB degeneration 15k | ff_hot | cm_margin_deg 42.95 (cca_loop) | twice the CMFB gain put the whole common-mode loop's crossover past 18 MHz |
 | Miller cap 0.79 pF with 6k, MON 160/3 um | ss_cold | f3db_mhz 7.41 (cca_ac) | the nulling resistor over-damped the loop, and the weak push-pull kept the Miller cap large |
+
+## Gain at full-scale output
+
+What the gain budget needs at full scale is the loop gain there, not the saturation margin. cca_dc therefore holds two more copies of the amplifier, each with its own bias, at a differential output of +0.5 V and -0.5 V about its own output common mode (0.15 and 0.65 V a side at 0.40 V). The settling transient ramps them out from mid-scale, so they get their operating points from benches/settled.py like the main copy, and the 1 Hz ac point reads the incremental gain of each. The lesser of the two is the row cca_full_scale_gain, at least 80 dB. cca_saturation_margin stays printed beside it, with its reason in signoff/pending.
+
+| Corner | A0, mid-scale (dB) | Incremental gain at full scale (dB) | Outputs held (V) | Saturation margin (mV) |
+|---|---|---|---|---|
+| tt | 99.78 | 98.56 | 0.1504 / 0.6504 | 16.3 |
+| ss_cold | 102.31 | 101.99 | 0.1385 / 0.6385 | 40.2 |
+| ss_hot | 98.18 | 94.11 | 0.1421 / 0.6421 | -17.6 |
+| ff_cold | 100.52 | 99.99 | 0.1588 / 0.6588 | 53.1 |
+| ff_hot | 96.36 | 92.61 | 0.1650 / 0.6650 | -7.2 |
+
+Figures from the schematic, `signoff sim signoff/nanchop.toml cca_dc --corner C`, about 25 s a run. The gain falls most at the hot corners, where the output NMOS at 0.15 V is deepest in triode, and it keeps 12.6 dB over the row at ff_hot. The two signs give the same gain in the schematic, because the copies are mirror images of each other.
