@@ -5,7 +5,12 @@ Second integrator OTA loops, integrating phase
 Vdd vdd 0 {vdd}
 Vota vdd vdd_ota 0
 * BIAS
-Xbias vdd 0 vdd ib_cca ib ib_other vcm vcmo bias
+* The enable steps 20 ns in for the settling transient, because a start
+* from uic with the bias already on does not converge. Its DC value holds it
+* high for the operating point.
+Ven en_i 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
+Rben en_i en 1k
+Xbias vdd 0 en ib_cca ib ib_other vcm vcmo bias
 Xload_cca ib_cca ib_cca vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload_other ib_other ib_other vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * INT1 output, held by OTA1 in closed loop
@@ -45,6 +50,10 @@ XCsump ssp slp cap_cmim w=20.41u l=20.41u m=1
 XCsumn ssn sln cap_cmim w=20.41u l=20.41u m=1
 Cssp ssp 0 200f
 Cssn ssn 0 200f
+* The far plates of the summing caps have no DC path, which leaves the
+* operating point's matrix singular.
+Rssp ssp 0 100meg
+Rssn ssn 0 100meg
 Cw_outp outp 0 30f ; wire load estimate
 Cw_outn outn 0 30f ; wire load estimate
 
@@ -53,6 +62,11 @@ Cw_outn outn 0 30f ; wire load estimate
 * them at vcmi for the operating point. They are open above 1 kHz.
 Lbp gp vcmi 1G
 Lbn gn vcmi 1G
+* In the settling transient the chokes are open, so 10 MOhm beside each
+* brings the summing nodes to vcmi (tens of microseconds). It is over a
+* thousand times the impedance of Ci where the loops cross unity.
+Rbp gp vcmi 10meg
+Rbn gn vcmi 10meg
 
 * LOOP BREAKS
 * Differential loop at the OTA outputs, CMFB loop between its diode and the PMOS tail.
@@ -69,32 +83,39 @@ op
 let ota_ua = i(Vota)*1e6
 echo "ota_ua = $&ota_ua"
 
+* Plots are named by their own sets, because the settled start runs an
+* operating point of its own first.
+
 * differential, voltage then current injection
 alter Vbp acmag=1
 alter Vbn acmag=-1
 ac dec 40 10k 10g
+set dm_v = $curplot
 alter Vbp acmag=0
 alter Vbn acmag=0
 alter Ibp acmag=1
 alter Ibn acmag=-1
 ac dec 40 10k 10g
+set dm_i = $curplot
 alter Ibp acmag=0
 alter Ibn acmag=0
 
 * CMFB loop, voltage then current injection
 alter Vbc acmag=1
 ac dec 40 10k 10g
+set cm_v = $curplot
 alter Vbc acmag=0
 alter Ibc acmag=1
 ac dec 40 10k 10g
+set cm_i = $curplot
 
 * loop gain, T = (Tv Ti - 1)/(Tv + Ti + 2)
-let tv_dm = -(ac1.v(op) - ac1.v(on))/(ac1.v(outp) - ac1.v(outn))
-let iv_dm = (ac2.i(Vbp) - ac2.i(Vbn))/2
+let tv_dm = -({$dm_v}.v(op) - {$dm_v}.v(on))/({$dm_v}.v(outp) - {$dm_v}.v(outn))
+let iv_dm = ({$dm_i}.i(Vbp) - {$dm_i}.i(Vbn))/2
 let ti_dm = iv_dm/(1 - iv_dm)
 let t_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
-let tv_cm = -ac3.v(cmx)/ac3.v(cmy)
-let ti_cm = ac4.i(Vbc)/(1 - ac4.i(Vbc))
+let tv_cm = -{$cm_v}.v(cmx)/{$cm_v}.v(cmy)
+let ti_cm = {$cm_i}.i(Vbc)/(1 - {$cm_i}.i(Vbc))
 let t_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
 let t_dm_re = real(t_dm)
 let t_dm_im = imag(t_dm)

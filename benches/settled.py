@@ -41,6 +41,8 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--settle-us", type=float, default=400.0)
     parser.add_argument("--post", help="post script to run on the records")
+    parser.add_argument("--no-fallback", action="store_true",
+                        help="fail when an operating point of the deck needs ngspice's transient fallback")
     parser.add_argument("--watch", default=r"(^|[._])[cd]?(vgp|vgn|ap|an|tail)$",
                         help="nodes whose operating point is printed beside the transient's")
     args = parser.parse_args()
@@ -60,6 +62,8 @@ def main():
     control = "\n".join(analysis)
     control = re.sub(r"(?im)^\.control\s*$", ".control\nop\nprint all > settled_op.txt", control, count=1)
     output = run(folder, "deck.sp", body + ".include settled.inc\n" + control + "\n.end\n")
+    if args.no_fallback and "Transient op" in Path(folder, "deck.log").read_text():
+        sys.exit("an operating point converged only through ngspice's transient fallback")
     point = settled.read_print(Path(folder, "settled_op.txt"))
 
     for line in output.splitlines():
