@@ -32,7 +32,8 @@ Xload vdd 0 outp outn ph1_run ph1e_run ph2_run refp 0 vbot cca_load
 * Power-down start with the virtual grounds and outputs at vdd
 .ic v(xdut.vgp)={vdd} v(xdut.vgn)={vdd} v(xdut.ap)={vdd} v(xdut.an)={vdd}
 
-.tran 1n 32u 0 5n uic
+* The settled value is the mean of the last 16 chop periods before 200 us.
+.tran 1n 201u 0 5n uic
 .control
 save v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)
 run

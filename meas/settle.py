@@ -28,6 +28,22 @@ def settle_time(times, values, tol, final=None):
     return times[last + 1]
 
 
+def settled_value(ends, means, least_record, periods=16):
+    """Mean of the last chop-period means of a record of at least least_record.
+
+    ends are the end times of the periods, from the start of the run.
+    """
+    ends = np.asarray(ends, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if ends.shape != means.shape or ends.size < periods:
+        raise ValueError(f"need at least {periods} chop periods")
+    if not np.all(np.isfinite(means)):
+        raise ValueError("a period mean is not a finite number")
+    if ends[-1] < least_record:
+        raise ValueError(f"the record ends at {ends[-1] * 1e6:.2f} us, short of {least_record * 1e6:.0f} us")
+    return float(means[-periods:].mean())
+
+
 def common_mode_gap(time, first, second, third, fourth, release):
     """Common mode of first and second minus that of third and fourth at release."""
     time = np.asarray(time, dtype=float)

@@ -256,3 +256,34 @@ def test_common_mode_gap_refuses_release_outside():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
         settle.common_mode_gap(time, time, time, time, time, 2e-6)
+
+
+def test_settled_value_averages_the_last_periods():
+    ends = np.arange(1, 257) * 0.78125e-6
+    means = np.where(np.arange(256) < 240, 0.0, 0.5)
+    assert settle.settled_value(ends, means, 200e-6) == pytest.approx(0.5)
+    assert settle.settled_value(ends, means, 200e-6, periods=32) == pytest.approx(0.25)
+
+
+def test_settled_value_refuses_a_short_or_garbled_record():
+    ends = np.arange(1, 257) * 0.78125e-6
+    with pytest.raises(ValueError):
+        settle.settled_value(ends[:40], np.ones(40), 200e-6)
+    with pytest.raises(ValueError):
+        settle.settled_value(ends, np.ones(255), 200e-6)
+    garbled = np.ones(256)
+    garbled[-3] = np.nan
+    with pytest.raises(ValueError):
+        settle.settled_value(ends, garbled, 200e-6)
+
+
+def test_a_slow_tail_moves_the_settle_time():
+    # 2% more with a 67 us time constant: the last quarter of 32 us calls it
+    # settled within 10 us, the 200 us value near 80 us
+    ends = np.arange(1, 257) * 0.78125e-6
+    means = 0.5 * (1 - 0.02 * np.exp(-ends / 67e-6))
+    early = means[ends <= 32e-6]
+    assert settle.settle_time(ends[:early.size], early, 0.005) < 10e-6
+    final = settle.settled_value(ends, means, 200e-6)
+    late = settle.settle_time(ends, means, 0.005, final=final)
+    assert late == pytest.approx(80e-6, abs=2e-6)
