@@ -24,8 +24,17 @@ Rsn sn sumn 10k
 XCsp sump 0 cap_cmim w=28.3u l=28.3u m=1
 XCsn sumn 0 cap_cmim w=28.3u l=28.3u m=1
 
+* HOLD
+* rst is high over the first ph1 pulse and falls while ph1 is high, as int_reset does,
+* so the first decision is the one at the first ph1 fall.
+Vrst rst_i 0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
+Xbrst rst rst_i vdd 0 sg13g2_buf_2
+Xirst rstb rst vdd 0 sg13g2_inv_1
+
 * COMPARATOR AND LATCH AS IN THE MODULATOR
-Xcmp vdd 0 sump sumn ph1 q qb strongarm
+Xgcmp cmpclk ph1 rst vdd 0 sg13g2_or2_2
+Xcmp vdd 0 sump sumn cmpclk q qb strongarm
+Xqhold q 0 rstb vdd 0 sg13g2_ebufn_2
 Xlgate lgate ph1 ph2 vdd 0 sg13g2_nor2_1
 Xlatch bit q lgate vdd 0 sg13g2_dlhq_1
 Cw_q q 0 5f ; wire load estimate
@@ -44,8 +53,12 @@ let magnitude = vector(12)
 compose magnitude values 20 20 10 10 5 5 50 50 20 20 20 20
 
 * Wrong decisions, counted apart for inputs of 20 mV and more and for the
-* smaller ones
+* smaller ones. A bit that is not low while held counts as a wrong decision.
 let errors = 0
+meas tran held find v(bit) at=150n
+if held gt half
+  let errors = errors + 1
+end
 let errors_fine = 0
 let k = 0
 while k < 12

@@ -43,7 +43,13 @@ Xrsn sumn vcm ph2g ph2gb vdd vss tgate wn=2u wp=2u
 * QUANTIZER
 * The comparator resets while ph1 is high and fires on its falling edge. The kit latch is
 * transparent only between ph1 falling and ph2 rising, so the bit holds through ph2.
-Xcmp vdd vss sump sumn ph1g q qb strongarm
+* While rst is high (always so while run is low) the comparator stays in reset and q is
+* driven low, so the bit is 0. Left free, it sat evaluating on equal floating inputs in
+* power-down (a bistable operating point) and decided every cycle on microvolts while the
+* integrators were held.
+Xgcmp cmpclk ph1g rst vdd vss sg13g2_or2_2 ; reset phase while held
+Xcmp vdd vss sump sumn cmpclk q qb strongarm
+Xqhold q vss rstb vdd vss sg13g2_ebufn_2 ; q low while held, off once released
 Xlgate lgate ph1g ph2g vdd vss sg13g2_nor2_1
 Xlatch bit q lgate vdd vss sg13g2_dlhq_1
 Xibit bitb bit vdd vss sg13g2_inv_1

@@ -1,7 +1,14 @@
 .subckt sequencer vdd vss ph1 chop enable bias_en run cca_reset int_reset valid
 
+* CLOCK STOP
+* Once valid is high nothing in the sequencer changes until enable falls, which clears valid
+* at once, so ph1 and chop are held low at the bridge from then on. This saves the clock's
+* power and the event at every edge.
+Xstop_ph1 ph1_run valid ph1 vdd vss sg13g2_nor2b_1 ; ph1 and not valid
+Xstop_chop chop_run valid chop vdd vss sg13g2_nor2b_1 ; chop and not valid
+
 * INPUT BRIDGES
-Ain [ph1 chop enable] [ph1_d chop_d enable_d] sequencer_in
+Ain [ph1_run chop_run enable] [ph1_d chop_d enable_d] sequencer_in
 * One threshold, so that no edge passes through the unknown state. Verilog
 * counts 0 to x and x to 1 as two rising edges, which doubled the ph1 count.
 .model sequencer_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
