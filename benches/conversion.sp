@@ -5,7 +5,6 @@ Nanchop converts a DC shunt voltage
 .include spice/modulator.spice
 .include spice/sequencer.spice
 .include spice/nanchop.spice
-.include benches/lib/clocks.sp
 .include benches/lib/shunt.sp
 
 .param vin_mv=40
@@ -25,6 +24,33 @@ Rrefp refp_source refp 20
 Vrefn refn_source 0 0
 Rrefn refn_source refn 20
 
+* CLOCKS
+* The edges of benches/lib/clocks.sp, with every time rounded to a whole multiple
+* of 2^-66 s (about 14 zs). ngspice 45 places a pulse source in its period with
+* floor((t - TD)/PER), and at the start of a period that quotient rounds down for
+* about one edge in five when the times are decimal. The source then sets no
+* breakpoint at the end of that rising ramp, the first step after the ramp start
+* crosses the whole edge, and at some edges no retry converges. With these times
+* the arithmetic is exact (doc/failure-conversion-timestep.md).
+.func exact(t) {floor(t*73786976294838206464+0.5)/73786976294838206464}
+.param tck={exact(390.625n)} tchop={2*tck} tedge={exact(100p)}
+
+.subckt clockgen vdd vss chop ph1 ph1e ph2 ph2d dcp
+Vchop chop_i vss pulse(0 {vdd} 0 {tedge} {tedge} {tck-tedge} {tchop})
+Vph2 ph2_i vss pulse(0 {vdd} {exact(2n)} {tedge} {tedge} {exact(188n)-tedge} {tck})
+Vph2d ph2d_i vss pulse(0 {vdd} {exact(10n)} {tedge} {tedge} {exact(180n)-tedge} {tck})
+Vph1 ph1_i vss pulse(0 {vdd} {exact(198n)} {tedge} {tedge} {exact(188n)-tedge} {tck})
+Vph1e ph1e_i vss pulse(0 {vdd} {exact(198n)} {tedge} {tedge} {exact(186n)-tedge} {tck})
+Vdcpa dcpa_i vss pulse(0 {vdd} {exact(160n)} {tedge} {tedge} {exact(2n)-tedge} {2*tchop})
+Vdcpb dcpb_i vss pulse(0 {vdd} {tchop+tck+exact(160n)} {tedge} {tedge} {exact(2n)-tedge} {2*tchop})
+Xbchop chop chop_i vdd vss sg13g2_buf_4
+Xbph2 ph2 ph2_i vdd vss sg13g2_buf_4
+Xbph2d ph2d ph2d_i vdd vss sg13g2_buf_4
+Xbph1 ph1 ph1_i vdd vss sg13g2_buf_4
+Xbph1e ph1e ph1e_i vdd vss sg13g2_buf_4
+Xdcp dcp dcpa_i dcpb_i vdd vss sg13g2_or2_2
+.ends clockgen
+
 * SHUNT AND CLOCKS
 Xshunt inp inn 0 shunt vin_mv={vin_mv}
 Xclocks vddbench 0 chop ph1 ph1e ph2 ph2d dcp clockgen
@@ -39,11 +65,6 @@ Xload_valid valid_load valid vddbench 0 sg13g2_buf_1
 * Between clock edges the step is held by TMAX alone, so a longer TMAX saves
 * about half the time points. The truncation error still sets the step at
 * every edge.
-* At the default chgtol the macro stopped with 'timestep too small' at the start
-* of a ph1 ramp at some corners and inputs (8.40 us at tt and +40 mV with the
-* regulated-cascode amplifier). A tenfold tighter charge tolerance ran through
-* there at about 1.35 times the time points (doc/failure-conversion-timestep.md).
-.option chgtol=1e-15
 .tran 1n 71u 0 10n
 
 .control
