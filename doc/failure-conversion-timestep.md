@@ -2,67 +2,94 @@
 
 ## What failed
 
-The conversion deck stopped with 'timestep too small' in most runs, always within half a nanosecond of a ph1 edge. At tt and +40 mV under the first configuration it stopped at 40.82 us every time. After the time-step changes of the simulation profile (xtrtol, TMAX 10 ns) it stopped at tt -40 mV (12.31 us), ss_cold +40 mV (49.61 us), and at 26.56 us at tt +40 mV with TMAX 2 ns. The message named `inp`, `refp`, `refn`, `xshunt.sn` or no node at all.
+The conversion deck stopped with 'timestep too small' in many runs, always within a few nanoseconds of a clock edge. At tt and +40 mV under the first configuration it stopped at 40.82 us every time. Later stops fell at tt -40 mV (12.31 us), ss_cold +40 mV (49.61 us), ff_cold +40 mV (12.31 us), ff_hot -40 mV (39.65 us) and, on the extracted core, at ss_cold +40 mV (32.2292 us) and ff_cold +40 mV (27.34 us). The message named `inp`, `refp`, `refn`, `xshunt.sn` or no node at all. A run that stopped did so at the same instant every time, and any change to the deck moved the stop.
 
-The named node is no clue. ngspice reports the first node, in netlist order, that fails the convergence test, and those bench nodes come first in the deck.
+The named node is no clue. ngspice reports the first node, in netlist order, that fails the convergence test, and `refp` is the first node of the deck that no ideal source fixes.
 
-With the charge tolerance back at its default, two stops were left in the last clean-clone CI run: ff_cold +40 mV at 12.31 us and ff_hot -40 mV at 39.65 us. With the bench clocks driven from their sources through 400 Ohm instead of kit buffers, ff_hot -40 mV runs to the end, but ff_cold +40 mV stops at 31.84 us, ff_cold -40 mV at 63.48 us and tt +40 mV at 15.43 us.
+Three causes were found. The last one, a breakpoint that ngspice loses at the start of a clock period, explains every stop that remained.
 
 ## First cause: the charge tolerance
 
-The configuration had loosened `chgtol` to 1e-13 C. The truncation-error test allows a charge error of about reltol times trtol times the larger of the charge and chgtol in each step, so with trtol 30 any charge below 0.1 pC was held only to about 3 fC a step. The internal stack nodes of kit cells hold a few femtocoulombs, so their charge was no longer watched at all.
+The configuration had loosened `chgtol` to 1e-13 C. The truncation-error test allows a charge error of about reltol times trtol times the larger of the charge and chgtol in each step, so with trtol 30 any charge below 0.1 pC was held only to about 3 fC a step. The internal stack nodes of kit cells hold a few femtocoulombs, so their charge was no longer watched at all, and they drifted past the rails within microseconds (the DAC select NAND's stack node reached 1.57 V by 6 us at tt). A single `sg13g2_nand2_1` shows the same: its stack node settles at 0.89 V with the default chgtol and reaches 2.02 V with 1e-13.
 
-Those nodes then drifted past the rails within microseconds. At tt the node between the series NMOS of the DAC select NAND (`xmod.xdab.net1`) reached 1.57 V by 6 us, and by 15.4 us the node between the series PMOS of the latch-gate NOR (`xmod.xlgate.net1`, switched by ph1) had reached -1.22 V. A single `sg13g2_nand2_1` with its B input falling in 100 ps shows the same: its stack node settles at 0.89 V with the default chgtol and reaches 2.02 V with chgtol 1e-13, while chgtol 1e-15 or 1e-16 keeps it at 0.89 V.
+The configuration now leaves chgtol at its default.
 
-The configuration now leaves chgtol at its default. The stack nodes then stay within -0.26 V and 0.98 V (DAC select) and 0.15 V and 1.22 V (latch gate), at 11% more time than with 1e-13.
+## Second cause: the comparator decided while the loop was held
 
-## The stops that remain
+In power-down ph1g is low, so the StrongARM sat evaluating, tail on, on equal floating inputs. That made the operating point bistable, and at ss_hot the deck found none at all for some inputs. During the integrators' reset it decided every cycle on the 13 uV that the held loop left, and at ss_hot +40 mV the deck stopped at 6.24675 us with oa and ob together at 0.545 and 0.547 V, 1 ns after ph1 fell.
 
-Every remaining stop falls exactly on the start of a rising ph1 and ph1e source ramp, which is a breakpoint of both sources (198 ns plus a whole number of 390.625 ns periods). A run that stops does so at the same instant every time. Every run below is from the schematic.
+The modulator now holds the quantizer whenever int_reset is high, which the sequencer guarantees whenever run is low (int_reset is `~enable | int_hold`, and int_hold clears only on a ph1 edge after the synchronizer has raised run):
 
-| Run | Stop | Rising ph1 edge |
-|---|---|---|
-| ff_cold +40 mV, kit buffers on the bench clocks | 12.307375 us | 31st |
-| ff_hot -40 mV, kit buffers on the bench clocks | 39.651125 us | 101st |
-| ff_cold +40 mV, bench clocks behind 400 Ohm | 31.838625 us | 81st |
-| tt +40 mV, bench clocks behind 400 Ohm | 15.432375 us | 39th |
-| ff_cold -40 mV, bench clocks behind 400 Ohm | 63.479250 us | 162nd |
-
-We saved every node over the last half microsecond before the first two stops (a copy of the conversion deck under `signoff sim`, at the corner and input named). No node is beyond the rails at the last accepted point, or anywhere in that half microsecond by more than 0.17 V, and the last steps before each stop are ordinary, 1.7 to 2.2 ns. ngspice reports 1,212 iterations on the failed point in each of the five runs, or about 600, since its statistics count the transient twice after a stop. With at most ten iterations an attempt and the step cut by eight after each failure, falling from 10 ps to the 1e-19 s minimum takes about a hundred, so most attempts must have converged and then been sent back, by the truncation-error test or by an XSPICE model that asks for a shorter step, until the step fell below the minimum. In the first 10 ps of a ramp only the ph1 and ph1e nets begin to move, by about 0.1 V, so the stop lies in no node of the circuit.
-
-Changing the clock edges or replacing the co-simulated sequencer moves the stop, each time:
-
-| Change, ff_cold +40 mV unless named (`signoff sim` of a copy of the deck) | Result |
+| Cell | Job |
 |---|---|
-| bench clocks of the CI run | stopped at 12.31 us |
-| ph1 and ph1e sources behind 400 Ohm, other bench clocks on kit buffers | passed 12.6 us |
-| all bench clocks behind 400 Ohm | stopped at 31.84 us |
-| sequencer as PWL sources at its RTL edges (d_cosim, adc_bridge and dac_bridge removed), bench clocks of the CI run | passed 12.6 us |
-| the same with all bench clocks behind 400 Ohm | passed 32.2 us |
-| tt +40 mV, bench clocks behind 400 Ohm, sequencer RTL without its repeated assignments (each release written once) | stopped at 15.43 us, as before |
+| `sg13g2_or2_2` on the comparator clock | ph1g ORed with int_reset, so the StrongARM stays in its reset phase |
+| `sg13g2_ebufn_2` on q | drives q low while int_reset is high, which also sets qb and, through the transparent latch, the bit to 0 |
 
-Only the sequencer sees ph1 through an XSPICE bridge, and d_cosim, which cannot undo a step of Icarus, truncates the analog step whenever its output lags. We therefore suspect the event handling around the co-simulated sequencer at a ph1 breakpoint, but we have not shown it: the stops are rare (one rising ph1 edge in several hundred), and any change to the deck moves the whole run, so a run that passes proves little. The sequencer's own activity at those edges is not the trigger, because an RTL that writes each release once, which changes no output, stops at the same instant. The PWL sequencer is not the product and is not used.
+int_reset falls while ph1 is high, so the first decision after release is the one at the next ph1 fall, as before. No offset is added. benches/strongarm_decide.sp drives the same cells, holds for its first ph1 pulse and checks that the bit is low while held: no wrong decision at tt. Every conversion since (below) found its operating point by dynamic gmin stepping, without the transient fallback.
 
-## Charge tolerance in the conversion deck
+## Third cause: lost breakpoints at the start of a clock period
 
-With the regulated-cascode amplifier and the short-ended DC path in place, the conversion at tt and +40 mV, run as `make conversion` runs it, stopped at 8.40112 us, again at the start of a rising ph1 ramp (the 21st), with 5,134 accepted points. We ran three copies of the deck to 12 us at tt and +40 mV (`signoff sim` of a scratch configuration, schematic):
+### What the stops looked like
 
-| Copy | Result | Accepted points |
+With the comparator held and chgtol at its default, ff_cold +40 mV stopped at 36.526125 us ('trouble with node refp', 13.6 minutes, 25,232 accepted points), which is exactly the start of the 94th rising ramp of ph1 and ph1e. The sequencer was silent by then: its inputs had been held low since valid rose at 19.73 us (the event log of the run shows no event after it), so the co-simulated sequencer was not the trigger. ff_hot -40 mV stopped at 70.3084 us, between the falls of ph1e and ph1.
+
+### Every attempt at the stop
+
+We ran the stopped deck again through ngspice's shared library (libngspice of the same build) from a short Python script that registers the synchronization callback. ngspice then calls it after every attempted time point with the time, the step that was tried and the step it proposes next, and whether the point was rejected, without changing the stepping. The run stopped at the same instant, with the same counts of accepted and rejected points as the batch run. These were the last attempts:
+
+| Time (us) | Step tried | Result |
 |---|---|---|
-| the deck as it was | stopped at 8.40112 us, as before | 5,134 |
-| adc_bridge delays of 1 ns instead of 100 ps at the sequencer's inputs | stopped at 8.40112 us, 'cause unrecorded' | |
-| chgtol 1e-15 | passed 12 us | 9,987 |
+| 36.518125 | 10 ps | accepted (start of the ph2 and ph2d falls; the next breakpoint, 100 ps on, limits the first step to a tenth of it) |
+| 36.523927 | 2.198 ns | accepted, lands on the ph1 ramp start |
+| 36.526125 | 266 ps | Newton failed |
+| 36.526125 | 33 ps, 4.2 ps, 0.52 ps, ... 0.25 as, 0.1 as | Newton failed every time, step cut by 8 |
 
-The bridge delay moves the sequencer's input events well away from the ramp and changes nothing, which speaks against the event handling as the trigger. The stop message without a node ('cause unrecorded') points to the truncation-error test rather than Newton, and a tighter charge tolerance carried the run through, as it had carried ff_hot -40 mV before. The conversion deck now sets chgtol 1e-15 for itself, at about 1.35 times the points (832 a microsecond against 611 to the stop), and the rest of the configuration keeps the default. This avoids the stop without explaining it, so it stays on signoff/pending (conversion_timestep) until the cause is found.
+After a breakpoint ngspice limits the first step to a tenth of the smaller of the last step and the distance to the next breakpoint. Here the first step was a tenth of the last step (2.66 ns), so no breakpoint lay within 2.66 ns: the end of the ph1 ramp, 100 ps on, was missing. That step crossed the whole edge while the bench buffers and every gate behind them switched, Newton failed, and no shorter retry converged either, down to the 1e-19 s minimum. The retries that fail at steps of attoseconds cannot fail for any physical reason. We did not find why ngspice cannot recover once this first attempt has failed. The 1,212 iterations that the statistics give for the last point (about 600, counted twice) are these twelve failed attempts.
 
-In the next clean-clone CI run with chgtol 1e-15, eight of the ten conversions completed, ff_cold and ff_hot among them, but ss_cold -40 mV stopped at 7.03518 us (about 4 ns after a rising chop edge) and ss_hot +40 mV at 6.63741 us (about 1.4 ns after ph1 falls and the comparator fires). These are new places, away from the ph1 ramps, so the tighter tolerance moves the stops rather than removing them.
+### Why the breakpoint was missing
 
-## On the extracted core
+A periodic pulse source sets its next breakpoint when a time point lands on its current one, and it finds its place in the period with floor((t - TD)/PER). At the start of a period t - TD is k periods, and in double precision the quotient can come out just below k. The source then takes the point for the end of the previous period and sets no breakpoint at the end of the ramp that has just begun. For ph1 at 36.526125 us the quotient is 92.99999999999999, not 93.
 
-With the drawn core simulated from its extracted netlist, both conversions at tt run to the end with the deck's charge tolerance of 1e-15 (0.195% error, 58,724 and 59,143 accepted time points, 55 and 57 minutes each with seven other runs on the machine). A copy of the deck with the default charge tolerance stopped with 'timestep too small' at tt in both polarities, at 16.40 us (+40 mV) and 35.35 us (-40 mV), naming refp (`signoff sim` of a scratch configuration, extracted core). The tighter tolerance therefore stays, and the cause is still not found.
+A deck with nothing but the ph1, ph1e and chop sources of the bench, each into 1 kOhm and 10 fF, shows it without any circuit. Over the 71 us record:
+
+| Source edge | Periods | First step after the ramp start over 10 ps |
+|---|---|---|
+| ph1 rising, decimal times | 181 | 38 (all but one where the quotient rounds down, among them the 3rd and the 94th) |
+| chop rising, decimal times | 90 | 11 |
+| ph1e and ph1 falling, chop falling | 181, 181, 91 | 0 |
+| every edge, times rounded to whole multiples of 2^-66 s | | 0 |
+
+In the whole macro most of these edges pass: the 3rd ph1 edge of the ff_cold run also started with a 391 ps step, which the truncation-error test sent back, and the run went on. A run stops only where the oversized first step fails Newton, which depends on the state of the circuit at that edge. That is why the stops were rare, why each deck stopped at its own instant, and why any change to the deck moved them. The same library run with the first step at 36.526125 us set to 10 ps, as the lost breakpoint would have set it, went through that edge and on to 38.7 us, where we stopped it.
+
+The ff_hot -40 mV stop at 70.3084 us lies 187.5 ns after the 180th ph1 ramp start, another edge where the quotient rounds down, and just before the ph1 fall, which the source schedules from a point on the end of the rising ramp. We did not log the attempts of that run. The earlier stop at 7.03518 us (ss_cold -40 mV, about 2 ns after the start of a rising ph2 edge) was not examined again.
+
+### Fix
+
+The conversion deck defines its own bench clocks, the edges of benches/lib/clocks.sp with every time rounded to a whole multiple of 2^-66 s (about 14 zs). All period and breakpoint sums of the pulse sources are then exact in double precision, and the quotient is exactly k. The rounding moves no edge by more than 7e-21 s. The deck no longer sets `chgtol`.
+
+The other benches still include benches/lib/clocks.sp with decimal times. They are short and have not stopped, but they carry the same fault.
+
+## Attempts
+
+Each run is `signoff sim` of the conversion deck at the corner and input named, from the schematic, on a machine shared with other runs.
+
+| Change | Run | Result |
+|---|---|---|
+| chgtol 1e-13 | tt +40 mV | stopped at 40.82 us |
+| chgtol at its default | CI run | ff_cold +40 mV stopped at 12.31 us, ff_hot -40 mV at 39.65 us |
+| bench clocks behind 400 Ohm instead of kit buffers | ff_cold +40 mV, tt +40 mV, ff_cold -40 mV | stopped at 31.84, 15.43 and 63.48 us |
+| sequencer replaced by PWL sources at its RTL edges | ff_cold +40 mV | passed 32.2 us |
+| sequencer RTL without its repeated assignments | tt +40 mV, clocks behind 400 Ohm | stopped at 15.43 us, as before |
+| adc_bridge delays of 1 ns instead of 100 ps | tt +40 mV to 12 us | stopped at 8.40112 us, as before |
+| chgtol 1e-15 in the conversion deck | CI run | 8 of 10 completed; ss_cold -40 mV stopped at 7.03518 us, ss_hot +40 mV at 6.63741 us |
+| chgtol 1e-15, extracted core | tt, both inputs | completed; at the default chgtol stopped at 16.40 and 35.35 us |
+| comparator held, sequencer clock stopped at valid, chgtol at its default | ff_cold +40 mV | stopped at 36.526125 us, a ph1 ramp start, after 13.6 min |
+| the same | ff_hot -40 mV | stopped at 70.3084 us after 23.5 min |
+| the same | ss_cold +40 mV | completed, 39.961 mV (0.098%), 548 uA, 25.1 min |
+| the same, through libngspice with every attempt logged | ff_cold +40 mV | stopped at 36.526125 us, same counts; steps above |
+| the same with the first step after 36.526125 us set to 10 ps | ff_cold +40 mV | passed the edge, stopped by hand at 38.7 us |
+| clock times rounded to multiples of 2^-66 s | the ten conversions | see Status |
 
 ## Status
 
-The deck keeps the kit buffers on its clocks. With them, the last CI run completed eight of the ten conversions and both at tt, which the main command runs. The sources behind 400 Ohm save 11% of the time and carried ff_hot -40 mV and ss_cold +40 mV to the end, but three of the five conversions run with them stopped, tt +40 mV among them, so they are not used until the stop is understood. The timed runs in the simulation profile list every result. chgtol 1e-15 had carried ff_hot -40 mV to the end at 1.3 to 1.46 times the time, and method=trap completed it too. The conversion deck now keeps chgtol 1e-15 (above); trap is not used.
-
-The tt +40 mV run with the bench clocks behind 400 Ohm reaches its stop in 5.3 minutes and stops there every time, so it is the bench for the next step: log the d_cosim and bridge events and every rejected step over the last nanoseconds before 15.43 us, and find which step is sent back and why.
+RESULTS_PLACEHOLDER

@@ -42,7 +42,7 @@ The table below compares the levers on a 3 us run at tt (`signoff sim` of a copy
 | the same with 200 ps edges | 377 | 559 | 1,540 | 64.4 s |
 | the same with 100 ps edges and TMAX 20 ns | 359 | 563 | 1,526 | 64.8 s |
 
-Removing the 30 bench devices saved 11% of the time, about half of it from the devices themselves and half from 5% fewer points. Slower edges and a longer TMAX saved points, but the larger steps needed more iterations and the time stayed the same, so neither was kept. The sources were not kept either: with them the tt +40 mV conversion stops with 'timestep too small' at 15.43 us, where the deck in use runs to the end (see Whole-macro conversion stopped with 'timestep too small', The stops that remain).
+Removing the 30 bench devices saved 11% of the time, about half of it from the devices themselves and half from 5% fewer points. Slower edges and a longer TMAX saved points, but the larger steps needed more iterations and the time stayed the same, so neither was kept. The sources were not kept either: with them the tt +40 mV conversion stops with 'timestep too small' at 15.43 us, where the deck in use runs to the end (see Whole-macro conversion stopped with 'timestep too small', Third cause).
 
 ## Timed runs
 
@@ -59,7 +59,7 @@ Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --
 
 ## Conclusion
 
-One conversion at ss_cold takes 27.6 minutes with the deck in use and 24.7 minutes with the bench clocks from sources, on a machine shared with at most one other conversion. The 18 minutes aimed at is not reached. The bench-side levers are spent: the sources save 11% but move a 'timestep too small' stop onto tt, and a longer TMAX or slower edges change nothing. About 287 of the 613 points a microsecond are ngspice's restart after each of the 16 edge instants of the chop period, which the timing within one chop period fixes. The points that remain come from the edges passed through kit cells inside the macro, most of all the chop fall through the CCA's chop-phase logic and the INT1 choppers, and from the 14% of points that are rejected.
+One conversion at ss_cold takes 27.6 minutes with the deck in use and 24.7 minutes with the bench clocks from sources, on a machine shared with at most one other conversion. The 18 minutes aimed at is not reached. The sources save 11% but moved a 'timestep too small' stop onto tt, and a longer TMAX or slower edges change nothing. Those stops came from breakpoints that ngspice lost at the start of a clock period, which the conversion deck now avoids with exact clock times, so the sources behind 400 Ohm have not been tried again since. About 287 of the 613 points a microsecond are ngspice's restart after each of the 16 edge instants of the chop period, which the timing within one chop period fixes. The points that remain come from the edges passed through kit cells inside the macro, most of all the chop fall through the CCA's chop-phase logic and the INT1 choppers, and from the 14% of points that are rejected.
 
 The remaining levers lie inside the macro and in the record length:
 
