@@ -52,7 +52,7 @@ foreach state normal reset
   let vgn = v(cvgn)
   let outp = v(cap)
   let outn = v(can)
-  let tail = v(xcm.xdut.xamp.tail)
+  let tail = v(xcm.xdut.xamp_tail)
   let output_cm = (v(cap) + v(can)) / 2
   let supply_ua = -i(Vdd) / 2 * 1e6
   print vgp vgn outp outn tail output_cm supply_ua > cca_loop_op_{$state}.txt
