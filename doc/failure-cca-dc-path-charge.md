@@ -28,6 +28,8 @@ The switch drive was not rebalanced. Every CCA bench now starts from the steady 
 - cca_ac, cca_noise, cca_loop and cca_dc (benches/settled.py with `--steady-cm`) hold the DC path closed, so a current of shift / R into each virtual ground sets the shift. cca_dc, which has no DC path, moves its inputs' common mode by the shift.
 - cca_gain pulls the virtual grounds to the shift from the amplifier outputs' common mode while the reset holds them, through 20 kOhm of a bench source that ends with the reset. A fixed current through the reset path did not serve, because that path's time constant (1.7 us at ss_cold) is as long as the bench's reset. Each record prints the common-mode offset it had after release and at its end (`gain_*_release_shift_mv`, `gain_*_end_shift_mv`). In an 8 us record at ss_cold (schematic) the offset after release was -120.3 mV at +40 mV and -152.8 mV at -40 mV, against the -144.1 mV asked. The input's own common mode, half the shunt voltage, reaches the virtual grounds through Cin when the input chopper leaves its reset, which splits the two by 32 mV, and the steady state removes that only over the 0.8 ms common-mode time constant.
 
+cca_rails does the same as the small-signal benches. cca_settle and the conversion start from power-down, as the product wakes, so they begin from the output common mode by design. cca_offset runs at tt alone, where the shift is -7.3 mV, inside the 10 mV that the plan accepts.
+
 The small-signal benches from the steady common mode, against the same benches started from the output common mode (`signoff sim` of signoff/nanchop.toml and of a scratch configuration without `--steady-cm`, schematic core):
 
 | Bench | ss_cold, steady (shift -144.1 mV) | ss_cold, from the output's | ff_hot, steady (shift +91.0 mV) | ff_hot, from the output's |
