@@ -6,7 +6,7 @@ The conversion deck stopped with 'timestep too small' in many runs, always withi
 
 The named node is no clue. ngspice reports the first node, in netlist order, that fails the convergence test, and `refp` is the first node of the deck that no ideal source fixes.
 
-Three causes were found. The last one, a breakpoint that ngspice loses at the start of a clock period, explains every stop that remained.
+Three causes were found. The last one, a breakpoint that ngspice loses at the start of a clock period, explains the stops at the start of a clock edge. One stop while the comparator decides is not explained yet (Status).
 
 ## First cause: the charge tolerance
 
@@ -59,13 +59,15 @@ A deck with nothing but the ph1, ph1e and chop sources of the bench, each into 1
 | ph1e and ph1 falling, chop falling | 181, 181, 91 | 0 |
 | every edge, times rounded to whole multiples of 2^-66 s | | 0 |
 
-In the whole macro most of these edges pass: the 3rd ph1 edge of the ff_cold run also started with a 391 ps step, which the truncation-error test sent back, and the run went on. A run stops only where the oversized first step fails Newton, which depends on the state of the circuit at that edge. That is why the stops were rare, why each deck stopped at its own instant, and why any change to the deck moved them. The same library run with the first step at 36.526125 us set to 10 ps, as the lost breakpoint would have set it, went through that edge and on to 38.7 us, where we stopped it.
+The same library run with the first step at 36.526125 us set to 10 ps, as the lost breakpoint would have set it, went through that edge and on to 39.85 us, where we stopped it. Its log holds 5,163 points sent back by the truncation-error test and only three Newton failures, all at ph1 ramp starts where the quotient rounds down (11.526125, 33.0105 and 39.651125 us, first steps of 253, 308 and 283 ps), and each of those recovered with one retry an eighth as long. So most of these edges pass in the whole macro, and a run stops only where the oversized first step fails Newton and no retry converges, which depends on the state of the circuit at that edge. That is why the stops were rare, why each deck stopped at its own instant, and why any change to the deck moved them.
 
 The ff_hot -40 mV stop at 70.3084 us lies 187.5 ns after the 180th ph1 ramp start, another edge where the quotient rounds down, and just before the ph1 fall, which the source schedules from a point on the end of the rising ramp. We did not log the attempts of that run. The earlier stop at 7.03518 us (ss_cold -40 mV, about 2 ns after the start of a rising ph2 edge) was not examined again.
 
 ### Fix
 
-The conversion deck defines its own bench clocks, the edges of benches/lib/clocks.sp with every time rounded to a whole multiple of 2^-66 s (about 14 zs). All period and breakpoint sums of the pulse sources are then exact in double precision, and the quotient is exactly k. The rounding moves no edge by more than 7e-21 s. The deck no longer sets `chgtol`.
+The conversion deck defines its own bench clocks, the edges of benches/lib/clocks.sp with every time rounded to a whole multiple of 2^-66 s (about 14 zs). Period and breakpoint sums of the pulse sources are then exact in double precision, and the quotient is exactly k. The rounding moves no edge by more than 7e-21 s. The deck no longer sets `chgtol`.
+
+Each time is a single `exact()` of a decimal constant, because ngspice writes a parameter expression into the netlist with 16 significant digits, which does not always give back the same double. The clock-only deck above, run with these sources, loses none of the 1,042 period starts of ph1, ph1e, ph2, ph2d, chop and the first dcp source over 71 us. The second dcp source still loses one of its 45 (at 15.39 us; at 6.02 us when its delay was written as `exact(tchop+tck+160n)`). We have not found why.
 
 The other benches still include benches/lib/clocks.sp with decimal times. They are short and have not stopped, but they carry the same fault.
 
@@ -87,9 +89,29 @@ Each run is `signoff sim` of the conversion deck at the corner and input named, 
 | the same | ff_hot -40 mV | stopped at 70.3084 us after 23.5 min |
 | the same | ss_cold +40 mV | completed, 39.961 mV (0.098%), 548 uA, 25.1 min |
 | the same, through libngspice with every attempt logged | ff_cold +40 mV | stopped at 36.526125 us, same counts; steps above |
-| the same with the first step after 36.526125 us set to 10 ps | ff_cold +40 mV | passed the edge, stopped by hand at 38.7 us |
-| clock times rounded to multiples of 2^-66 s | the ten conversions | see Status |
+| the same with the first step after 36.526125 us set to 10 ps | ff_cold +40 mV | passed the edge, stopped by hand at 39.85 us |
+| clock times rounded to multiples of 2^-66 s, the second dcp delay as `exact(tchop+tck+160n)` | ff_cold +40 mV | completed, 39.883 mV (0.293%), 819 uA |
+| the same | tt +40 mV | completed, 39.844 mV (0.391%), 888 uA |
+| the same | ff_hot -40 mV | stopped at 65.6209 us, 0.5 ns after the start of the ph1 fall, while the comparator decides ('trouble with node refp', 32 min) |
+| every clock time a single exact() constant (the deck as committed) | tt -40 mV, ss_hot +40 mV | see Status |
 
 ## Status
 
-RESULTS_PLACEHOLDER
+The comparator is held while the loop is, and the stops at the start of a clock edge are explained and avoided in the conversion deck. Every run below is from the schematic at the default charge tolerance, and every one found its operating point by dynamic gmin stepping without the transient fallback.
+
+| Deck | Corner, input | Completed | Decoded | Error | Supply | Accepted points | Minutes |
+|---|---|---|---|---|---|---|---|
+| decimal clock times | ss_cold +40 mV | yes | 39.961 mV | 0.098% | 548 uA | 45,535 | 25.1 |
+| decimal clock times | ss_hot +40 mV | yes | 39.883 mV | 0.293% | 931 uA | 44,328 | 33.0 |
+| decimal clock times | ff_cold +40 mV | stopped at 36.526125 us | | | | 25,232 | 13.6 |
+| decimal clock times | ff_hot -40 mV | stopped at 70.3084 us | | | | 46,912 | 23.5 |
+| exact, dcp delay as a sum | ff_cold +40 mV | yes | 39.883 mV | 0.293% | 819 uA | 50,019 | 38.4 |
+| exact, dcp delay as a sum | tt +40 mV | yes | 39.844 mV | 0.391% | 888 uA | 47,348 | 32.8 |
+| exact, dcp delay as a sum | ff_hot -40 mV | stopped at 65.6209 us | | | | 44,621 | 32.1 |
+| as committed | tt -40 mV | yes | -39.883 mV | 0.293% | 888 uA | 47,466 | 27.6 |
+SSHOT_ROW
+Minutes are ngspice's analysis time with eight to ten other runs on the eight cores, so they are longer than the profile's.
+
+One stop remains that the lost breakpoints do not explain: ff_hot -40 mV at 65.6209 us, while the comparator regenerates after ph1 falls. That run, repeated through libngspice with every attempt logged, shows the same signature as the ramp-start stop. The ph1 fall began on its breakpoint with a 10 ps step, and the comparator, with 2.7 mV at its inputs (no near-tie), regenerated with oa at 0.75 V and ob at 0.36 V at the last accepted point, 533 ps later. The truncation-error test had let the step grow to 98.7 ps, that step failed Newton, and every retry failed too, down to 1e-19 s.
+
+The lost breakpoint is therefore one trigger of a more general fault: a rare Newton failure on a step that crosses a fast transition, from which ngspice 45 sometimes does not recover at any step. Why it does not recover is not known. The next things to try are more Newton iterations an attempt (`itl4`, 10 by default), a log of the point each retry starts from, and the same deck in another ngspice release. Until then the conversion row and this stop stay on signoff/pending.

@@ -57,6 +57,8 @@ Each run is one conversion under `signoff sim signoff/nanchop.toml conversion --
 | tt, +40 mV | stopped at 15.43 us | | | 9,190 | 596 | 5.3 | 37.8 (39.844 mV, 0.391%) |
 | ff_cold, -40 mV | stopped at 63.48 us | | | 40,919 | 645 | 25.9 | 31.0 (-39.961 mV, 0.098%) |
 
+With the comparator held while the loop is, exact bench clock times and the default charge tolerance (Whole-macro conversion stopped with 'timestep too small', Status), the conversion at tt took 47,348 accepted points at +40 mV and 47,466 at -40 mV, about 667 a microsecond against 832 under chgtol 1e-15, in 32.8 and 27.6 minutes of analysis with eight to ten runs on the eight cores.
+
 ## Conclusion
 
 One conversion at ss_cold takes 27.6 minutes with the deck in use and 24.7 minutes with the bench clocks from sources, on a machine shared with at most one other conversion. The 18 minutes aimed at is not reached. The sources save 11% but moved a 'timestep too small' stop onto tt, and a longer TMAX or slower edges change nothing. Those stops came from breakpoints that ngspice lost at the start of a clock period, which the conversion deck now avoids with exact clock times, so the sources behind 400 Ohm have not been tried again since. About 287 of the 613 points a microsecond are ngspice's restart after each of the 16 edge instants of the chop period, which the timing within one chop period fixes. The points that remain come from the edges passed through kit cells inside the macro, most of all the chop fall through the CCA's chop-phase logic and the INT1 choppers, and from the 14% of points that are rejected.
