@@ -93,7 +93,7 @@ Each run is `signoff sim` of the conversion deck at the corner and input named, 
 | clock times rounded to multiples of 2^-66 s, the second dcp delay as `exact(tchop+tck+160n)` | ff_cold +40 mV | completed, 39.883 mV (0.293%), 819 uA |
 | the same | tt +40 mV | completed, 39.844 mV (0.391%), 888 uA |
 | the same | ff_hot -40 mV | stopped at 65.6209 us, 0.5 ns after the start of the ph1 fall, while the comparator decides ('trouble with node refp', 32 min) |
-| every clock time a single exact() constant (the deck as committed) | tt -40 mV, ss_hot +40 mV | see Status |
+| every clock time a single exact() constant (the deck as committed) | tt -40 mV, ss_hot +40 mV | both completed (Status) |
 
 ## Status
 
@@ -109,8 +109,8 @@ The comparator is held while the loop is, and the stops at the start of a clock 
 | exact, dcp delay as a sum | tt +40 mV | yes | 39.844 mV | 0.391% | 888 uA | 47,348 | 32.8 |
 | exact, dcp delay as a sum | ff_hot -40 mV | stopped at 65.6209 us | | | | 44,621 | 32.1 |
 | as committed | tt -40 mV | yes | -39.883 mV | 0.293% | 888 uA | 47,466 | 27.6 |
-SSHOT_ROW
-Minutes are ngspice's analysis time with eight to ten other runs on the eight cores, so they are longer than the profile's.
+| as committed | ss_hot +40 mV | yes | 39.844 mV | 0.391% | 931 uA | 45,207 | 27.7 |
+Minutes are ngspice's analysis time with eight to ten other runs on the eight cores, so they are longer than the profile's. ss_cold -40 mV, ss_hot -40 mV, ff_cold -40 mV and ff_hot +40 mV have not been run on the deck as committed, nor has ff_hot -40 mV again. The power-down bench, which keeps the decimal clocks, gives 2.39 uA at tt and 9.25 uA at ff_hot with the held comparator (9.17 uA before).
 
 One stop remains that the lost breakpoints do not explain: ff_hot -40 mV at 65.6209 us, while the comparator regenerates after ph1 falls. That run, repeated through libngspice with every attempt logged, shows the same signature as the ramp-start stop. The ph1 fall began on its breakpoint with a 10 ps step, and the comparator, with 2.7 mV at its inputs (no near-tie), regenerated with oa at 0.75 V and ob at 0.36 V at the last accepted point, 533 ps later. The truncation-error test had let the step grow to 98.7 ps, that step failed Newton, and every retry failed too, down to 1e-19 s.
 
