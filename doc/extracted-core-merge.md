@@ -21,7 +21,7 @@ signoff accepted the merged netlist as the cell's `extracted` netlist in every r
 
 ## Fingers as m, not ng
 
-The first version wrote each set of fingers as one device with the widths summed and `ng` equal to the count. cca_ac at tt then gave 10.905 MHz against 10.551 MHz on the full netlist (+3.4%), although the settled operating points of the two agreed within 1 uV. Merging the fingers alone gave the same 10.908 MHz, and grounding the couplings alone gave 10.549 MHz. The kit's model takes `ng` fingers as one multi-finger device and derives some of its junction and edge terms from the finger count, so it is not the same circuit as separate fingers. We have not traced which term moves. With `m`, each copy is the mean finger and the bandwidth agrees.
+The first version wrote each set of fingers as one device with the widths summed and `ng` equal to the count. cca_ac at tt then gave 10.905 MHz against 10.551 MHz on the full netlist (+3.4%), although the settled operating points of the two agreed within 1 uV. Merging the fingers alone gave the same 10.908 MHz, and grounding the couplings alone gave 10.549 MHz. The kit's model passes `ng` to PSP as its number of fingers, and PSP then models one multi-finger device, which is evidently not the same circuit as separate fingers with the same junction areas. We have not traced which term moves. With `m`, each copy is the mean finger and the bandwidth agrees.
 
 With either form a merged set takes one mismatch draw, sized by its total area, where the full netlist draws each finger apart. The schematic, with its multi-finger devices, also draws once a device, so the samples of the two extracted netlists do not match one to one, and only the statistics are compared.
 
