@@ -40,7 +40,7 @@ The cca_offset row on the merged core is therefore -1.55 to +1.20 uV (mean -3 si
 
 The gain was compared on 8 us records after release (`benches/cca_gain.py --record-us 8`), not on the row's 30 us, to fit the time we had. Both netlists ran the same record, and the note on the gain record length found the 8 us gain within 0.0042% of a 100 us record at tt.
 
-Other rows at tt on the merged core, as signoff/nanchop.toml now runs them: cca_settle 10.156 us (virtual grounds 5.1 mV from the output common mode at release), cca_noise 20.47 nV/rtHz, cca_dm_margin 92.74 deg and cca_cm_margin 57.44 deg (91.28 and 50.03 deg at ff_hot). At ss_cold, ss_hot and ff_cold cca_loop gave 93.50, 94.38 and 91.10 deg differential and 62.28, 58.85 and 54.97 deg common-mode margin.
+Other rows at tt on the merged core, as signoff/nanchop.toml now runs them: cca_gain 9.981470 on its 30 us records (8.0 min, two runs side by side), cca_settle 10.156 us (virtual grounds 5.1 mV from the output common mode at release), cca_noise 20.47 nV/rtHz, cca_dm_margin 92.74 deg and cca_cm_margin 57.44 deg (91.28 and 50.03 deg at ff_hot). At ss_cold, ss_hot and ff_cold cca_loop gave 93.50, 94.38 and 91.10 deg differential and 62.28, 58.85 and 54.97 deg common-mode margin.
 
 The planted fault that draws the CMFB degeneration resistor 4.5 um in both the schematic and the layout rebuilds the merged netlist from its layout (`make cells layout extracted`) and is caught by cca_cm_margin at every corner on it: 27.59 deg at tt, 31.00 at ss_cold, 27.58 at ss_hot, 27.03 at ff_cold and 21.32 at ff_hot (a patched copy under build/, `signoff sim signoff/nanchop.toml cca_loop`).
 
