@@ -65,11 +65,11 @@ The ff_hot -40 mV stop at 70.3084 us lies 187.5 ns after the 180th ph1 ramp star
 
 ### Fix
 
-The conversion deck defines its own bench clocks, the edges of benches/lib/clocks.sp with every time rounded to a whole multiple of 2^-66 s (about 14 zs). Period and breakpoint sums of the pulse sources are then exact in double precision, and the quotient is exactly k. The rounding moves no edge by more than 7e-21 s. The deck no longer sets `chgtol`.
+The bench clocks (benches/lib/clocks.sp, which every clocked bench includes) have every time rounded to a whole multiple of 2^-66 s (about 14 zs). Period and breakpoint sums of the pulse sources are then exact in double precision, and the quotient is exactly k. The rounding moves no edge by more than 7e-21 s. The deck no longer sets `chgtol`.
 
 Each time is a single `exact()` of a decimal constant, because ngspice writes a parameter expression into the netlist with 16 significant digits, which does not always give back the same double. The clock-only deck above, run with these sources, loses none of the 1,042 period starts of ph1, ph1e, ph2, ph2d, chop and the first dcp source over 71 us. The second dcp source still loses one of its 45 (at 15.39 us; at 6.02 us when its delay was written as `exact(tchop+tck+160n)`). We have not found why.
 
-The other benches still include benches/lib/clocks.sp with decimal times. They are short and have not stopped, but they carry the same fault.
+The conversion deck had these clocks first. The other clocked benches (cca_gain, cca_settle, cca_offset, the leak run, powerdown, modulator_dc, strongarm_decide, sequencer_cosim) take the same sources from the library since.
 
 ## Attempts
 
