@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the kit notes. A second review of the plan raised
-two further cases (R2-1 and R2-2). Each case below was worked by hand on the
+two further cases (R2-1 and R2-2), and a third review of the built design with
+its drawn core raised DR-21 to DR-29. Each case below was worked by hand on the
 plan, and the plan or the circuit was changed. The last column names the bench
 that covers the case and says whether it has run.
 
@@ -116,8 +117,9 @@ that covers the case and says whether it has run.
        400 us settling transient of the same circuit (benches/settled.py) and
        fail if their operating point is more than 10 mV from it.
      - All four run at ss_cold; the largest difference printed is 0.4 mV.
-       int1_loop and int2_loop still converge through the transient fallback
-       (their capacitor-only nodes moved up to 300 mV from the transient).
+       int1_loop and int2_loop now start the same way, with 100 MOhm giving the
+       summing plates a DC path, and fail if the deck's log shows the
+       transient fallback (doc/failure-int-loop-op.md).
    * - DR-14
      - The closed-loop gain fell 2.45% at ff_hot with the open-loop gain.
      - blocks cca_gain_drift
@@ -163,9 +165,9 @@ that covers the case and says whether it has run.
      - Reset resistor 0.2 MOhm.
      - cca_settle prints the gap at release: -10.1 mV at ss_cold and +7.3 mV
        at ff_hot in CI, because the closed DC path's own capacitance charges slowly
-       (doc/failure-cca-reset-cm.md). The charge per closure shifts the common
-       mode by -144 to +91 mV (-7.3 at tt) against 10 mV
-       (doc/failure-cca-dc-path-charge.md). Both open.
+       (doc/failure-cca-reset-cm.md), still open. The charge per closure
+       shifts the common mode by -144 to +91 mV (-7.3 at tt), and the CCA
+       benches now start from that shift (DR-24).
    * - DR-19
      - At 60 deg about 1% of the ph1 kick is left at sampling.
      - degrades gain drift at ss_cold
@@ -179,9 +181,105 @@ that covers the case and says whether it has run.
        land at the start of a ph1 source ramp, and the conversion deck runs
        with chgtol 1e-15, which ran through the one at 8.40 us at tt
        (doc/failure-conversion-timestep.md). The cause is not found.
-     - The last CI run completed 8 of 10 conversions, tt among them, within
-       0.098 to 0.391%. ss_cold -40 mV and ss_hot +40 mV stopped at 7.04 and
-       6.64 us, away from the ph1 ramps, so DR-20 stays open.
+     - Explained and mended under DR-21: the comparator decided while the
+       loop was held, and the bench's pulse sources lost breakpoints at ramp
+       starts. The deck no longer sets chgtol.
+   * - DR-21
+     - The conversion stopped with 'timestep too small' at clock edges, by two
+       mechanisms: the comparator deciding while the loop was held (and a
+       bistable power-down operating point), and a Newton failure on an
+       oversized first step after a ph1 or chop ramp start.
+     - blocks conversion
+     - The comparator clock is ph1g ORed with int_reset, and q is driven low
+       while int_reset is high, so the bit is defined (spice/modulator.spice).
+       The sequencer's ph1 and chop inputs are held low once valid is high.
+       The oversized step came from pulse sources that lose the breakpoint at
+       the end of a period's first ramp, because floor((t - TD)/PER) rounds
+       down at about one period start in five. Every bench clock time is now a
+       whole multiple of 2^-66 s (benches/lib/clocks.sp), and the conversion
+       deck runs at the default charge tolerance
+       (doc/failure-conversion-timestep.md).
+     - The step log of the stopped run through libngspice, and a deck of the
+       clock sources alone (38 of 181 ph1 ramps lost their breakpoint, none
+       with exact times). conversion at the five corners and both polarities
+       in CI (README, Results). One stop during a comparator decision at
+       ff_hot -40 mV (65.62 us) on an earlier form of the deck is not
+       explained.
+   * - DR-22
+     - The extracted core cost 1.78 times the schematic, because Magic writes
+       every finger as a device.
+     - blocks the extracted core in the macro configuration
+     - layout/merge_extracted.py writes build/extracted/cca_open_merged.spice
+       from signoff's extraction: fingers with the same nets and size as one
+       device with m (ng moved the bandwidth by 3.4%), couplings under 0.5 fF
+       grounded except among the signal nets. signoff/nanchop.toml names it
+       as cca_open's extracted netlist.
+     - doc/extracted-core-merge.md at tt against the full extraction: cca_ac
+       -0.024%, gain -0.005%, offset mean -0.12 uV and 3 sigma -0.30 uV.
+       Every CCA row and the conversion run on it in CI.
+   * - DR-23
+     - bias_startup read about 0 us for a bias that never starts.
+     - blocks bias_startup
+     - Settling is timed to within 2% of each corner's expected current
+       (benches/bias_startup_post.py, meas/startup.py), and a final current
+       more than 30% off prints the whole record, which fails the row.
+     - Planted fault tests/faults/bias_startup_gate.patch (the start-up
+       device's gate on vss in schematic and layout): 11.0 us at tt and no
+       start at ss_cold and ff_cold in the patched copy. Entered as a
+       [[fault]] on bias_startup.
+   * - DR-24
+     - The DC-path charge sets the virtual grounds' common mode -144 mV
+       (ss_cold) to +91 mV (ff_hot) from the outputs' in steady state, which
+       no bench reached.
+     - degrades the CCA margins
+     - Every CCA small-signal bench and cca_rails hold the virtual grounds at
+       the steady shift that the leak run prints at their corner
+       (benches/steady_cm.py, --steady-cm), and cca_gain starts its records
+       there. The switch drive was not rebalanced
+       (doc/failure-cca-dc-path-charge.md).
+     - cca_ac, cca_noise, cca_loop and cca_dc at ss_cold and ff_hot from the
+       steady and from the output common mode: within 0.1 MHz and 0.2 deg.
+       cca_gain at every corner in CI.
+   * - DR-25
+     - cca_rails lost its start from vdd, and no row ran it.
+     - leaves DR-12's second state unchecked
+     - cca_rails pulls the outputs of a settled, running core to vdd and then
+       to vss for 100 ns and reads the return 2 us later
+       (doc/failure-cca-rails-start.md).
+     - Own row cca_rail_return (at most 10 mV) at every corner in CI.
+   * - DR-26
+     - cca_settle's settled value came from a 32 us record, and the 30 us
+       gain record rested on an older amplifier.
+     - degrades cca_settle and cca_gain_drift
+     - cca_settle takes its settled value from the last chop periods of a
+       200 us record (doc/cca-settle-record.md). The 100 us gain comparison
+       was repeated on the merged extracted core from the steady common mode.
+     - doc/gain-record-length.md: an 8 us record within 0.0006% of 100 us at
+       tt, ss_cold and ff_hot, so the record is 8 us. cca_settle at every
+       corner in CI.
+   * - DR-27
+     - A 50 mV saturation margin is out of reach for the output NMOS at a
+       0.15 V output.
+     - degrades gain drift at full scale
+     - Own row cca_full_scale_gain: incremental open-loop gain with the
+       outputs held at 0.15 and 0.65 V, at least 80 dB. The saturation margin
+       stays printed with its reason. `make conversion-full-scale` runs
+       +-50 mV at ss_hot and ff_hot.
+     - cca_dc at every corner in CI. The full-scale conversion record is in
+       doc/conversion-accuracy.md.
+   * - DR-28
+     - The CCA load parked its DAC plates on one reference, so every kick had
+       one sign and its settling error read as offset.
+     - degrades cca_offset
+     - The load's plates swap references every other cycle through a kit
+       flip-flop (doc/cca-load-dac-pattern.md).
+     - cca_offset at tt without mismatch: -0.174 uV before, -0.006 and
+       +0.007 uV at the two phases after. cca_offset in CI.
+   * - DR-29
+     - The conversion lost more at ff_hot than the CCA's gain drift explains.
+     - degrades conversion at ff_hot
+     - See doc/conversion-accuracy.md.
+     - conversion at ff_hot in CI.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still
