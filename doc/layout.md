@@ -46,7 +46,7 @@ The amplifier's resistors are drawn in series segments to fit its resistor row (
 
 No LEF is written, because nothing places the core yet.
 
-signoff/nanchop.toml simulates the drawn bias from its extracted netlist and the core from a merged copy of signoff's extraction (layout/merge_extracted.py, `make extracted`), in which parallel fingers are one device and couplings under 0.5 fF are grounded outside the signal nets. The merged copy agrees with the full extraction at tt within 0.03% on bandwidth and gain and 0.3 uV on the offset statistics, and costs about 1.06 times the schematic (doc/extracted-core-merge.md).
+signoff/nanchop.toml simulates the drawn bias from its extracted netlist and the core from a merged copy of signoff's extraction (layout/merge_extracted.py, `make extracted`), in which parallel fingers are one device and couplings under 0.5 fF are grounded outside the signal nets. The merged copy agrees with the full extraction at tt within 0.03% on bandwidth and gain and 0.3 uV on the offset statistics, and took 1.06 times the schematic's time in a cca_settle run at tt (239 s against 225 s) when the merge was first tried (doc/extracted-core-merge.md).
 
 ## Extracted wiring
 
