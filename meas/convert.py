@@ -55,3 +55,84 @@ def window_mean(t, v, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.interp(times, t, v)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def held_before_bits(t, waveforms, ph2, valid, level, count, extra=0, lead=10e-9, hold=9e-9):
+    """Each waveform read hold seconds before the ph2 pulse of each bit.
+
+    The bits are those of strobe_bits (the first count ph2 pulses whose fall
+    lies lead seconds after valid rises), followed by extra further pulses.
+    A loop's states and the CCA sample it integrates are still held then. A
+    record too short for count + extra pulses raises.
+    """
+    rises = crossings(t, valid, level, "rise")
+    if rises.size == 0:
+        raise ValueError("valid never rises")
+    starts = crossings(t, ph2, level, "rise")
+    ends = crossings(t, ph2, level, "fall")
+    ends = ends[ends - lead > rises[0]]
+    if ends.size < count:
+        raise ValueError(f"{ends.size} bits after valid, {count} needed")
+
+    first = np.searchsorted(starts, ends[0]) - 1
+    if first < 0:
+        raise ValueError("the first bit's ph2 pulse starts before the record")
+    pulses = starts[first:first + count + extra]
+    if pulses.size < count + extra:
+        raise ValueError(f"{pulses.size} ph2 pulses from the first bit, {count + extra} needed")
+    return {name: sample_at(t, np.asarray(values, dtype=float), pulses - hold)
+            for name, values in waveforms.items()}
+
+
+def sinc2_mean(values, decimation):
+    """Mean of the last 2 * decimation - 1 values in the weights of a sinc2."""
+    values = np.asarray(values, dtype=float)
+    window = np.convolve(np.ones(decimation), np.ones(decimation))
+    if values.size < window.size:
+        raise ValueError(f"{values.size} values, a sinc2 of {decimation} needs {window.size}")
+    return float(np.dot(window / window.sum(), values[-window.size:]))
+
+
+def state_decode(bits, second, gains, reference, decimation):
+    """Input that a second-order loop's bits and states imply, in sinc2 weights.
+
+    For x1 += c1 (u - b reference) and x2 += c2 x1, the sinc2 of the error
+    u - b reference over the 2D - 1 bits equals the second difference of x2
+    at the window's start, middle and end, divided by c1 c2 D^2. bits holds
+    the window's 2D - 1 bits and second holds INT2's differential output
+    before each of the window's updates and the two updates after it (2D + 1
+    values). The result is free of the decoder's quantization, so it differs
+    from the sinc2 decode of the bits by the decoder's error alone in an ideal
+    loop.
+    """
+    bits = np.asarray(bits, dtype=float)
+    second = np.asarray(second, dtype=float)
+    c1, c2 = gains
+    if bits.size != 2 * decimation - 1:
+        raise ValueError(f"{bits.size} bits, a sinc2 of {decimation} takes {2 * decimation - 1}")
+    if second.size != 2 * decimation + 1:
+        raise ValueError(f"{second.size} states, {2 * decimation + 1} needed")
+    if c1 <= 0 or c2 <= 0:
+        raise ValueError("integrator gains must be positive")
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise ValueError("bits must be +1 or -1")
+
+    curvature = second[2 * decimation] - 2 * second[decimation] + second[0]
+    return reference * sinc2_mean(bits, decimation) + curvature / (c1 * c2 * decimation ** 2)
+
+
+def first_order_decode(bits, first, gain, reference):
+    """Mean input that the bits and INT1's change over the window imply.
+
+    first holds INT1's differential output before each update and after the
+    last one (one value more than bits).
+    """
+    bits = np.asarray(bits, dtype=float)
+    first = np.asarray(first, dtype=float)
+    if bits.size < 1 or first.size != bits.size + 1:
+        raise ValueError(f"{first.size} states for {bits.size} bits, {bits.size + 1} needed")
+    if gain <= 0:
+        raise ValueError("the integrator gain must be positive")
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise ValueError("bits must be +1 or -1")
+    return float(reference * bits.mean() + (first[-1] - first[0]) / (gain * bits.size))

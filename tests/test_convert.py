@@ -63,3 +63,67 @@ def test_window_mean_of_a_ramp():
     assert convert.window_mean(t, 2 * t, 2, 6) == pytest.approx(8.0)
     with pytest.raises(ValueError):
         convert.window_mean(t, t, 5, 11)
+
+
+# INCREMENTAL DECODE
+def ideal_loop(u, count, gains=(0.2, 0.4), reference=0.8):
+    c1, c2 = gains
+    x1 = x2 = 0.0
+    bits, first, second = [], [], []
+    for _ in range(count):
+        bit = 1.0 if u + 10 * x1 + 12.5 * x2 > 0 else -1.0
+        bits.append(bit)
+        first.append(x1)
+        second.append(x2)
+        x1, x2 = x1 + c1 * (u - bit * reference), x2 + c2 * x1
+    return np.array(bits), np.array(first), np.array(second)
+
+
+@pytest.mark.parametrize("u", [0.4123, -0.3717, 0.0893])
+def test_state_decode_recovers_the_input_of_an_ideal_loop(u):
+    bits, first, second = ideal_loop(u, 200)
+    window = bits[30:157]
+    decoded = convert.state_decode(window, second[30:159], (0.2, 0.4), 0.8, 64)
+    assert decoded == pytest.approx(u, abs=1e-12)
+    assert convert.first_order_decode(window, first[30:158], 0.2, 0.8) == pytest.approx(u, abs=1e-12)
+    # the sinc2 of the bits alone carries the decoder's error
+    assert abs(0.8 * convert.sinc2_mean(window, 64) - u) > 1e-6
+
+
+def test_state_decode_needs_the_right_gains_and_lengths():
+    bits, first, second = ideal_loop(0.4123, 200)
+    window = bits[30:157]
+    halved = convert.state_decode(window, second[30:159], (0.2, 0.2), 0.8, 64)
+    assert halved != pytest.approx(0.4123, abs=1e-6)
+    with pytest.raises(ValueError):
+        convert.state_decode(window, second[30:158], (0.2, 0.4), 0.8, 64)
+    with pytest.raises(ValueError):
+        convert.state_decode(window[1:], second[30:159], (0.2, 0.4), 0.8, 64)
+    with pytest.raises(ValueError):
+        convert.state_decode(window, second[30:159], (0.2, -0.4), 0.8, 64)
+    with pytest.raises(ValueError):
+        convert.state_decode(np.where(window > 0, 1.0, 0.0), second[30:159], (0.2, 0.4), 0.8, 64)
+    with pytest.raises(ValueError):
+        convert.first_order_decode(window, first[30:157], 0.2, 0.8)
+
+
+def test_sinc2_mean_weights_the_middle():
+    values = np.zeros(127)
+    values[63] = 1.0
+    assert convert.sinc2_mean(values, 64) == pytest.approx(64 / 4096)
+    assert convert.sinc2_mean(np.r_[5.0, np.full(127, 2.0)], 64) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        convert.sinc2_mean(np.ones(126), 64)
+
+
+def test_held_before_bits_reads_ahead_of_each_ph2_pulse():
+    t, bs, ph2, valid = record([1, -1])
+    held = convert.held_before_bits(t, {"time": t, "bs": bs}, ph2, valid, 0.6, 4, extra=2)
+    period = 390.625e-9
+    first = int(2e-6 // period)
+    expected = (np.arange(first, first + 6)) * period + 2e-9 - 9e-9
+    assert held["time"] == pytest.approx(expected, abs=1.5e-9)
+    with pytest.raises(ValueError):
+        convert.held_before_bits(t, {"time": t}, ph2, valid, 0.6, 140, extra=10)
+    with pytest.raises(ValueError):
+        convert.held_before_bits(t, {"time": t}, ph2, np.zeros_like(t), 0.6, 4)
