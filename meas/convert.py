@@ -120,19 +120,3 @@ def state_decode(bits, second, gains, reference, decimation):
     curvature = second[2 * decimation] - 2 * second[decimation] + second[0]
     return reference * sinc2_mean(bits, decimation) + curvature / (c1 * c2 * decimation ** 2)
 
-
-def first_order_decode(bits, first, gain, reference):
-    """Mean input that the bits and INT1's change over the window imply.
-
-    first holds INT1's differential output before each update and after the
-    last one (one value more than bits).
-    """
-    bits = np.asarray(bits, dtype=float)
-    first = np.asarray(first, dtype=float)
-    if bits.size < 1 or first.size != bits.size + 1:
-        raise ValueError(f"{first.size} states for {bits.size} bits, {bits.size + 1} needed")
-    if gain <= 0:
-        raise ValueError("the integrator gain must be positive")
-    if not np.all(np.isin(bits, (-1.0, 1.0))):
-        raise ValueError("bits must be +1 or -1")
-    return float(reference * bits.mean() + (first[-1] - first[0]) / (gain * bits.size))

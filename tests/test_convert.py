@@ -85,7 +85,6 @@ def test_state_decode_recovers_the_input_of_an_ideal_loop(u):
     window = bits[30:157]
     decoded = convert.state_decode(window, second[30:159], (0.2, 0.4), 0.8, 64)
     assert decoded == pytest.approx(u, abs=1e-12)
-    assert convert.first_order_decode(window, first[30:158], 0.2, 0.8) == pytest.approx(u, abs=1e-12)
     # the sinc2 of the bits alone carries the decoder's error
     assert abs(0.8 * convert.sinc2_mean(window, 64) - u) > 1e-6
 
@@ -103,8 +102,6 @@ def test_state_decode_needs_the_right_gains_and_lengths():
         convert.state_decode(window, second[30:159], (0.2, -0.4), 0.8, 64)
     with pytest.raises(ValueError):
         convert.state_decode(np.where(window > 0, 1.0, 0.0), second[30:159], (0.2, 0.4), 0.8, 64)
-    with pytest.raises(ValueError):
-        convert.first_order_decode(window, first[30:157], 0.2, 0.8)
 
 
 def test_sinc2_mean_weights_the_middle():
