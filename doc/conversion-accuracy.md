@@ -4,7 +4,7 @@ The conversion row decodes the first 127 bits after valid with a sinc2 of 2 x 64
 
 ## Three decodes of one run
 
-benches/conversion_post.py prints two diagnostic figures beside the row's sinc2 figure. Neither replaces it.
+benches/conversion_diag.py reads the record of a conversion run (`python3 benches/conversion_diag.py RUN_FOLDER --vdd 1.26`) and prints the row's sinc2 figure with two diagnostic figures beside it. Neither replaces the row's.
 
 | Figure | What it is |
 |---|---|
@@ -31,7 +31,7 @@ Every run is the whole macro with the merged extracted CCA core, at the default 
 | ff_hot | +50 mV | 0.4687 | 49.7656 | 49.8927 (-0.215%) | 49.7419 (-0.516%) | 1358.43 | 33 |
 | ff_hot | -50 mV | 0.4687 | -49.7656 | -49.8908 (-0.218%) | -49.7542 (-0.492%) | 1358.78 | 33 |
 
-The ±40 mV runs saved the states to a second file, which failed on a node name, so only the CCA output was read from them (the post script was run on their record by hand).
+The ±40 mV runs saved the states to a second file, which failed on a node name, so only the CCA output was read from them (the diagnostic decode was run on their record by hand).
 
 At ff_hot the CCA delivers 0.21 to 0.22% less than the input at both polarities, which includes the absolute gain of the extracted core (9.9824 at tt, -0.18%). The ±50 mV runs show that the rest is not the decoder's: the state decode lies within 0.024 mV (0.05%) of the sinc2 figure, and 0.27 to 0.30% below what the CCA delivered, with the same sign at both polarities, so it is a gain loss in the modulator and not an offset.
 
