@@ -278,8 +278,16 @@ that covers the case and says whether it has run.
    * - DR-29
      - The conversion lost more at ff_hot than the CCA's gain drift explains.
      - degrades conversion at ff_hot
-     - See doc/conversion-accuracy.md.
-     - conversion at ff_hot in CI.
+     - Not mended. Diagnostic decodes of the ff_hot runs
+       (benches/conversion_diag.py) split the loss: the CCA delivers 0.21%
+       less than the input (mostly the extracted core's absolute gain), the
+       decoder's quantization is under 0.05%, and the modulator loses a
+       further 0.27 to 0.30% of gain that an INT1 bench alone does not show.
+       INT1 leaks 14.8% of its state a sample through OTA1's chopped
+       gate-drain capacitance, which does not move the gain
+       (doc/conversion-accuracy.md, doc/failure-mod-int1-chop-leak.md).
+     - conversion at ff_hot in CI, and the ff_hot runs at +-40 and +-50 mV
+       with the diagnostic decodes (0.47 to 0.59%).
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still
