@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale test unit clean modulator-dc sequencer-cosim strongarm
+.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -77,6 +77,11 @@ conversion: deps cells rtl layout extracted
 conversion-full-scale: deps cells rtl layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner ss_hot --at vin_mv=-50,50
 	$(SIGNOFF) sim signoff/nanchop.toml conversion --corner ff_hot --at vin_mv=-50,50
+
+# Settling against a 200 us record at the five corners, five runs of about
+# 25 minutes of one core each
+settle-long: deps cells rtl layout extracted
+	$(SIGNOFF) sim signoff/nanchop.toml cca_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at record_us=200 -j 5
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -32,11 +32,15 @@ Xload vdd 0 outp outn ph1_run ph1e_run ph2_run refp 0 vbot cca_load
 * Power-down start with the virtual grounds and outputs at vdd
 .ic v(xdut.vgp)={vdd} v(xdut.vgn)={vdd} v(xdut.ap)={vdd} v(xdut.an)={vdd}
 
-* The settled value is the mean of the last 16 chop periods before 200 us.
-.tran 1n 201u 0 5n uic
+* RECORD
+* CI runs 32 us and takes the last quarter as settled. `make settle-long`
+* runs 200 us, whose last 16 chop periods set the settled value, and prints
+* how far the 32 us estimate lies from it (doc/cca-settle-record.md).
+.param record_us=32
+.csparam tstop={record_us*1u + 1u}
 .control
 save v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)
-run
+tran 1n $&tstop 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata cca_settle.dat v(outp) v(outn) v(chop) v(enable) v(cca_reset) v(xdut.vgp) v(xdut.vgn) v(xdut.ap) v(xdut.an)

@@ -44,3 +44,19 @@ The small-signal benches from the steady common mode, against the same benches s
 The virtual grounds settled 143.2 mV below the outputs at ss_cold and 91.8 mV above them at ff_hot, against the 144.1 and 91.0 mV asked. No row moves by more than 0.1 MHz or 0.2 deg, so the shift costs no stability or bandwidth. The saturation margin of the output NMOS falls by 6.8 mV at ss_cold and rises by 4.7 mV at ff_hot. The shift itself stays larger than the 10 mV that the plan aimed at, which the plan allows where every CCA bench starts from the steady common mode, as they now do.
 
 The shift also slows the gain record. At ff_hot the gain still falls 0.015% between 8 and 100 us after release, so records of 30 us are needed (see "Length of the CCA gain record"), where tt and ss_cold hold at 8 us.
+
+## Accuracy of the charge figure
+
+The charge per closure is the small difference of what the switch channels take from one side and give back to the other, and the leak deck reads it poorly at the configuration's tolerances (reltol 1e-3, trtol 30, chgtol at its default of 1e-14 C, which is thirty times the charge being measured). We ran the tt leak deck of the clean-clone CI run of bc1d545 again by hand with other options (ngspice on the deck and netlist that signoff wrote, schematic DC path):
+
+| Clocks | Options | Leak | Charge per closure | Shift |
+|---|---|---|---|---|
+| decimal times (before) | reltol 1e-3, trtol 30 | 6.125 nS | -0.035 fC | -7.3 mV |
+| exact times | reltol 1e-3, trtol 30 | 6.118 nS | -0.112 fC | -23.5 mV |
+| exact times | reltol 1e-3, trtol 30, chgtol 1e-17 | 6.089 nS | -0.409 fC | -85.9 mV |
+| exact times | reltol 1e-4, trtol 7 | 6.497 nS | -0.316 fC | -62.3 mV |
+| exact times | reltol 1e-4, trtol 7, chgtol 1e-17 | 6.543 nS | -0.345 fC | -67.5 mV |
+| exact times | reltol 1e-5, trtol 7 | 6.537 nS | -0.336 fC | -65.8 mV |
+| exact times | reltol 1e-5, trtol 7, chgtol 1e-17 | 6.552 nS | -0.350 fC | -68.3 mV |
+
+The figures converge near -0.35 fC, a shift of -68 mV and a leak of 6.55 nS at tt, so the configuration's tolerances read the charge about three times low and the leak 7% low. The steady shifts that the CCA benches start from are therefore low by a similar factor at every corner, and the CI figures (-23.5 mV at tt, -150 mV at ss_cold, -208 mV at ss_hot, +16 mV at ff_cold, +23 mV at ff_hot) are not the product's. Between no shift and shifts of -144 and +91 mV (the table of small-signal benches above) the margins moved by 0.2 deg at most, so they are not sensitive to the shift over that range, but the other corners were not run at the tighter options. The leak deck at reltol 1e-4, trtol 7 and chgtol 1e-17 writes about five times the points (37,750 rows against 7,296), which CI cannot take in every bench that starts from the steady common mode, so this stays open (signoff/pending, dc_path_charge_accuracy).
