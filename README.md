@@ -14,56 +14,49 @@ The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose 
 
 ## Results
 
-The first table comes from the schematic (xschem leaf cells, hand-written SPICE above them, the kit's models, wire loads estimated). "CI run" is the `bash .ci/run` on a clean clone of 4291959 (8 cores, empty HOME), which exited 0 with SIGNOFF OPEN in 4525 s. Since then the core and the bias are drawn (Drawn core, below), the macro configuration simulates the bias from its extracted netlist, and the core's schematic has lost its wire-load estimates, which its LVS does not allow. A clean-clone CI run of 4262d0a with these changes exited 0 in 5571 s, with SIGNOFF PASS on cca_core and SIGNOFF OPEN on nanchop, faults 2 of 2 caught. Its rows, where they differ from the table: cca_gain_drift -0.0140 to +0.0126%, cca_offset -1.98 to +1.76 uV, cca_noise 17.3 to 21.95 nV/rtHz, cca_bandwidth 9.13 to 13.45 MHz, cca_settle 10.136 to 10.156 us, cca_dm_margin 93.4 to 96.7 deg, cca_cm_margin 48.6 to 60.5 deg, bias_startup 0.110 to 0.139 us on the extracted bias, supply_current 888 uA, and the conversion within 0.098% at tt, ss_cold and ff_cold, 0.391% at ss_hot -40 mV and ff_hot +40 mV and 0.488% at ff_hot -40 mV, with ss_hot +40 mV stopping with 'timestep too small' at 6.25 us. The real-number model does not exist yet. The full list of open rows is signoff/pending.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of bc1d545 (8 cores, empty HOME), which differs from the present commit only in the settling bench's record (200 us there, 32 us now) and in documents; its figures are read from its run folders. "Bench runs" are `signoff sim signoff/nanchop.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` of the same code. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
 
-| Row | Limit | Figure | Worst corner | Margin | Run |
-|---|---|---|---|---|---|
-| cca_gain_drift | ±0.2% | -0.0143% to +0.0122% (gain 9.9959 at tt) | ff_hot | 0.186 points | CI run |
-| cca_offset | ±60 uV, 3 sigma of 20 samples | -2.42 to +1.76 uV (mean -3 sigma to mean +3 sigma) | tt, 20 samples | 57.6 uV | CI run |
-| cca_noise | ≤ 30 nV/rtHz | 17.3 to 21.8 | ff_hot | 8.2 | CI run |
-| cca_bandwidth | ≥ 6 MHz | 9.29 to 13.77 | ss_cold | 3.29 MHz | CI run |
-| cca_settle | ≤ 20 us | 10.136 to 10.156 us | tt, ss_cold, ss_hot, ff_hot | 9.84 us | CI run |
-| cca_dm_margin | ≥ 60 deg | 93.3 to 96.7 (82.8 to 90.0 with the reset closed) | ff_cold | 33.3 deg | CI run |
-| cca_cm_margin | ≥ 45 deg | 48.6 to 60.4, whole common-mode loop broken inside cca_amp | ff_hot | 3.6 deg | CI run |
-| cca_open_loop_gain (own row) | ≥ 90 dB | 96.2 to 102.3 | ff_hot | 6.2 dB | CI run |
-| cca_saturation_margin (own row) | ≥ 50 mV | -17.7 to 52.7, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -67.7 mV | CI run |
-| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | 78.4 to 85.8, 64.6 to 90.6 | ss_cold, ff_hot | 18.4, 19.6 deg | CI run |
-| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | 100.9 to 112.5, 48.1 to 55.8 | ss_cold, ff_cold | 40.9, 3.1 deg | CI run |
-| bias_startup | ≤ 5 us | 0.067 to 0.120 us (enable), 0 (50 us ramp) | ss_cold | 4.88 us | CI run |
-| conversion_typical | ≤ 1% | +39.961 and -39.961 mV decoded from ±40 mV, error 0.098% | tt | 0.90 points | CI run |
-| conversion | ≤ 1% | 0.098% at tt, ss_cold +40 mV and ff_cold, 0.293% at ss_hot -40 mV, 0.391% at ff_hot; ss_cold -40 mV and ss_hot +40 mV stop with 'timestep too small' (7.04 and 6.64 us). CCA outputs 0.135 to 0.693 V per side, OTA1 input common mode 0.424 to 0.584 V | ss_cold, ss_hot (no value) | | CI run |
-| supply_current | ≤ 1200 uA | 917 uA at ±40 mV (564 uA at ss_cold, 1406 uA at ff_hot) | tt | 283 uA | CI run |
-| powerdown_current (stretch) | ≤ 5 uA | 9.17 uA, missed | ff_hot | -4.17 uA | CI run |
-| inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | |
-| sequencer rows | | the testbench, reset test and flow are not built yet | | | |
+| Row | Limit | Figure | Worst corner | Margin | View | Run |
+|---|---|---|---|---|---|---|
+| cca_gain_drift | ±0.2% | -0.0276% to +0.0224% (gain 9.98142 at tt) | ff_hot | 0.172 points | extracted core | CI run |
+| cca_offset | ±60 uV, 3 sigma of 20 samples | -1.58 to +1.22 uV (mean -0.18 uV, sigma 0.47 uV) | tt, 20 samples | 58.4 uV | extracted core | CI run |
+| cca_noise | ≤ 30 nV/rtHz | 17.84 to 22.64 | ff_hot | 7.4 | extracted core | CI run |
+| cca_bandwidth | ≥ 6 MHz | 8.99 to 13.10 | ss_hot | 2.99 MHz | extracted core | CI run |
+| cca_settle | ≤ 20 us | SETTLE_ROW | | | extracted core | CI run |
+| cca_dm_margin, cca_cm_margin | ≥ 60, ≥ 45 deg | dm 91.11 to 94.27, cm 50.00 to 62.46 | ff_cold (dm), ff_hot (cm) | 31.1, 5.0 deg | extracted core | bench runs |
+| cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.38 to 102.15, full scale 92.35 to 101.81 | ff_hot (A0), ss_hot (full scale) | 6.4, 12.4 dB | schematic amplifier | bench runs |
+| cca_saturation_margin (own row) | ≥ 50 mV | -27.7 to 53.7, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -77.7 mV | schematic amplifier | bench runs |
+| cca_rail_return (own row) | ≤ 10 mV | 0.217 to 0.463 mV, 2 us after each 100 ns pull | ff_cold | 9.54 mV | extracted core | bench runs |
+| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 78.25 to 85.07, cm 60.80 to 74.39 | ss_cold (dm), ff_cold (cm) | 18.3, 15.8 deg | schematic | bench runs |
+| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic | bench runs |
+| bias_startup | ≤ 5 us | 0.110 to 0.139 us after enable, 0 after a 50 us supply ramp; final current 6.5 to 14.2 uA | ss_hot | 4.86 us | extracted bias | bench runs |
+| conversion_typical | ≤ 1% | ±39.883 mV decoded from ±40 mV, 0.293% | tt | 0.71 points | extracted core | CI run |
+| conversion | ≤ 1% | CONV_ROW | | | extracted core | CI run |
+| supply_current | ≤ 1200 uA | 890.9 uA at ±40 mV | tt | 309 uA | extracted core | CI run |
+| powerdown_current (stretch) | ≤ 5 uA | 9.25 uA, missed (1.09 to 2.69 uA at the other corners) | ff_hot | -4.25 uA | extracted core | bench runs |
+| inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | | |
+| sequencer rows | | the testbench, reset test and flow are not built yet | | | | |
+
+Every CCA bench starts from the steady common mode that the DC-path charge sets at its corner, as the leak run prints it, except cca_settle and the conversion, which wake from power-down as the product does (doc/failure-cca-dc-path-charge.md). The leak run reads that charge about three times low at the configuration's tolerances, which is open (signoff/pending). The 8 us gain record agrees with 100 us records within 0.0006% at tt, ss_cold and ff_hot (doc/gain-record-length.md).
 
 ### Drawn core
 
-The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them in the CI run: DRC clean in the kit's deck, LVS match, and the extracted bandwidth at every corner.
+The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run.
 
-| Row | Limit | Figure (extracted layout) | Worst corner | Margin | Run |
-|---|---|---|---|---|---|
-| cca_bandwidth (cca_core) | ≥ 6 MHz | 10.54 at tt, 8.92 to 13.10 | ss_cold | 2.92 MHz | CI run |
+Four planted faults are run in CI:
 
-Every CCA bench and the conversion were also run once at tt on the extracted core, outside CI (`signoff sim signoff/nanchop.toml BENCH --corner tt` with cca_open from its layout; the bias from its schematic in the first five, from its extracted netlist in the rest). All met their rows:
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/miller_cap_length.patch | Miller capacitors ten times too long in the schematic alone | the drawn core's LVS |
+| tests/faults/cmfb_degeneration_length.patch | CMFB degeneration resistor 4.5 um instead of 45 um, schematic and layout | cca_cm_margin (21.3 to 31.0 deg on a patched copy) |
+| tests/faults/miller_cap_drawn_small.patch | Miller capacitors drawn 10 um square in the layout alone | signoff's extraction, which refuses the mismatch before any bench runs (`make extracted`) |
+| tests/faults/bias_startup_gate.patch | the bias start-up device's gate on vss, schematic and layout | bias_startup (no start at ss_cold and ff_cold, 11 us at tt on a patched copy) |
 
-| Bench | Figure at tt, extracted core |
-|---|---|
-| cca_ac | 10.74 MHz |
-| cca_noise | 20.3 nV/rtHz |
-| cca_loop | dm 93.1 deg, cm 57.9 deg (ff_hot: dm 91.3, cm 50.0) |
-| cca_rails | returns to 0.401 V from either rail |
-| cca_settle | 10.156 us, virtual grounds 0.54 mV from the output common mode at release |
-| cca_offset | -1.89 to +1.44 uV over 20 samples |
-| cca_gain | gain 9.9824 (9.9959 on the schematic) |
-| conversion | ±40 mV decoded within 0.195%, 891 uA, 55 and 57 min a run |
-| powerdown | 2.34 uA |
+### Conversion
 
-The macro configuration still simulates cca_open's schematic, because the whole run on the extracted core needs about 960 process minutes, more than CI's two hours on eight cores (signoff/pending, extracted_core).
+The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Stops while the comparator regenerates, 1 ns after ph1 falls, remain: CONV_STOPS. Their cause is not found. At ff_hot the conversion loses 0.47 to 0.59%, of which the CCA takes 0.21%, the decoder under 0.05% and the modulator a gain loss of 0.27 to 0.30% whose source is not found (doc/conversion-accuracy.md). A conversion takes about 40 minutes of one core in CI, and doc/ci-budget.md has the CPU minutes of every CI job.
 
-Two planted faults are run in CI. tests/faults/miller_cap_length.patch enters the Miller capacitors ten times too long in the schematic alone, and the drawn core's LVS catches it. tests/faults/cmfb_degeneration_length.patch draws the CMFB degeneration resistor 4.5 um instead of 45 um in both the schematic and the layout, and cca_cm_margin catches it (21.6 deg at ff_hot when tried by hand). A third, the Miller capacitors drawn 10 um square in the layout alone, waits for the extracted core in the macro configuration (signoff/pending). The OTA currents printed by int1_loop and int2_loop range from 183 to 452 uA (INT1) and 108 to 259 uA (INT2) over the corners, because the beta-multiplier bias current tracks temperature. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there.
-
-One whole-macro conversion takes 41 to 46 minutes of one core in CI, with the charge tolerance of 1e-15 that the conversion deck runs at (doc/failure-conversion-timestep.md). doc/simulation-profile.md has the profile of its time points, and doc/ci-budget.md the CPU minutes of every CI job.
+The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners.
 
 ## Set-up
 
@@ -76,7 +69,9 @@ make conversion     # the main job: the whole macro converts +40 and -40 mV at t
 make test           # unit tests of the measurement code, then signoff run on each configuration
 ```
 
-`make layout` draws the CCA core and the bias generator into build/gds (Magic, then layout/marks.py), and the two commands above run it where they need it.
+Longer records outside CI: `make settle-long` (cca_settle against a 200 us record at the five corners) and `make conversion-full-scale` (±50 mV at ss_hot and ff_hot).
+
+`make layout` draws the CCA core and the bias generator into build/gds (Magic, then layout/marks.py), `make extracted` writes the merged extracted core, and the two commands above run both where they need them.
 
 Both install the Python packages of requirements.txt first. CI runs `bash .ci/run`, which also installs the system packages and prints its own wall time.
 
@@ -103,9 +98,9 @@ enable is the only reset of the sequencer. It must be held low until vdd is with
 |---|---|
 | cells/ | xschem leaf cells: cca_amp, chopper, chopper_n, rseg, ota, strongarm, bias |
 | spice/ | hand-written levels: dc_path, cca_open (the drawn core's schematic), cca_core, integrator, modulator, sequencer, nanchop |
-| layout/ | the Magic script that draws the CCA core and the bias generator, the GDS marks step and the layout picture |
+| layout/ | the Magic script that draws the CCA core and the bias generator, the GDS marks step, the merge of the extracted core and the layout picture |
 | rtl/ | the wake-up sequencer in SystemVerilog and its single-vector wrapper for d_cosim |
 | benches/ | ngspice testbenches, one for each row, and their post-processing scripts |
 | meas/, tests/ | measurement code and its unit tests; tests/faults holds the planted faults |
 | signoff/ | the configurations (nanchop, and cca_core for the drawn core), the locked limits and the pending list |
-| doc/ | design review, the drawn core (layout.md), a note for each design failure met, the simulation profile, the CI budget, the gain record length and the crossed corners |
+| doc/ | design review, the drawn core (layout.md) and its merged extraction, a note for each design failure met, the simulation profile, the CI budget, the gain and settling record lengths, the CCA load's DAC pattern, the conversion's accuracy and the crossed corners |

@@ -1,6 +1,8 @@
 # Settled value of the CCA settling bench
 
-cca_settle wakes the loaded core from power-down at +50 mV (full scale) and times the demodulated output, averaged over each chop period, to within 0.5% of its settled value. That value came from the last quarter of a 32 us record, so a slow tail with a 67 us time constant of up to about 2% would have passed as settled. The record now runs to 201 us, and the settled value is the mean of the last 16 chop periods before 200 us (meas/settle.py, `settled_value`). The whole record must stay within the band after the settling time, as before.
+cca_settle wakes the loaded core from power-down at +50 mV (full scale) and times the demodulated output, averaged over each chop period, to within 0.5% of its settled value. In CI the settled value is the mean of the last quarter of a 32 us record. A slow tail with a 67 us time constant of up to about 2% would pass that as settled, so the bench also runs a 200 us record (`make settle-long`, which sets `record_us=200`), whose settled value is the mean of the last 16 chop periods before 200 us (meas/settle.py, `settled_value`), and then prints how far the 32 us estimate lies from it (`early_final_error_pct`). The whole record must stay within the band after the settling time either way.
+
+CI does not run the 200 us record. The clean-clone CI run of bc1d545 ran it at all five corners, and with the ten conversions beside those five records the run went past CI's 120 minutes. The records of that run took over 70 minutes of wall time each with eight runs on the machine.
 
 ## Results
 
@@ -22,6 +24,6 @@ ss_hot, ff_cold and ff_hot were not run with the long record.
 
 ## Cost
 
-The deck takes about 700 time points a microsecond all the way through (141,398 points for 201 us at tt), because the clock edges hold the step: 40 source breakpoints a chop period, and only 23% of the steps reach TMAX (5 ns). The 200 us record therefore costs 6.3 times the 32 us one, 42 to 48 CPU minutes a run against the 8 budgeted, or about 220 CPU minutes for the five corners of CI.
+The deck takes about 700 time points a microsecond all the way through (141,398 points for 201 us at tt), because the clock edges hold the step: 40 source breakpoints a chop period, and only 23% of the steps reach TMAX (5 ns). The 200 us record therefore costs 6.3 times the 32 us one, 42 to 48 CPU minutes a run against the 8 budgeted, or about 220 CPU minutes for the five corners.
 
 A longer TMAX does not give a cheaper record that can be trusted. A 32 us record at tt with TMAX 20 ns had 16% fewer points, but its chop-period means were 0.125% away from those of the 5 ns record from 12 us on, a quarter of the 0.5% band, and it took no less CPU time on the shared machine (392 against 334 s). Running the part after 40 us at a longer TMAX would carry the same error into the settled value. A single ngspice transient also keeps one TMAX for its whole length.
