@@ -22,7 +22,7 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | cca_offset | ±60 uV, 3 sigma of 20 samples | -1.58 to +1.22 uV (mean -0.18 uV, sigma 0.47 uV) | tt, 20 samples | 58.4 uV | extracted core | CI run |
 | cca_noise | ≤ 30 nV/rtHz | 17.84 to 22.64 | ff_hot | 7.4 | extracted core | CI run |
 | cca_bandwidth | ≥ 6 MHz | 8.99 to 13.10 | ss_hot | 2.99 MHz | extracted core | CI run |
-| cca_settle | ≤ 20 us | SETTLE_ROW | | | extracted core | CI run |
+| cca_settle | ≤ 20 us | 10.136 to 10.156 us, against the settled value of a 200 us record | tt, ss_cold, ss_hot, ff_hot | 9.84 us | extracted core | CI run |
 | cca_dm_margin, cca_cm_margin | ≥ 60, ≥ 45 deg | dm 91.11 to 94.27, cm 50.00 to 62.46 | ff_cold (dm), ff_hot (cm) | 31.1, 5.0 deg | extracted core | bench runs |
 | cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.38 to 102.15, full scale 92.35 to 101.81 | ff_hot (A0), ss_hot (full scale) | 6.4, 12.4 dB | schematic amplifier | bench runs |
 | cca_saturation_margin (own row) | ≥ 50 mV | -27.7 to 53.7, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -77.7 mV | schematic amplifier | bench runs |

@@ -2,9 +2,20 @@
 
 cca_settle wakes the loaded core from power-down at +50 mV (full scale) and times the demodulated output, averaged over each chop period, to within 0.5% of its settled value. In CI the settled value is the mean of the last quarter of a 32 us record. A slow tail with a 67 us time constant of up to about 2% would pass that as settled, so the bench also runs a 200 us record (`make settle-long`, which sets `record_us=200`), whose settled value is the mean of the last 16 chop periods before 200 us (meas/settle.py, `settled_value`), and then prints how far the 32 us estimate lies from it (`early_final_error_pct`). The whole record must stay within the band after the settling time either way.
 
-CI does not run the 200 us record. The clean-clone CI run of bc1d545 ran it at all five corners, and with the ten conversions beside those five records the run went past CI's 120 minutes. The records of that run took over 70 minutes of wall time each with eight runs on the machine.
+CI does not run the 200 us record. The clean-clone CI run of bc1d545 ran it at all five corners on the merged extracted core, where it took 70 to 81 minutes of wall time a record with eight runs on the machine, and with the ten conversions beside those five records the run went past CI's 120 minutes. Its figures:
 
-## Results
+| Corner | settle_us, 200 us record | Settled value (mV) | Last quarter of 32 us against it | Virtual grounds minus output common mode at release |
+|---|---|---|---|---|
+| tt | 10.156 | 459.04 | +0.0049% | +7.24 mV |
+| ss_cold | 10.156 | 452.65 | -0.0082% | -7.44 mV |
+| ss_hot | 10.156 | 452.54 | +0.0029% | +1.61 mV |
+| ff_cold | 10.136 | 464.76 | +0.0051% | +12.13 mV |
+| ff_hot | 10.156 | 465.28 | +0.0016% | +11.44 mV |
+
+The 32 us estimate lies within 0.0082% of the 200 us value at every corner, a sixtieth of the 0.5% band, and the settling time is the same with either. The slow tail that the long record guards against is therefore not there in the present circuit, and CI keeps the 32 us record (signoff/pending, cca_settle_record).
+
+
+## First runs
 
 Schematic, `signoff sim signoff/nanchop.toml cca_settle --corner C`, two runs side by side on a machine shared with other simulations:
 
