@@ -201,10 +201,11 @@ that covers the case and says whether it has run.
        (doc/failure-conversion-timestep.md).
      - The step log of the stopped run through libngspice, and a deck of the
        clock sources alone (38 of 181 ph1 ramps lost their breakpoint, none
-       with exact times). conversion at the five corners and both polarities
-       in CI (README, Results). One stop during a comparator decision at
-       ff_hot -40 mV (65.62 us) on an earlier form of the deck is not
-       explained.
+       with exact times). In the CI run of bc1d545 the tt, ss_cold +40 mV and
+       ss_hot +40 mV conversions ran to their end, and ss_cold -40 mV and
+       ss_hot -40 mV stopped 1 ns after ph1 falls, while the comparator
+       regenerates (51.9495 and 26.9495 us). That mechanism is not
+       explained, and DR-21 stays open.
    * - DR-22
      - The extracted core cost 1.78 times the schematic, because Magic writes
        every finger as a device.
@@ -251,12 +252,15 @@ that covers the case and says whether it has run.
      - cca_settle's settled value came from a 32 us record, and the 30 us
        gain record rested on an older amplifier.
      - degrades cca_settle and cca_gain_drift
-     - cca_settle takes its settled value from the last chop periods of a
-       200 us record (doc/cca-settle-record.md). The 100 us gain comparison
-       was repeated on the merged extracted core from the steady common mode.
-     - doc/gain-record-length.md: an 8 us record within 0.0006% of 100 us at
-       tt, ss_cold and ff_hot, so the record is 8 us. cca_settle at every
-       corner in CI.
+     - cca_settle can take its settled value from the last chop periods of
+       a 200 us record (`make settle-long`). CI keeps the 32 us record, since
+       five 200 us records beside the ten conversions ran CI past its 120
+       minutes (doc/cca-settle-record.md). The 100 us gain comparison was
+       repeated on the merged extracted core from the steady common mode.
+     - The CI run of bc1d545 ran the 200 us record at the five corners: the
+       32 us estimate within 0.0082% of it, settling 10.136 to 10.156 us.
+       doc/gain-record-length.md: an 8 us record within 0.0006% of 100 us at
+       tt, ss_cold and ff_hot, so the record is 8 us.
    * - DR-27
      - A 50 mV saturation margin is out of reach for the output NMOS at a
        0.15 V output.
