@@ -110,8 +110,22 @@ The comparator is held while the loop is, and the stops at the start of a clock 
 | exact, dcp delay as a sum | ff_hot -40 mV | stopped at 65.6209 us | | | | 44,621 | 32.1 |
 | as committed | tt -40 mV | yes | -39.883 mV | 0.293% | 888 uA | 47,466 | 27.6 |
 | as committed | ss_hot +40 mV | yes | 39.844 mV | 0.391% | 931 uA | 45,207 | 27.7 |
-Minutes are ngspice's analysis time with eight to ten other runs on the eight cores, so they are longer than the profile's. ss_cold -40 mV, ss_hot -40 mV, ff_cold -40 mV and ff_hot +40 mV have not been run on the deck as committed, nor has ff_hot -40 mV again. The power-down bench, which keeps the decimal clocks, gives 2.39 uA at tt and 9.25 uA at ff_hot with the held comparator (9.17 uA before).
+Minutes are ngspice's analysis time with eight to ten other runs on the eight cores, so they are longer than the profile's. ss_cold -40 mV, ss_hot -40 mV, ff_cold -40 mV and ff_hot +40 mV have not been run on the deck as committed, nor has ff_hot -40 mV again. The power-down bench, with the decimal clocks it had then, gave 2.39 uA at tt and 9.25 uA at ff_hot with the held comparator (9.17 uA before).
 
 One stop remains that the lost breakpoints do not explain: ff_hot -40 mV at 65.6209 us, while the comparator regenerates after ph1 falls. That run, repeated through libngspice with every attempt logged, shows the same signature as the ramp-start stop. The ph1 fall began on its breakpoint with a 10 ps step, and the comparator, with 2.7 mV at its inputs (no near-tie), regenerated with oa at 0.75 V and ob at 0.36 V at the last accepted point, 533 ps later. The truncation-error test had let the step grow to 98.7 ps, that step failed Newton, and every retry failed too, down to 1e-19 s.
 
 The lost breakpoint is therefore one trigger of a more general fault: a rare Newton failure on a step that crosses a fast transition, from which ngspice 45 sometimes does not recover at any step. Why it does not recover is not known. The next things to try are more Newton iterations an attempt (`itl4`, 10 by default), a log of the point each retry starts from, and the same deck in another ngspice release. Until then the conversion row and this stop stay on signoff/pending.
+
+In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the exact clocks, the default charge tolerance) two more stops of this kind came, each 1 ns after the ph1 fall at 386 ns into its period, while the comparator regenerates:
+
+| Corner, input | Result | Error | Supply | Analysis time (s) |
+|---|---|---|---|---|
+| tt +40 mV | completed | 0.293% | 890.6 uA | 2,404 |
+| tt -40 mV | completed | 0.293% | 890.9 uA | 2,402 |
+| ss_cold +40 mV | completed | 0.488% | 550.7 uA | 2,716 |
+| ss_cold -40 mV | stopped at 51.9495 us, 'trouble with node refp' | | | 1,859 |
+| ss_hot +40 mV | completed | 0.195% | 933.6 uA | 2,372 |
+| ss_hot -40 mV | stopped at 26.9495 us, 'cause unrecorded' | | | 931 |
+
+So this mechanism now sets the conversion row. The charge tolerance of 1e-15 is not brought back: it moved such stops rather than removing them in the CI runs before, and at 1.4 to 1.75 times the time ten conversions of about 40 minutes do not fit CI.
+
