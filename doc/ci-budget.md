@@ -2,7 +2,26 @@
 
 CI runs every bench of signoff/nanchop.toml at every corner it names, eight runs at a time on the eight cores, each ngspice on one thread. We budget CI in CPU minutes, one core for one minute, against 480 (60 minutes on eight cores) as the target and 960 (the 120-minute CI limit) as the ceiling.
 
-## Measured cost
+## CI run of bc1d545
+
+This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had every CCA row and the conversion on the merged extracted core, the steady-common-mode starts, the 8 us gain records, the exact bench clocks, the default charge tolerance in the conversion deck, and cca_settle with a 200 us record. Minutes are counted as above, from the run folders, and cca_gain is counted twice for its two ngspice processes. A few short runs by hand shared the machine with it.
+
+| Job | Runs | Minutes a run | Total |
+|---|---|---|---|
+| cca_core configuration (build, DRC, LVS, extraction, cca_ac) | 1 | 10 wall | about 12 |
+| cca_gain (leak runs, then 8 us records, two at a time) | 5 | 6.0 at tt, 10.7 to 12.5 elsewhere | 111 |
+| cca_offset | 20 samples at tt | 3.9 to 6.4 | 97 |
+| cca_ac, cca_noise | 5 each | 1.1 to 1.3 | 12 |
+| cca_settle, 200 us record | 5 | 79.0 to 81.8 | 401 |
+| conversion | 10 | 40.1 to 45.4 for those that completed; ss_cold -40 mV and ss_hot -40 mV stopped after 31.1 and 15.6 | CONV_TOTAL |
+
+The settling records took 401 CPU minutes and held five of the eight cores for 80 minutes while the conversions queued behind them, so the run went past CI's 120 minutes. CI therefore runs cca_settle with its 32 us record, which took 5.6 to 6.9 minutes a run before and is expected near 12 beside the conversions, and the 200 us record is `make settle-long` (doc/cca-settle-record.md).
+
+Counted with the 32 us settling record, the same jobs come to about 700 CPU minutes: the conversions near 380, cca_gain 111, cca_offset 97, cca_settle about 60, the other benches and the cca_core configuration about 40, and the four faults about 30. That is under the 960 ceiling and over the 480 target, and on eight cores it is about 90 minutes of wall time, which the CI run of the present commit has not measured. The conversion is the job that sets it: at about 40 minutes a run on the extracted core beside seven other runs it costs more than twice the 15 minutes that the plan's budget takes, and the plan's 18-minute conversion is not reached.
+
+## Earlier CI runs
+
+### Measured cost
 
 The CI columns come from the last clean-clone CI run (`bash .ci/run`, 6347 s of wall time, SIGNOFF OPEN), from the schematic. The minutes of a run are the wall minutes of its ngspice processes, read from its folder under build/signoff/nanchop/spec, from the deck's creation to the last file written. A run that hit its time limit is counted at that limit, because its log stops before it was stopped. The cca_gain command starts two ngspice processes at once and is counted twice. That second process put nine or ten processes on the eight cores, so these minutes add up to more than the 846 core-minutes that the run had, and every run is slower than it would be alone.
 
@@ -23,7 +42,7 @@ The CI columns come from the last clean-clone CI run (`bash .ci/run`, 6347 s of 
 
 Counted this way the CI run used about 1,000 CPU minutes, over the 960 ceiling. The gain command alone took 549, because at four corners it ran into its 60-minute limit with two records still running, and the conversion took 283.
 
-## Last CI run
+### CI run of 4291959
 
 The clean-clone CI run after the second design review's repairs (`bash .ci/run`, 4525 s of wall time, SIGNOFF OPEN, schematic) is counted the same way, with cca_gain counted twice for its two ngspice processes.
 
@@ -61,9 +80,9 @@ The deck in use, with the kit buffers, took 27.6 minutes for the same ss_cold co
 - cca_offset: twenty samples of 4.4 minutes cost 88, twice the plan.
 - The faults, the model bench and the analog configuration of the drawn core are not built yet and take 115 of the plan, so the jobs measured here must come down to about 365 for the target to hold.
 
-## The extracted core in the macro configuration
+## The full extraction in the macro configuration
 
-With cca_open simulated from its extracted netlist (3,183 coupling capacitors and 235 resistor-body nets on top of its devices), single runs at tt outside CI took these times, several runs sharing the machine:
+With cca_open simulated from Magic's full extracted netlist (3,183 coupling capacitors and 235 resistor-body nets on top of its devices), single runs at tt outside CI took these times, several runs sharing the machine:
 
 | Job | Minutes a run, extracted core | Estimated CI total |
 |---|---|---|
@@ -74,7 +93,7 @@ With cca_open simulated from its extracted netlist (3,183 coupling capacitors an
 | cca_loop, cca_ac, cca_noise, cca_dc, cca_rails | 0.3 to 4.4 | 15 |
 | faults (cca_loop at five corners, twice) | 1.5 to 4.4 | 30 |
 
-That is about 960 process minutes, or two hours on eight cores with no slack at all. A clean-clone CI run of it was stopped after 36 minutes: cca_gain's ten records on eight cores were still running and the conversions had only just started. The macro configuration therefore keeps the core's schematic (signoff/pending, extracted_core) until the conversion costs less.
+That is about 960 process minutes, or two hours on eight cores with no slack at all. A clean-clone CI run of it was stopped after 36 minutes: cca_gain's ten records on eight cores were still running and the conversions had only just started. The macro configuration kept the core's schematic until the merged netlist (doc/extracted-core-merge.md) brought the extracted core near the schematic's cost, and it simulates that netlist now.
 
 ## Wall time and the conversion waves
 
