@@ -14,7 +14,7 @@ The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose 
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of bc1d545 (8 cores, empty HOME), which differs from the present commit only in the settling bench's record (200 us there, 32 us now) and in documents; its figures are read from its run folders. "Bench runs" are `signoff sim signoff/nanchop.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` of the same code. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of bc1d545 (8 cores, empty HOME), which differs from the present commit only in the settling bench's record (200 us there, 32 us now), in a diagnostic decode script that CI does not run (benches/conversion_diag.py, with its functions and tests) and in documents; its figures are read from its run folders. "Bench runs" are `signoff sim signoff/nanchop.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` of the same code. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.38 to 102.15, full scale 92.35 to 101.81 | ff_hot (A0), ss_hot (full scale) | 6.4, 12.4 dB | schematic amplifier | bench runs |
 | cca_saturation_margin (own row) | ≥ 50 mV | -27.7 to 53.7, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -77.7 mV | schematic amplifier | bench runs |
 | cca_rail_return (own row) | ≤ 10 mV | 0.217 to 0.463 mV, 2 us after each 100 ns pull | ff_cold | 9.54 mV | extracted core | bench runs |
-| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 78.25 to 85.07, cm 60.80 to 74.39 | ss_cold (dm), ff_cold (cm) | 18.3, 15.8 deg | schematic | bench runs |
-| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic | bench runs |
+| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 78.25 to 85.07, cm 60.80 to 74.39 | ss_cold (dm), ff_cold (cm) | 18.3, 15.8 deg | schematic OTA | bench runs |
+| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic OTA | bench runs |
 | bias_startup | ≤ 5 us | 0.110 to 0.139 us after enable, 0 after a 50 us supply ramp; final current 6.5 to 14.2 uA | ss_hot | 4.86 us | extracted bias | bench runs |
 | conversion_typical | ≤ 1% | ±39.883 mV decoded from ±40 mV, 0.293% | tt | 0.71 points | extracted core | CI run |
 | conversion | ≤ 1% | 0.195 to 0.488% where completed (tt, ss_cold +40 mV, ss_hot +40 mV); ss_cold -40 mV and ss_hot -40 mV stopped with 'timestep too small'; ff_hot 0.488 and 0.586% in separate runs of the same circuit | ss_cold, ss_hot (no value) | | extracted core | CI run |
