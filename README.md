@@ -31,7 +31,7 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic OTA | bench runs |
 | bias_startup | ≤ 5 us | 0.110 to 0.139 us after enable, 0 after a 50 us supply ramp; final current 6.5 to 14.2 uA | ss_hot | 4.86 us | extracted bias | bench runs |
 | conversion_typical | ≤ 1% | ±39.883 mV decoded from ±40 mV, 0.293% | tt | 0.71 points | extracted core | CI run |
-| conversion | ≤ 1% | 0.195 to 0.488% where completed (tt, ss_cold +40 mV, ss_hot +40 mV); ss_cold -40 mV and ss_hot -40 mV stopped with 'timestep too small'; ff_hot 0.488 and 0.586% in separate runs of the same circuit | ss_cold, ss_hot (no value) | | extracted core | CI run |
+| conversion | ≤ 1% | 0.195 to 0.488% where completed (tt, ss_cold +40 mV, ss_hot +40 mV, ff_cold -40 mV); ss_cold -40 mV and ss_hot -40 mV stopped with 'timestep too small'; ff_hot 0.488 and 0.586% in separate runs of the same circuit | ss_cold, ss_hot (no value) | | extracted core | CI run |
 | supply_current | ≤ 1200 uA | 890.9 uA at ±40 mV | tt | 309 uA | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.25 uA, missed (1.09 to 2.69 uA at the other corners) | ff_hot | -4.25 uA | extracted core | bench runs |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | | |

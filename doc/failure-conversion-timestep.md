@@ -129,3 +129,13 @@ In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the 
 
 So this mechanism now sets the conversion row. The charge tolerance of 1e-15 is not brought back: it moved such stops rather than removing them in the CI runs before, and at 1.4 to 1.75 times the time ten conversions of about 40 minutes do not fit CI.
 
+We ran the ss_hot -40 mV deck of that CI run again by hand to 28 us (ngspice on the deck that signoff wrote, the CI run's netlist), in three forms:
+
+| Change | Result |
+|---|---|
+| none | stopped at 26.9495 us, as in CI (15,505 points, 655 s) |
+| `.option itl4=40` | stopped at 26.9495 us after the same 15,505 points, so the ten-iteration limit an attempt plays no part |
+| `.option method=trap` | reached 28 us (13,868 points, 596 s) |
+
+trap carried this run past its stop, as it carried ff_hot -40 mV before, but one run that passes proves little here, and trap was not tried on the ten conversions, so the deck keeps gear.
+
