@@ -31,7 +31,7 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic OTA | bench runs |
 | bias_startup | ≤ 5 us | 0.110 to 0.139 us after enable, 0 after a 50 us supply ramp; final current 6.5 to 14.2 uA | ss_hot | 4.86 us | extracted bias | bench runs |
 | conversion_typical | ≤ 1% | ±39.883 mV decoded from ±40 mV, 0.293% | tt | 0.71 points | extracted core | CI run |
-| conversion | ≤ 1% | 0.195 to 0.488% where completed (tt, ss_cold +40 mV, ss_hot +40 mV, ff_cold -40 mV); ss_cold -40 mV and ss_hot -40 mV stopped with 'timestep too small'; ff_hot 0.488 and 0.586% in separate runs of the same circuit | ss_cold, ss_hot (no value) | | extracted core | CI run |
+| conversion | ≤ 1% | 0.195 to 0.586% in the eight runs that completed (worst ff_hot -40 mV); ss_cold -40 mV and ss_hot -40 mV stopped with 'timestep too small' | ss_cold, ss_hot (no value) | 0.41 points where completed | extracted core | CI run |
 | supply_current | ≤ 1200 uA | 890.9 uA at ±40 mV | tt | 309 uA | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.25 uA, missed (1.09 to 2.69 uA at the other corners) | ff_hot | -4.25 uA | extracted core | bench runs |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | | |
@@ -54,7 +54,7 @@ Four planted faults are run in CI:
 
 ### Conversion
 
-The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Stops while the comparator regenerates, 1 ns after ph1 falls, remain: ss_cold -40 mV at 51.9495 us and ss_hot -40 mV at 26.9495 us in the CI run. Their cause is not found. At ff_hot the conversion loses 0.47 to 0.59%, of which the CCA takes 0.21%, the decoder under 0.05% and the modulator a gain loss of 0.27 to 0.30% whose source is not found (doc/conversion-accuracy.md). A conversion takes about 40 minutes of one core in CI, and doc/ci-budget.md has the CPU minutes of every CI job.
+The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Stops while the comparator regenerates, 1 ns after ph1 falls, remain: ss_cold -40 mV at 51.9495 us and ss_hot -40 mV at 26.9495 us in the CI run. Their cause is not found. At ff_hot the conversion loses 0.47 to 0.59%, of which the CCA takes 0.21%, the decoder under 0.05% and the modulator a gain loss of 0.27 to 0.30% whose source is not found (doc/conversion-accuracy.md). A conversion took 27 to 45 minutes of one core in the CI run, and doc/ci-budget.md has the CPU minutes of every CI job.
 
 The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners.
 

@@ -13,11 +13,11 @@ This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had every CCA ro
 | cca_offset | 20 samples at tt | 3.9 to 6.4 | 97 |
 | cca_ac, cca_noise | 5 each | 1.1 to 1.3 | 12 |
 | cca_settle, 200 us record | 5 | 79.0 to 81.8 | 401 |
-| conversion | 10 | 40.1 to 45.4 for those that completed; ss_cold -40 mV and ss_hot -40 mV stopped after 31.1 and 15.6 | 212 for the six that ended before the ff_cold and ff_hot runs began; those four were still running when this was written |
+| conversion | 10 | 27.0 to 45.4 for the eight that completed; ss_cold -40 mV and ss_hot -40 mV stopped after 31.1 and 15.6 | 332 |
 
 The settling records took 401 CPU minutes and held five of the eight cores for 80 minutes while the conversions queued behind them, so the run went past CI's 120 minutes. CI therefore runs cca_settle with its 32 us record, which took 5.6 to 6.9 minutes a run before and is expected near 12 beside the conversions, and the 200 us record is `make settle-long` (doc/cca-settle-record.md).
 
-Counted with the 32 us settling record, the same jobs come to about 700 CPU minutes: the conversions near 380, cca_gain 111, cca_offset 97, cca_settle about 60, the other benches and the cca_core configuration about 40, and the four faults about 30. That is under the 960 ceiling and over the 480 target, and on eight cores it is about 90 minutes of wall time, which the CI run of the present commit has not measured. The conversion is the job that sets it: at about 40 minutes a run on the extracted core beside seven other runs it costs more than twice the 15 minutes that the plan's budget takes, and the plan's 18-minute conversion is not reached.
+Counted with the 32 us settling record, the same jobs come to about 650 CPU minutes: the conversions 332, cca_gain 111, cca_offset 97, cca_settle about 60, the other benches and the cca_core configuration about 40, and the four faults about 30. That is under the 960 ceiling and over the 480 target, and on eight cores it is about 85 minutes of wall time, which the CI run of the present commit has not measured. The conversion is the job that sets it: at 27 to 45 minutes a run on the extracted core beside seven other runs it costs more than twice the 15 minutes that the plan's budget takes, and the plan's 18-minute conversion is not reached.
 
 ## Earlier CI runs
 

@@ -116,7 +116,7 @@ One stop remains that the lost breakpoints do not explain: ff_hot -40 mV at 65.6
 
 The lost breakpoint is therefore one trigger of a more general fault: a rare Newton failure on a step that crosses a fast transition, from which ngspice 45 sometimes does not recover at any step. Why it does not recover is not known. The next things to try are more Newton iterations an attempt (`itl4`, 10 by default), a log of the point each retry starts from, and the same deck in another ngspice release. Until then the conversion row and this stop stay on signoff/pending.
 
-In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the exact clocks, the default charge tolerance) two more stops of this kind came, each 1 ns after the ph1 fall at 386 ns into its period, while the comparator regenerates:
+In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the exact clocks, the default charge tolerance) eight of the ten conversions completed and two more stops of this kind came, each 1 ns after the ph1 fall at 386 ns into its period, while the comparator regenerates:
 
 | Corner, input | Result | Error | Supply | Analysis time (s) |
 |---|---|---|---|---|
@@ -126,6 +126,10 @@ In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the 
 | ss_cold -40 mV | stopped at 51.9495 us, 'trouble with node refp' | | | 1,859 |
 | ss_hot +40 mV | completed | 0.195% | 933.6 uA | 2,372 |
 | ss_hot -40 mV | stopped at 26.9495 us, 'cause unrecorded' | | | 931 |
+| ff_cold +40 mV | completed | 0.391% | 821.6 uA | |
+| ff_cold -40 mV | completed | 0.488% | 821.9 uA | 2,184 |
+| ff_hot +40 mV | completed | 0.488% | 1,360.4 uA | |
+| ff_hot -40 mV | completed | 0.586% | 1,360.7 uA | |
 
 So this mechanism now sets the conversion row. The charge tolerance of 1e-15 is not brought back: it moved such stops rather than removing them in the CI runs before, and at 1.4 to 1.75 times the time ten conversions of about 40 minutes do not fit CI.
 
