@@ -201,8 +201,8 @@ that covers the case and says whether it has run.
        (doc/failure-conversion-timestep.md).
      - The step log of the stopped run through libngspice, and a deck of the
        clock sources alone (38 of 181 ph1 ramps lost their breakpoint, none
-       with exact times). In the CI run of bc1d545 the tt, ss_cold +40 mV and
-       ss_hot +40 mV conversions ran to their end, and ss_cold -40 mV and
+       with exact times). In the CI run of bc1d545 eight of the ten conversions
+       ran to their end (0.195 to 0.586%), and ss_cold -40 mV and
        ss_hot -40 mV stopped 1 ns after ph1 falls, while the comparator
        regenerates (51.9495 and 26.9495 us). That mechanism is not
        explained, and DR-21 stays open.
