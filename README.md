@@ -43,7 +43,7 @@ Every CCA bench starts from the steady common mode that the DC-path charge sets 
 
 The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run.
 
-Four planted faults are run in CI:
+Four planted faults are run in CI, and the CI run caught all four (245 s):
 
 | Fault | Slip | Caught by |
 |---|---|---|

@@ -15,7 +15,7 @@ This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had every CCA ro
 | cca_settle, 200 us record | 5 | 79.0 to 81.8 | 401 |
 | conversion | 10 | 27.0 to 45.4 for the eight that completed; ss_cold -40 mV and ss_hot -40 mV stopped after 31.1 and 15.6 | 332 |
 
-The settling records took 401 CPU minutes and held five of the eight cores for 80 minutes while the conversions queued behind them, so the run went past CI's 120 minutes. CI therefore runs cca_settle with its 32 us record, which took 5.6 to 6.9 minutes a run before and is expected near 12 beside the conversions, and the 200 us record is `make settle-long` (doc/cca-settle-record.md).
+The run exited 0 after 7,989 s (cca_core SIGNOFF PASS; nanchop SIGNOFF OPEN with the spec check at 7,632 s and the four faults caught in 245 s). The settling records took 401 CPU minutes and held five of the eight cores for 80 minutes while the conversions queued behind them, so the run went past CI's 120 minutes. CI therefore runs cca_settle with its 32 us record, which took 5.6 to 6.9 minutes a run before and is expected near 12 beside the conversions, and the 200 us record is `make settle-long` (doc/cca-settle-record.md).
 
 Counted with the 32 us settling record, the same jobs come to about 650 CPU minutes: the conversions 332, cca_gain 111, cca_offset 97, cca_settle about 60, the other benches and the cca_core configuration about 40, and the four faults about 30. That is under the 960 ceiling and over the 480 target, and on eight cores it is about 85 minutes of wall time, which the CI run of the present commit has not measured. The conversion is the job that sets it: at 27 to 45 minutes a run on the extracted core beside seven other runs it costs more than twice the 15 minutes that the plan's budget takes, and the plan's 18-minute conversion is not reached.
 
