@@ -86,8 +86,18 @@ settle-long: deps cells rtl layout extracted
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the drawn core's is short and
+# would otherwise hold the macro's back; each log is printed when both end.
 test: unit cells rtl layout extracted
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== $(SIGNOFF) run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || failed=1; \
+	done; exit $$failed
 
 # OWN CHECKS OUTSIDE THE ROWS
 modulator-dc: deps cells layout extracted

@@ -66,7 +66,7 @@ Two commands do everything on a fresh machine:
 
 ```
 make conversion     # the main job: the whole macro converts +40 and -40 mV at tt
-make test           # unit tests of the measurement code, then signoff run on each configuration
+make test           # unit tests of the measurement code, then signoff run on each configuration, side by side
 ```
 
 Longer records outside CI: `make settle-long` (cca_settle against a 200 us record at the five corners) and `make conversion-full-scale` (±50 mV at ss_hot and ff_hot).

@@ -17,7 +17,7 @@ This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had every CCA ro
 
 The run exited 0 after 7,989 s (cca_core SIGNOFF PASS; nanchop SIGNOFF OPEN with the spec check at 7,632 s and the four faults caught in 245 s). The settling records took 401 CPU minutes and held five of the eight cores for 80 minutes while the conversions queued behind them, so the run went past CI's 120 minutes. CI therefore runs cca_settle with its 32 us record, which took 5.6 to 6.9 minutes a run before and is expected near 12 beside the conversions, and the 200 us record is `make settle-long` (doc/cca-settle-record.md).
 
-Counted with the 32 us settling record, the same jobs come to about 650 CPU minutes: the conversions 332, cca_gain 111, cca_offset 97, cca_settle about 60, the other benches and the cca_core configuration about 40, and the four faults about 30. That is under the 960 ceiling and over the 480 target, and on eight cores it is about 85 minutes of wall time, which the CI run of the present commit has not measured. The conversion is the job that sets it: at 27 to 45 minutes a run on the extracted core beside seven other runs it costs more than twice the 15 minutes that the plan's budget takes, and the plan's 18-minute conversion is not reached.
+Counted with the 32 us settling record, the same jobs come to about 650 CPU minutes: the conversions 332, cca_gain 111, cca_offset 97, cca_settle about 60, the other benches and the cca_core configuration about 40, and the four faults about 30. That is under the 960 ceiling and over the 480 target, and on eight cores it is about 85 minutes of wall time, which the CI run of the present commit has not measured. `make test` now runs the two configurations side by side, which takes the cca_core run (10 minutes in that run) off the wall time; a cca_core run beside a short nanchop run gave SIGNOFF PASS in 3 minutes. The conversion is the job that sets it: at 27 to 45 minutes a run on the extracted core beside seven other runs it costs more than twice the 15 minutes that the plan's budget takes, and the plan's 18-minute conversion is not reached.
 
 ## Earlier CI runs
 
