@@ -6,20 +6,30 @@ from pathlib import Path
 from meas import leak, waves
 
 CHOP_PERIOD = 781.25e-9
+CLOCKS = Path(__file__).resolve().parent / "lib" / "clocks.sp"
 
 # The DC path alone between held ends, swung 0.1 V either way about the far
 # end. Its floating segments start at the steady drop of a pulsed chain
 # (the first switch, into a stiff node, has half the drop of the others),
 # because from rest the chain needs hundreds of microseconds to carry
 # its current through.
+#
+# The charge per closure is the small difference of what the switch channels
+# take from one side and give to the other. At the configuration's reltol
+# 1e-3 and default chgtol it read three times low at tt and with the wrong
+# sign at ff_hot, so the deck sets its own tolerances. Only dcp is made, from
+# the bench clocks' own sources, because the edges of the other clocks took
+# half the time points and reach nothing here.
 LEAK_DECK = """CCA DC-path leak
 .include {header}
 .include {netlist}
 .include benches/lib/clocks.sp
 .include spice/dc_path.spice
+{clock}
+.option reltol=1e-4 trtol=7 chgtol=1e-17
 
 Vdd vdd 0 {{vdd}}
-Xclk vdd 0 chop ph1 ph1e ph2 ph2d dcp clockgen
+Xclk vdd 0 dcp dcpgen
 Vrst rst 0 0
 Xdc dco dcp rst vdd 0 sg13g2_or2_1
 Xdcbuf dc dco vdd 0 sg13g2_buf_8
@@ -83,8 +93,10 @@ def leak_initial(netlist):
 
 
 def leak_deck(header, netlist, netlist_text, data):
+    clock = leak.closure_clock(Path(CLOCKS).read_text(), "dcpgen")
     return LEAK_DECK.format(
-        header=header, netlist=netlist, high=LEAK_FAR + LEAK_SWING, low=LEAK_FAR - LEAK_SWING,
+        header=header, netlist=netlist, clock=clock,
+        high=LEAK_FAR + LEAK_SWING, low=LEAK_FAR - LEAK_SWING,
         far=LEAK_FAR, ic=leak_initial(netlist_text), stop=f"{LEAK_STOP + 50e-9:.4e}", data=data)
 
 

@@ -41,6 +41,21 @@ def path_figures(top_high, top_low, far_high, far_low, swing, period):
             "charge": charge, "shift": charge / (leak * period)}
 
 
+def closure_clock(clocks, name):
+    """Subcircuit of the DC-path clock dcp alone, from the lines that make it in the bench clocks."""
+    lines = clocks.splitlines()
+    found = []
+    for device, nodes in (("Vdcpa", ["dcpa_i", "vss"]), ("Vdcpb", ["dcpb_i", "vss"]),
+                          ("Xdcp", ["dcp", "dcpa_i", "dcpb_i", "vdd", "vss"])):
+        matches = [line for line in lines if line.split()[:1] == [device]]
+        if len(matches) != 1:
+            raise ValueError(f"{len(matches)} lines for {device} in the clocks")
+        if matches[0].split()[1:1 + len(nodes)] != nodes:
+            raise ValueError(f"{device} is not on the nodes {' '.join(nodes)}")
+        found += matches
+    return f".subckt {name} vdd vss dcp\n" + "\n".join(found) + f"\n.ends {name}\n"
+
+
 def subckt_nodes(netlist, name):
     """Ports and internal nodes of one subcircuit in a SPICE netlist."""
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", netlist)
