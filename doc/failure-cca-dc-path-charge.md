@@ -59,4 +59,89 @@ The charge per closure is the small difference of what the switch channels take 
 | exact times | reltol 1e-5, trtol 7 | 6.537 nS | -0.336 fC | -65.8 mV |
 | exact times | reltol 1e-5, trtol 7, chgtol 1e-17 | 6.552 nS | -0.350 fC | -68.3 mV |
 
-The figures converge near -0.35 fC, a shift of -68 mV and a leak of 6.55 nS at tt, so the configuration's tolerances read the charge about three times low and the leak 7% low. The steady shifts that the CCA benches start from are therefore low by a similar factor at every corner, and the CI figures (-23.5 mV at tt, -150 mV at ss_cold, -208 mV at ss_hot, +16 mV at ff_cold, +23 mV at ff_hot) are not the product's. Between no shift and shifts of -144 and +91 mV (the table of small-signal benches above) the margins moved by 0.2 deg at most, so they are not sensitive to the shift over that range, but the other corners were not run at the tighter options. The leak deck at reltol 1e-4, trtol 7 and chgtol 1e-17 writes about five times the points (37,750 rows against 7,296), which CI cannot take in every bench that starts from the steady common mode, so this stays open (signoff/pending, dc_path_charge_accuracy).
+The figures converge near -0.35 fC, a shift of -68 mV and a leak of 6.55 nS at tt, so the configuration's tolerances read the charge about three times low and the leak 7% low.
+
+### Leak deck with its own tolerances
+
+The leak deck now sets reltol 1e-4, trtol 7 and chgtol 1e-17 for itself, and the configuration's options are unchanged. It makes only the DC-path clock (dcp, from the same two pulse sources and or2_2 as the bench clocks), because the edges of chop, ph1, ph1e, ph2 and ph2d took more than half the time points and drive nothing in the deck. At the configuration's tolerances the deck with dcp alone gives the same figures as the deck with every clock, to the last digit printed, at 48% of the points and a third of the CPU time. That saving pays for the tighter tolerances.
+
+Every run below is ngspice alone on the leak deck of benches/steady_cm.py and the netlist that `signoff sim` wrote for cca_ac (schematic DC path), two runs at a time on a shared machine. Points are the rows of the record and CPU seconds are ngspice's user and system time.
+
+| Deck | Corner | Leak | Charge per closure | Shift | Points | CPU s |
+|---|---|---|---|---|---|---|
+| every clock, configuration's tolerances (before) | tt | 6.118 nS | -0.112 fC | -23.5 mV | 7,296 | 36.4 |
+| every clock, configuration's tolerances (before) | ss_cold | 5.764 nS | -0.676 fC | -150.0 mV | 7,278 | 37.2 |
+| every clock, configuration's tolerances (before) | ff_hot | 6.891 nS | +0.122 fC | +22.6 mV | 7,242 | 30.4 |
+| every clock, reltol 1e-5, trtol 7, chgtol 1e-17 (reference) | tt | 6.552 nS | -0.350 fC | -68.3 mV | not recorded | not recorded |
+| every clock, reltol 1e-5, trtol 7, chgtol 1e-17 (reference) | ss_cold | 6.485 nS | -0.430 fC | -85.0 mV | 78,135 | 433 |
+| every clock, reltol 1e-5, trtol 7, chgtol 1e-17 (reference) | ff_hot | 7.244 nS | -0.240 fC | -42.5 mV | 75,736 | 414 |
+| 1: dcp alone, configuration's tolerances | tt | 6.117 nS | -0.112 fC | -23.5 mV | 3,476 | 12.6 |
+| 1: dcp alone, configuration's tolerances | ss_cold | 5.763 nS | -0.676 fC | -150.0 mV | 3,476 | 13.5 |
+| 1: the same, charge integrated in the deck | tt | 6.406 nS | -0.297 fC | -59.4 mV | 3,476 | 12.6 |
+| 1: the same, charge integrated in the deck | ss_cold | 5.887 nS | -0.811 fC | -176.4 mV | 3,476 | 13.5 |
+| 2: dcp alone, reltol 1e-4, trtol 7, chgtol 1e-17 (kept) | tt | 6.543 nS | -0.345 fC | -67.5 mV | 10,505 | 48.8 |
+| 2: dcp alone, reltol 1e-4, trtol 7, chgtol 1e-17 (kept) | ss_cold | 6.463 nS | -0.426 fC | -84.3 mV | 10,538 | 47.2 |
+| 2: dcp alone, reltol 1e-4, trtol 7, chgtol 1e-17 (kept) | ff_hot | 7.236 nS | -0.235 fC | -41.5 mV | 10,408 | 40.9 |
+| 2: the same, charge integrated in the deck | tt | 6.556 nS | -0.351 fC | -68.5 mV | 10,505 | 48.8 |
+| 2: the same, charge integrated in the deck | ss_cold | 6.487 nS | -0.431 fC | -85.1 mV | 10,538 | 47.2 |
+| 2: the same, charge integrated in the deck | ff_hot | 7.248 nS | -0.243 fC | -42.9 mV | 10,408 | 40.9 |
+
+The tt reference is the last run of the table above and was not repeated. The kept deck reads the leak within 0.4% and the charge within 2.3% of the reference at all three corners, at 1.27 to 1.35 times the CPU time of the deck before and about a seventh of the reference's points. The figure before had the wrong sign at ff_hot (+22.6 against -42.5 mV) and was 76% too large at ss_cold.
+
+The integrated charge came from a current-controlled current source of gain 1e-3 on each held source into 1 aF (with 1e15 Ohm to ground for the operating point, whose current was added back), so that its voltage is the source's charge in femtocoulombs, integrated by ngspice's own method. The record's trapezoidal mean of the sampled currents does not conserve the charge that the gear method moves at the switch edges, and at the configuration's tolerances the two reads differed by a factor of 2.7 at tt. At the kept tolerances they agree within 3.3%, so the deck keeps the plain current read, and the remaining error is the simulation's, not the read's.
+
+### The record is not in steady state
+
+The charge per closure and the top leak drift through the whole record at every corner and at every tolerance, the reference's included. In the reference at ss_cold the charge per closure falls from -0.53 fC in the first dcp cycle of the window to -0.35 fC in its last, and the leak read at the tops from 9.16 to 7.84 nS, while the leak read at the far ends holds at 4.52 to 4.55 nS. A held chain in steady state carries the same mean current at both ends, so the floating segments are still moving from their initial levels. The figures that the benches start from are the mean over the window of the record as built, and the reference confirms only that this mean is now read right.
+
+The kept deck run at tt for 40 us instead of 14.1 us (29,779 points, 124 CPU s) shows how far the record is from its end state:
+
+| dcp cycle ending at | Top leak | Far leak | Charge per closure |
+|---|---|---|---|
+| 6.25 us | 8.33 nS | 5.30 nS | -0.448 fC |
+| 14.06 us | 7.29 nS | 5.31 nS | -0.266 fC |
+| 20.31 us | 6.92 nS | 5.32 nS | -0.199 fC |
+| 29.69 us | 6.61 nS | 5.34 nS | -0.147 fC |
+| 39.06 us | 6.43 nS | 5.37 nS | -0.117 fC |
+
+At 39 us the charge per closure still falls by about 0.004 fC a cycle and the two leaks are still 1.1 nS apart. The steady charge at tt is therefore well under the 0.35 fC of the window mean, and the steady shift is smaller than the -68 mV that the benches now start from there. The most likely cause is the initial levels of the floating segments: a linear drop, which leaves out the offset that each switch's own injection gives its neighbours, so the segments relax towards it over the chain's slowest mode, tens of microseconds long. A record long enough to reach it costs several times the present deck, so the steady figures need initial levels that include the injection, which were not tried.
+
+The charge balance of the path shows the same. In steady state the gate, bulk and substrate currents of the path average to zero, so the charge per closure read at the far ends must be the opposite of the charge read at the tops, and their sum zero. Over the window it is not:
+
+| Run | Corner | Charge at the tops | Charge at the far ends | Sum |
+|---|---|---|---|---|
+| kept deck | tt | -0.345 fC | -0.040 fC | -0.385 fC |
+| reference | ss_cold | -0.430 fC | -0.039 fC | -0.469 fC |
+| reference | ff_hot | -0.240 fC | +0.023 fC | -0.218 fC |
+| kept deck, 40 us record, last dcp cycle | tt | -0.117 fC | -0.030 fC | -0.147 fC |
+
+Most of the charge read at the tops therefore charges the floating segments, and the injection itself leaves much less. The shifts that the CCA benches now start from (-67.5 mV at tt, -84.3 mV at ss_cold and -41.5 mV at ff_hot) are the right reading of the deck, but are most likely larger than the product's steady shift. The sum of the two ends is the check that a leak record has reached steady state, and this stays open (signoff/pending, dc_path_charge_accuracy).
+
+### CCA benches from the corrected common mode
+
+cca_ac and cca_loop were run before and after the change with `signoff sim signoff/nanchop.toml BENCH --corner CORNER` (merged extracted core, schematic DC path):
+
+| Figure | ss_cold, before (-150.0 mV) | ss_cold, now (-84.3 mV) | ff_hot, before (+22.6 mV) | ff_hot, now (-41.5 mV) |
+|---|---|---|---|---|
+| cca_ac, f3db | 9.012 MHz | 8.988 MHz | 13.098 MHz | 13.119 MHz |
+| cca_loop, dm margin | 93.42 deg | 93.46 deg | 91.29 deg | 91.26 deg |
+| cca_loop, dm unity gain | 9.373 MHz | 9.354 MHz | 13.166 MHz | 13.179 MHz |
+| cca_loop, cm margin | 62.46 deg | 62.39 deg | 50.00 deg | 50.07 deg |
+| cca_loop, cm unity gain | 12.697 MHz | 12.689 MHz | 15.494 MHz | 15.500 MHz |
+| cca_loop, dm margin in reset | 87.24 deg | 87.24 deg | 79.51 deg | 79.51 deg |
+| cca_loop, cm margin in reset | 62.47 deg | 62.47 deg | 50.31 deg | 50.31 deg |
+
+No figure moves by more than 0.03 MHz or 0.07 deg. The virtual grounds of cca_ac settled at 0.3000 V against outputs at 0.3841 V at ss_cold, and at 0.3738 V against 0.4132 V at ff_hot.
+
+The leak deck now takes 44 to 51 s of wall time at ss_cold inside a bench, against 31 to 60 s before on the same machine under changing load, and 47 against 37 CPU s when run alone. Each CCA bench run once at ss_cold with the kept deck (`signoff sim`, wall time of its run folder, the machine shared with other runs at a load of 6 to 9):
+
+| Bench | Minutes | Leak runs | Figure |
+|---|---|---|---|
+| cca_gain | 7.1 | 2 (corner and tt), 1.6 min | drift 0.0228% |
+| cca_ac | 1.2 | 1 | 8.988 MHz |
+| cca_noise | 1.1 | 1 | 17.837 nV/rtHz |
+| cca_loop | 3.1 | 1 | 93.46 and 62.39 deg |
+| cca_dc | 0.9 | 1 | A0 102.24 dB, saturation margin 35.8 mV |
+| cca_rails | 1.5 | 1 | return error 0.214 mV |
+
+cca_loop took 1.7 minutes before. Its own deck, not the leak run, makes the difference: from the new steady state its operating points needed dynamic gmin stepping five times (none before), and the deck took 106 s against 37 s. In cca_gain the records released at -66.1 mV (+40 mV input) and -96.2 mV (-40 mV input) against the -84.3 mV asked.
