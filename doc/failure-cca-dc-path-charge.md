@@ -24,7 +24,7 @@ The split is very sensitive to the drive. At tt, delaying dcb by a buf_1 moved t
 
 The switch drive was not rebalanced. Every CCA bench now starts from the steady common mode that the charge sets, so the margins are judged where the product runs:
 
-- benches/steady_cm.py runs the leak deck at the bench's corner and measures the resistance of the closed DC path by an operating point.
+- benches/steady_cm.py runs the leak deck at the bench's corner, with tolerances of its own (see "Accuracy of the charge figure"), and measures the resistance of the closed DC path by an operating point.
 - cca_ac, cca_noise, cca_loop and cca_dc (benches/settled.py with `--steady-cm`) hold the DC path closed, so a current of shift / R into each virtual ground sets the shift. cca_dc, which has no DC path, moves its inputs' common mode by the shift.
 - cca_gain pulls the virtual grounds to the shift from the amplifier outputs' common mode while the reset holds them, through 20 kOhm of a bench source that ends with the reset. A fixed current through the reset path did not serve, because that path's time constant (1.7 us at ss_cold) is as long as the bench's reset. Each record prints the common-mode offset it had after release and at its end (`gain_*_release_shift_mv`, `gain_*_end_shift_mv`). In an 8 us record at ss_cold (schematic) the offset after release was -120.3 mV at +40 mV and -152.8 mV at -40 mV, against the -144.1 mV asked. The input's own common mode, half the shunt voltage, reaches the virtual grounds through Cin when the input chopper leaves its reset, which splits the two by 32 mV, and the steady state removes that only over the 0.8 ms common-mode time constant.
 
@@ -94,28 +94,31 @@ The integrated charge came from a current-controlled current source of gain 1e-3
 
 The charge per closure and the top leak drift through the whole record at every corner and at every tolerance, the reference's included. In the reference at ss_cold the charge per closure falls from -0.53 fC in the first dcp cycle of the window to -0.35 fC in its last, and the leak read at the tops from 9.16 to 7.84 nS, while the leak read at the far ends holds at 4.52 to 4.55 nS. A held chain in steady state carries the same mean current at both ends, so the floating segments are still moving from their initial levels. The figures that the benches start from are the mean over the window of the record as built, and the reference confirms only that this mean is now read right.
 
-The kept deck run at tt for 40 us instead of 14.1 us (29,779 points, 124 CPU s) shows how far the record is from its end state:
+The kept deck was run for 150 us instead of 14.1 us at tt and ss_cold (about 112,000 points and 480 to 490 CPU s each). The charge balance of the path tells how far a record is from steady state. In steady state the gate, bulk and substrate currents of the path average to zero, so the charge per closure read at the far ends must be the opposite of the charge read at the tops, and their sum zero. Figures of single dcp cycles:
 
-| dcp cycle ending at | Top leak | Far leak | Charge per closure |
-|---|---|---|---|
-| 6.25 us | 8.33 nS | 5.30 nS | -0.448 fC |
-| 14.06 us | 7.29 nS | 5.31 nS | -0.266 fC |
-| 20.31 us | 6.92 nS | 5.32 nS | -0.199 fC |
-| 29.69 us | 6.61 nS | 5.34 nS | -0.147 fC |
-| 39.06 us | 6.43 nS | 5.37 nS | -0.117 fC |
+| Corner | Cycle ending at | Top leak | Far leak | Charge at the tops | Charge at the far ends | Sum | Shift |
+|---|---|---|---|---|---|---|---|
+| tt | 6.25 us | 8.33 nS | 5.30 nS | -0.448 fC | -0.040 fC | -0.488 fC | -84.1 mV |
+| tt | 14.06 us | 7.29 nS | 5.31 nS | -0.266 fC | -0.039 fC | -0.305 fC | -53.9 mV |
+| tt | 51.56 us | 6.29 nS | 5.42 nS | -0.092 fC | -0.022 fC | -0.114 fC | -20.2 mV |
+| tt | 101.56 us | 6.02 nS | 5.60 nS | -0.046 fC | +0.009 fC | -0.038 fC | -10.2 mV |
+| tt | 150.00 us | 5.92 nS | 5.68 nS | -0.029 fC | +0.025 fC | -0.004 fC | -6.3 mV |
+| ss_cold | 14.06 us | 7.80 nS | 4.52 nS | -0.345 fC | -0.038 fC | -0.384 fC | -71.8 mV |
+| ss_cold | 51.56 us | 6.18 nS | 4.65 nS | -0.142 fC | -0.028 fC | -0.169 fC | -33.5 mV |
+| ss_cold | 101.56 us | 5.71 nS | 4.90 nS | -0.086 fC | +0.001 fC | -0.085 fC | -20.7 mV |
+| ss_cold | 150.00 us | 5.51 nS | 5.08 nS | -0.064 fC | +0.021 fC | -0.043 fC | -15.4 mV |
 
-At 39 us the charge per closure still falls by about 0.004 fC a cycle and the two leaks are still 1.1 nS apart. The steady charge at tt is therefore well under the 0.35 fC of the window mean, and the steady shift is smaller than the -68 mV that the benches now start from there. The most likely cause is the initial levels of the floating segments: a linear drop, which leaves out the offset that each switch's own injection gives its neighbours, so the segments relax towards it over the chain's slowest mode, tens of microseconds long. A record long enough to reach it costs several times the present deck, so the steady figures need initial levels that include the injection, which were not tried.
+Over the window of the deck (4.69 to 14.06 us) the sum is -0.385 fC at tt, -0.469 fC at ss_cold and -0.218 fC at ff_hot (reference), as large as the charge read at the tops, so most of that charge goes into the floating segments and not through the path. By 150 us the tt record is close to steady state and ss_cold is not yet there. The floating segments then sit well away from the levels that the deck starts them at. Between the two paths the first switch drops only 2% of the swing, not half a segment's drop, and the mean of the two paths' segments sits 3 to 16 mV (tt) or 3 to 21 mV (ss_cold) above 0.4 V, the offset that the switches' own injection sets. The segments relax to those levels over the chain's slowest mode, which is tens of microseconds long.
 
-The charge balance of the path shows the same. In steady state the gate, bulk and substrate currents of the path average to zero, so the charge per closure read at the far ends must be the opposite of the charge read at the tops, and their sum zero. Over the window it is not:
+Started from the levels reached at 150 us, the kept 14.1 us deck stays put and reads the following:
 
-| Run | Corner | Charge at the tops | Charge at the far ends | Sum |
-|---|---|---|---|---|
-| kept deck | tt | -0.345 fC | -0.040 fC | -0.385 fC |
-| reference | ss_cold | -0.430 fC | -0.039 fC | -0.469 fC |
-| reference | ff_hot | -0.240 fC | +0.023 fC | -0.218 fC |
-| kept deck, 40 us record, last dcp cycle | tt | -0.117 fC | -0.030 fC | -0.147 fC |
+| Initial levels | Corner | Leak | Charge per closure | Shift | Sum over the window |
+|---|---|---|---|---|---|
+| 150 us record at tt | tt | 5.823 nS | -0.027 fC | -5.9 mV | +0.000 fC |
+| 150 us record at ss_cold | ss_cold | 5.317 nS | -0.061 fC | -14.7 mV | -0.038 fC |
+| 150 us record at tt | ss_cold | 5.861 nS | -0.141 fC | -30.8 mV | -0.123 fC |
 
-Most of the charge read at the tops therefore charges the floating segments, and the injection itself leaves much less. The shifts that the CCA benches now start from (-67.5 mV at tt, -84.3 mV at ss_cold and -41.5 mV at ff_hot) are the right reading of the deck, but are most likely larger than the product's steady shift. The sum of the two ends is the check that a leak record has reached steady state, and this stays open (signoff/pending, dc_path_charge_accuracy).
+The steady shift is therefore about -6 mV at tt and at most about -15 mV at ss_cold, where it is still falling, against the -67.5 and -84.3 mV that the deck's window gives. Levels taken from one corner do not serve another. The shifts that the CCA benches now start from are the right reading of the deck as built, and the reference confirms only that, but they are not the product's steady shift. A 150 us record costs about ten times the present deck at every corner. Starting each corner from its steady levels needs those levels found cheaply, for example by shooting on the ten segment levels over one dcp cycle, which was not tried. This stays open (signoff/pending, dc_path_charge_accuracy).
 
 ### CCA benches from the corrected common mode
 
