@@ -12,7 +12,10 @@ CLOCKS = Path(__file__).resolve().parent / "lib" / "clocks.sp"
 # end. Its floating segments start at the steady drop of a pulsed chain
 # (the first switch, into a stiff node, has half the drop of the others),
 # because from rest the chain needs hundreds of microseconds to carry
-# its current through.
+# its current through. Those levels leave out the offset that the switches'
+# own injection sets, and the segments still relax towards it through the
+# whole record, so the window reads the charge several times above its
+# steady value (doc/failure-cca-dc-path-charge.md).
 #
 # The charge per closure is the small difference of what the switch channels
 # take from one side and give to the other. At the configuration's reltol
