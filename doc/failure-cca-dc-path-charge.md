@@ -118,7 +118,9 @@ Started from the levels reached at 150 us, the kept 14.1 us deck stays put and r
 | 150 us record at ss_cold | ss_cold | 5.317 nS | -0.061 fC | -14.7 mV | -0.038 fC |
 | 150 us record at tt | ss_cold | 5.861 nS | -0.141 fC | -30.8 mV | -0.123 fC |
 
-The steady shift is therefore about -6 mV at tt and at most about -15 mV at ss_cold, where it is still falling, against the -67.5 and -84.3 mV that the deck's window gives. Levels taken from one corner do not serve another. The shifts that the CCA benches now start from are the right reading of the deck as built, and the reference confirms only that, but they are not the product's steady shift. A 150 us record costs about ten times the present deck at every corner. Starting each corner from its steady levels needs those levels found cheaply, for example by shooting on the ten segment levels over one dcp cycle, which was not tried. This stays open (signoff/pending, dc_path_charge_accuracy).
+The steady shift is therefore about -6 mV at tt and at most about -15 mV at ss_cold, where it is still falling, against the -67.5 and -84.3 mV that the deck's window gives. Levels taken from one corner do not serve another. The shifts that the CCA benches now start from are the right reading of the deck as built, and the reference confirms only that, but they are not the product's steady shift. A 150 us record costs about ten times the present deck at every corner. Starting each corner from its steady levels needs those levels found cheaply.
+
+We tried shooting at tt, outside the benches: six runs of one dcp cycle each, from the deck's levels and with each segment of both paths raised by 20 mV in turn, gave the one-cycle map of the ten segment levels, and its fixed point was taken as the initial levels (38 CPU s for the six runs). The map's slowest mode keeps 0.976 of its error each cycle. From those levels the 14.1 us deck read a flat charge of -0.016 fC a closure, a leak of 5.859 nS and a shift of -3.4 mV (10,530 points, 49.7 CPU s), but its top and far leaks were still 6.53 and 5.19 nS and the sum of the two ends +0.021 fC. A second shot from that fixed point returned the same levels. The fixed point of segments started at uniform levels is therefore not the steady state, because the profile along each strip and the last segment, which is tied to the far end, are left out of the map. Shooting on the whole state was not tried. This stays open (signoff/pending, dc_path_charge_accuracy).
 
 ### CCA benches from the corrected common mode
 
