@@ -94,7 +94,7 @@ The integrated charge came from a current-controlled current source of gain 1e-3
 
 The charge per closure and the top leak drift through the whole record at every corner and at every tolerance, the reference's included. In the reference at ss_cold the charge per closure falls from -0.53 fC in the first dcp cycle of the window to -0.35 fC in its last, and the leak read at the tops from 9.16 to 7.84 nS, while the leak read at the far ends holds at 4.52 to 4.55 nS. A held chain in steady state carries the same mean current at both ends, so the floating segments are still moving from their initial levels. The figures that the benches start from are the mean over the window of the record as built, and the reference confirms only that this mean is now read right.
 
-The kept deck was run for 150 us instead of 14.1 us at tt and ss_cold (about 112,000 points and 480 to 490 CPU s each). The charge balance of the path tells how far a record is from steady state. In steady state the gate, bulk and substrate currents of the path average to zero, so the charge per closure read at the far ends must be the opposite of the charge read at the tops, and their sum zero. Figures of single dcp cycles:
+The kept deck was run for 150 us instead of 14.1 us at tt, ss_cold and ff_hot (about 111,000 points and 456 to 493 CPU s each). The charge balance of the path tells how far a record is from steady state. In steady state the gate, bulk and substrate currents of the path average to their leakage, so where that leakage is small the charge per closure read at the far ends must be the opposite of the charge read at the tops, and their sum zero. Figures of single dcp cycles:
 
 | Corner | Cycle ending at | Top leak | Far leak | Charge at the tops | Charge at the far ends | Sum | Shift |
 |---|---|---|---|---|---|---|---|
@@ -107,8 +107,12 @@ The kept deck was run for 150 us instead of 14.1 us at tt and ss_cold (about 112
 | ss_cold | 51.56 us | 6.18 nS | 4.65 nS | -0.142 fC | -0.028 fC | -0.169 fC | -33.5 mV |
 | ss_cold | 101.56 us | 5.71 nS | 4.90 nS | -0.086 fC | +0.001 fC | -0.085 fC | -20.7 mV |
 | ss_cold | 150.00 us | 5.51 nS | 5.08 nS | -0.064 fC | +0.021 fC | -0.043 fC | -15.4 mV |
+| ff_hot | 14.06 us | 7.80 nS | 6.33 nS | -0.144 fC | +0.033 fC | -0.112 fC | -26.1 mV |
+| ff_hot | 51.56 us | 7.22 nS | 6.39 nS | +0.073 fC | +0.113 fC | +0.186 fC | +13.7 mV |
+| ff_hot | 101.56 us | 7.09 nS | 6.49 nS | +0.149 fC | +0.178 fC | +0.327 fC | +28.1 mV |
+| ff_hot | 150.00 us | 7.04 nS | 6.53 nS | +0.176 fC | +0.204 fC | +0.380 fC | +33.2 mV |
 
-Over the window of the deck (4.69 to 14.06 us) the sum is -0.385 fC at tt, -0.469 fC at ss_cold and -0.218 fC at ff_hot (reference), as large as the charge read at the tops, so most of that charge goes into the floating segments and not through the path. By 150 us the tt record is close to steady state and ss_cold is not yet there. The floating segments then sit well away from the levels that the deck starts them at. Between the two paths the first switch drops only 2% of the swing, not half a segment's drop, and the mean of the two paths' segments sits 3 to 16 mV (tt) or 3 to 21 mV (ss_cold) above 0.4 V, the offset that the switches' own injection sets. The segments relax to those levels over the chain's slowest mode, which is tens of microseconds long.
+Over the window of the deck (4.69 to 14.06 us) the sum is -0.385 fC at tt, -0.469 fC at ss_cold and -0.218 fC at ff_hot (reference), as large as the charge read at the tops, so most of that charge goes into the floating segments and not through the path. By 150 us the tt record is close to steady state and ss_cold is not yet there. At ff_hot the charge changes sign, and the sum grows to +0.38 fC a closure, a mean current of 0.49 nA into the held sources, because the path leaks at 85 C. An operating point of one path with its switches open and both ends at 0.41 V sends 77 pA into each held end at ff_hot (142 pA from vdd through the PMOS wells and 55 pA from the dcb line, less 41 pA into the dc line), against 2.4 pA at tt and 0.3 pA at ss_cold. The floating segments then sit well away from the levels that the deck starts them at. Between the two paths the first switch drops only 2% of the swing, not half a segment's drop, and the mean of the two paths' segments sits 3 to 16 mV (tt) or 3 to 21 mV (ss_cold) above 0.4 V, the offset that the switches' own injection sets. The segments relax to those levels over the chain's slowest mode, which is tens of microseconds long.
 
 Started from the levels reached at 150 us, the kept 14.1 us deck stays put and reads the following:
 
@@ -116,9 +120,10 @@ Started from the levels reached at 150 us, the kept 14.1 us deck stays put and r
 |---|---|---|---|---|---|
 | 150 us record at tt | tt | 5.823 nS | -0.027 fC | -5.9 mV | +0.000 fC |
 | 150 us record at ss_cold | ss_cold | 5.317 nS | -0.061 fC | -14.7 mV | -0.038 fC |
+| 150 us record at ff_hot | ff_hot | 6.804 nS | +0.179 fC | +33.7 mV | +0.387 fC |
 | 150 us record at tt | ss_cold | 5.861 nS | -0.141 fC | -30.8 mV | -0.123 fC |
 
-The steady shift is therefore about -6 mV at tt and at most about -15 mV at ss_cold, where it is still falling, against the -67.5 and -84.3 mV that the deck's window gives. Levels taken from one corner do not serve another. The shifts that the CCA benches now start from are the right reading of the deck as built, and the reference confirms only that, but they are not the product's steady shift. A 150 us record costs about ten times the present deck at every corner. Starting each corner from its steady levels needs those levels found cheaply.
+The steady shift is therefore about -6 mV at tt, at most about -15 mV at ss_cold, where it is still falling, and at least +34 mV at ff_hot, where it is still rising, against the -67.5, -84.3 and -41.5 mV that the deck's window gives. At ff_hot it has the opposite sign, and it comes from the path's leakage more than from the switches' charge. Levels taken from one corner do not serve another. The shifts that the CCA benches now start from are the right reading of the deck as built, and the reference confirms only that, but they are not the product's steady shift. A 150 us record costs about ten times the present deck at every corner. Starting each corner from its steady levels needs those levels found cheaply.
 
 We tried shooting at tt, outside the benches: six runs of one dcp cycle each, from the deck's levels and with each segment of both paths raised by 20 mV in turn, gave the one-cycle map of the ten segment levels, and its fixed point was taken as the initial levels (38 CPU s for the six runs). The map's slowest mode keeps 0.976 of its error each cycle. From those levels the 14.1 us deck read a flat charge of -0.016 fC a closure, a leak of 5.859 nS and a shift of -3.4 mV (10,530 points, 49.7 CPU s), but its top and far leaks were still 6.53 and 5.19 nS and the sum of the two ends +0.021 fC. A second shot from that fixed point returned the same levels. The fixed point of segments started at uniform levels is therefore not the steady state, because the profile along each strip and the last segment, which is tied to the far end, are left out of the map. Shooting on the whole state was not tried. This stays open (signoff/pending, dc_path_charge_accuracy).
 
