@@ -112,7 +112,9 @@ The kept deck was run for 150 us instead of 14.1 us at tt, ss_cold and ff_hot (a
 | ff_hot | 101.56 us | 7.09 nS | 6.49 nS | +0.149 fC | +0.178 fC | +0.327 fC | +28.1 mV |
 | ff_hot | 150.00 us | 7.04 nS | 6.53 nS | +0.176 fC | +0.204 fC | +0.380 fC | +33.2 mV |
 
-Over the window of the deck (4.69 to 14.06 us) the sum is -0.385 fC at tt, -0.469 fC at ss_cold and -0.218 fC at ff_hot (reference), as large as the charge read at the tops, so most of that charge goes into the floating segments and not through the path. By 150 us the tt record is close to steady state and ss_cold is not yet there. At ff_hot the charge changes sign, and the sum grows to +0.38 fC a closure, a mean current of 0.49 nA into the held sources, because the path leaks at 85 C. An operating point of one path with its switches open and both ends at 0.41 V sends 77 pA into each held end at ff_hot (142 pA from vdd through the PMOS wells and 55 pA from the dcb line, less 41 pA into the dc line), against 2.4 pA at tt and 0.3 pA at ss_cold. The floating segments then sit well away from the levels that the deck starts them at. Between the two paths the first switch drops only 2% of the swing, not half a segment's drop, and the mean of the two paths' segments sits 3 to 16 mV (tt) or 3 to 21 mV (ss_cold) above 0.4 V, the offset that the switches' own injection sets. The segments relax to those levels over the chain's slowest mode, which is tens of microseconds long.
+Over the window of the deck (4.69 to 14.06 us) the sum is -0.385 fC at tt, -0.469 fC at ss_cold and -0.218 fC at ff_hot (reference), as large as the charge read at the tops, so most of that charge goes into the floating segments and not through the path. By 150 us the tt record is close to steady state and ss_cold is not yet there. The floating segments then sit well away from the levels that the deck starts them at. Between the two paths the first switch drops only 2% of the swing, not half a segment's drop, and the mean of the two paths' segments sits 3 to 16 mV (tt) or 3 to 21 mV (ss_cold) above 0.4 V, the offset that the switches' own injection sets. The segments relax to those levels over the chain's slowest mode, which is tens of microseconds long.
+
+At ff_hot the charge changes sign, and the sum grows to +0.38 fC a closure, a mean current of 0.49 nA a path into the held sources, because the path leaks at 85 C. An operating point of one path with its switches open and both ends at 0.41 V sends 77 pA into each held end at ff_hot (142 pA from vdd through the PMOS wells and 55 pA from the dcb line, less 41 pA into the dc line), against 2.4 pA at tt and 0.3 pA at ss_cold. That is a third of the current in the record, and the rest was not traced.
 
 Started from the levels reached at 150 us, the kept 14.1 us deck stays put and reads the following:
 
@@ -127,7 +129,7 @@ The steady shift is therefore about -6 mV at tt, at most about -15 mV at ss_cold
 
 We tried shooting at tt, outside the benches: six runs of one dcp cycle each, from the deck's levels and with each segment of both paths raised by 20 mV in turn, gave the one-cycle map of the ten segment levels, and its fixed point was taken as the initial levels (38 CPU s for the six runs). The map's slowest mode keeps 0.976 of its error each cycle. From those levels the 14.1 us deck read a flat charge of -0.016 fC a closure, a leak of 5.859 nS and a shift of -3.4 mV (10,530 points, 49.7 CPU s), but its top and far leaks were still 6.53 and 5.19 nS and the sum of the two ends +0.021 fC. A second shot from that fixed point returned the same levels. The fixed point of segments started at uniform levels is therefore not the steady state, because the profile along each strip and the last segment, which is tied to the far end, are left out of the map. Shooting on the whole state was not tried. This stays open (signoff/pending, dc_path_charge_accuracy).
 
-### CCA benches from the corrected common mode
+### CCA benches from the new common mode
 
 cca_ac and cca_loop were run before and after the change with `signoff sim signoff/nanchop.toml BENCH --corner CORNER` (merged extracted core, schematic DC path):
 
