@@ -86,7 +86,7 @@ Every run below is ngspice alone on the leak deck of benches/steady_cm.py and th
 | 2: the same, charge integrated in the deck | ss_cold | 6.487 nS | -0.431 fC | -85.1 mV | 10,538 | 47.2 |
 | 2: the same, charge integrated in the deck | ff_hot | 7.248 nS | -0.243 fC | -42.9 mV | 10,408 | 40.9 |
 
-The tt reference is the last run of the table above and was not repeated. The kept deck reads the leak within 0.4% and the charge within 2.3% of the reference at all three corners, at 1.27 to 1.35 times the CPU time of the deck before and about a seventh of the reference's points. The figure before had the wrong sign at ff_hot (+22.6 against -42.5 mV) and was 76% too large at ss_cold.
+The tt reference is the last run of the table above and was not repeated. The kept deck reads the leak within 0.4% and the charge within 2.3% of the reference at all three corners, at 1.27 to 1.35 times the CPU time of the deck before and about a seventh of the reference's points. The figure before had the wrong sign at ff_hot (+22.6 against -42.5 mV) and was 76% too large at ss_cold. ss_hot and ff_cold were not run with the kept deck or the reference.
 
 The integrated charge came from a current-controlled current source of gain 1e-3 on each held source into 1 aF (with 1e15 Ohm to ground for the operating point, whose current was added back), so that its voltage is the source's charge in femtocoulombs, integrated by ngspice's own method. The record's trapezoidal mean of the sampled currents does not conserve the charge that the gear method moves at the switch edges, and at the configuration's tolerances the two reads differed by a factor of 2.7 at tt. At the kept tolerances they agree within 3.3%, so the deck keeps the plain current read, and the remaining error is the simulation's, not the read's.
 
