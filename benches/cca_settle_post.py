@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import chop, edges, settle, waves
 
 DEMOD_TOLERANCE = 0.005
-LONG_RECORD = 200e-6
-EARLY_RECORD = 32e-6
 
 
 def main():
@@ -19,13 +17,9 @@ def main():
     enabled_at = edges.crossings(time, record["v(enable)"], vdd / 2, "rise")[0]
     ends, means = chop.period_means(time, demodulated, record["v(chop)"], vdd / 2)
     record_us = float(os.environ.get("SIGNOFF_RECORD_US", "32"))
-    early = means[ends <= EARLY_RECORD]
-    early_final = early[-(early.size // 4):].mean()
-    if record_us * 1e-6 >= LONG_RECORD:
-        final = settle.settled_value(ends, means, LONG_RECORD)
-        print(f"early_final_error_pct = {(early_final - final) / abs(final) * 100:.4f}")
-    else:
-        final = early_final
+    final, early_error = settle.record_final(ends, means, record_us)
+    if early_error is not None:
+        print(f"early_final_error_pct = {early_error:.4f}")
     settled_at = settle.settle_time(ends, means, DEMOD_TOLERANCE, final=final)
     print(f"settle_us = {(settled_at - enabled_at) * 1e6:.3f}")
     print(f"settled_mv = {final * 1e3:.4f}")

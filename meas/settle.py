@@ -44,6 +44,27 @@ def settled_value(ends, means, least_record, periods=16):
     return float(means[-periods:].mean())
 
 
+def record_final(ends, means, record_us, long_us=200, early_us=32):
+    """Settled value of a record_us record, and how far the early estimate lies from it.
+
+    The early estimate is the mean of the last quarter of the periods that end
+    by early_us. A record of long_us or more is settled at the mean of its last
+    periods (settled_value), and the early estimate's error is returned in
+    percent; a shorter record is settled at the early estimate, with no error.
+    Lengths are in us, so that a length read as text compares exactly.
+    """
+    ends = np.asarray(ends, dtype=float)
+    means = np.asarray(means, dtype=float)
+    early = means[ends <= early_us * 1e-6]
+    if early.size < 8:
+        raise ValueError(f"fewer than eight chop periods end by {early_us} us")
+    early_final = float(early[-(early.size // 4):].mean())
+    if record_us < long_us:
+        return early_final, None
+    final = settled_value(ends, means, long_us * 1e-6)
+    return final, (early_final - final) / abs(final) * 100
+
+
 def common_mode_gap(time, first, second, third, fourth, release):
     """Common mode of first and second minus that of third and fourth at release."""
     time = np.asarray(time, dtype=float)

@@ -287,3 +287,35 @@ def test_a_slow_tail_moves_the_settle_time():
     final = settle.settled_value(ends, means, 200e-6)
     late = settle.settle_time(ends, means, 0.005, final=final)
     assert late == pytest.approx(80e-6, abs=2e-6)
+
+
+@pytest.mark.parametrize("record_us", [float("200"), float("200.0"), 200])
+def test_record_final_takes_a_200_us_record_as_long(record_us):
+    # 200 * 1e-6 falls short of 200e-6, so the length must compare in us
+    ends = np.arange(1, 257) * 0.78125e-6
+    means = 0.5 * (1 - 0.02 * np.exp(-ends / 67e-6))
+    final, error = settle.record_final(ends, means, record_us)
+    assert final == pytest.approx(means[-16:].mean(), rel=1e-12)
+    early = means[ends <= 32e-6][-10:].mean()
+    assert error == pytest.approx((early - final) / final * 100, rel=1e-9)
+    assert -1.3 < error < -1.1
+
+
+def test_record_final_of_a_short_record_is_the_early_estimate():
+    ends = np.arange(1, 43) * 0.78125e-6
+    means = np.where(ends < 20e-6, 0.4, 0.6)
+    final, error = settle.record_final(ends, means, 32)
+    assert final == pytest.approx(0.6)
+    assert error is None
+
+
+def test_record_final_refuses_a_short_or_garbled_long_record():
+    ends = np.arange(1, 257) * 0.78125e-6
+    with pytest.raises(ValueError):
+        settle.record_final(ends[:128], np.ones(128), 200)
+    garbled = np.ones(256)
+    garbled[-2] = np.nan
+    with pytest.raises(ValueError):
+        settle.record_final(ends, garbled, 200)
+    with pytest.raises(ValueError):
+        settle.record_final(ends[:5], np.ones(5), 32)
