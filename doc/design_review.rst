@@ -185,27 +185,37 @@ that covers the case and says whether it has run.
        loop was held, and the bench's pulse sources lost breakpoints at ramp
        starts. The deck no longer sets chgtol.
    * - DR-21
-     - The conversion stopped with 'timestep too small' at clock edges, by two
-       mechanisms: the comparator deciding while the loop was held (and a
-       bistable power-down operating point), and a Newton failure on an
-       oversized first step after a ph1 or chop ramp start.
+     - The conversion stopped with 'timestep too small' at clock edges, by
+       three mechanisms: the comparator deciding while the loop was held (and
+       a bistable power-down operating point), a Newton failure on an
+       oversized first step after a ph1 or chop ramp start, and a Newton
+       failure on a step through the comparator's regeneration, 1 ns after
+       ph1 falls. After the last two no retry converged at any step.
      - blocks conversion
      - The comparator clock is ph1g ORed with int_reset, and q is driven low
        while int_reset is high, so the bit is defined (spice/modulator.spice).
        The sequencer's ph1 and chop inputs are held low once valid is high.
-       The oversized step came from pulse sources that lose the breakpoint at
-       the end of a period's first ramp, because floor((t - TD)/PER) rounds
-       down at about one period start in five. Every bench clock time is now a
-       whole multiple of 2^-66 s (benches/lib/clocks.sp), and the conversion
-       deck runs at the default charge tolerance
+       Every bench clock time is a whole multiple of 2^-66 s
+       (benches/lib/clocks.sp), because pulse sources lost the breakpoint at
+       the end of a period's first ramp, and the conversion deck runs at the
+       default charge tolerance. A failed step leaves a NaN in the solution,
+       and every retry starts from it, because ngspice keeps the last iterate
+       and the kit's PSP runs through OSDI without state extrapolation or
+       limiting. The StrongARM's latch nodes carry 14 fF of MIM each
+       (cells/strongarm.sch), which slows the regeneration about fivefold, so
+       that no step spans it many times over
        (doc/failure-conversion-timestep.md).
-     - The step log of the stopped run through libngspice, and a deck of the
+     - The step log of the stopped runs through libngspice, a deck of the
        clock sources alone (38 of 181 ph1 ramps lost their breakpoint, none
-       with exact times). In the CI run of bc1d545 eight of the ten conversions
-       ran to their end (0.195 to 0.586%), and ss_cold -40 mV and
-       ss_hot -40 mV stopped 1 ns after ph1 falls, while the comparator
-       regenerates (51.9495 and 26.9495 us). That mechanism is not
-       explained, and DR-21 stays open.
+       with exact times), and `show` of the comparator's devices after the
+       stop of the CI run's ss_hot -40 mV deck (NaN at every terminal). With
+       the capacitance, that deck ran past its stop with no Newton failure,
+       and the two conversions that stopped in the CI run of bc1d545
+       (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us) ran to
+       their end (0.293% and 0.195%), as did ff_hot -40 mV (0.781%), by
+       `signoff sim`. strongarm_decide made no wrong decision at the eleven
+       corners. The clean-clone CI run of the change is recorded in the
+       README.
    * - DR-22
      - The extracted core cost 1.78 times the schematic, because Magic writes
        every finger as a device.

@@ -15,7 +15,7 @@ Two things, neither of them the path's conduction:
 
 ## Fix
 
-The leak is now the steady conduction of the path between two held ends, the way the amplifier holds it between a virtual ground and an output. The leak deck of cca_gain runs two paths, their tops 0.1 V above and below a far end at 0.4 V, with the floating segments started at the levels of a steady pulsed chain. The first switch, which faces a stiff node, takes half the drop of the others. The currents are averaged over six dcp cycles (4.69 to 14.06 us):
+The leak is now the steady conduction of the path between two held ends, the way the amplifier holds it between a virtual ground and an output. The leak deck of cca_gain runs two paths, their tops 0.1 V above and below a far end at 0.4 V, with the floating segments started at the levels of a steady pulsed chain. The deck starts the first switch, which faces a stiff node, at half the drop of the others; in a 150 us record it settles at about 2% of the swing (doc/failure-cca-dc-path-charge.md, The record is not in steady state). The currents are averaged over six dcp cycles (4.69 to 14.06 us):
 
 - the leak is half the difference of the two top currents divided by 0.1 V, averaged with the same at the far ends, so that the injected charge cancels;
 - the charge per closure is the mean of the two top currents times the chop period, and the common-mode shift is that charge divided by the leak and the period, which is what it does to an open virtual ground.

@@ -95,7 +95,7 @@ Each run is `signoff sim` of the conversion deck at the corner and input named, 
 | the same | ff_hot -40 mV | stopped at 65.6209 us, 0.5 ns after the start of the ph1 fall, while the comparator decides ('trouble with node refp', 32 min) |
 | every clock time a single exact() constant (the deck as committed) | tt -40 mV, ss_hot +40 mV | both completed (Status) |
 
-## Status
+### Runs with exact clock times
 
 The comparator is held while the loop is, and the stops at the start of a clock edge are explained and avoided in the conversion deck. Every run below is from the schematic at the default charge tolerance, and every one found its operating point by dynamic gmin stepping without the transient fallback.
 
@@ -112,11 +112,13 @@ The comparator is held while the loop is, and the stops at the start of a clock 
 | as committed | ss_hot +40 mV | yes | 39.844 mV | 0.391% | 931 uA | 45,207 | 27.7 |
 Minutes are ngspice's analysis time with eight to ten other runs on the eight cores, so they are longer than the profile's. ss_cold -40 mV, ss_hot -40 mV, ff_cold -40 mV and ff_hot +40 mV have not been run on the deck as committed, nor has ff_hot -40 mV again. The power-down bench, with the decimal clocks it had then, gave 2.39 uA at tt and 9.25 uA at ff_hot with the held comparator (9.17 uA before).
 
-One stop remains that the lost breakpoints do not explain: ff_hot -40 mV at 65.6209 us, while the comparator regenerates after ph1 falls. That run, repeated through libngspice with every attempt logged, shows the same signature as the ramp-start stop. The ph1 fall began on its breakpoint with a 10 ps step, and the comparator, with 2.7 mV at its inputs (no near-tie), regenerated with oa at 0.75 V and ob at 0.36 V at the last accepted point, 533 ps later. The truncation-error test had let the step grow to 98.7 ps, that step failed Newton, and every retry failed too, down to 1e-19 s.
+## Fourth cause: a NaN left in the solution after a failed step through the comparator's regeneration
 
-The lost breakpoint is therefore one trigger of a more general fault: a rare Newton failure on a step that crosses a fast transition, from which ngspice 45 sometimes does not recover at any step. Why it does not recover is not known. The next things to try are more Newton iterations an attempt (`itl4`, 10 by default), a log of the point each retry starts from, and the same deck in another ngspice release. Until then the conversion row and this stop stay on signoff/pending.
+### What the stops looked like
 
-In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the exact clocks, the default charge tolerance) eight of the ten conversions completed and two more stops of this kind came, each 1 ns after the ph1 fall at 386 ns into its period, while the comparator regenerates:
+The stops left after the exact clocks all fall about 1 ns after ph1 starts to fall, while the StrongARM regenerates. ff_hot -40 mV stopped at 65.6209 us on an earlier deck. The ph1 fall began on its breakpoint with a 10 ps step, and the comparator, with 2.7 mV at its inputs (no near-tie), regenerated with oa at 0.75 V and ob at 0.36 V at the last accepted point, 533 ps later. The truncation-error test had let the step grow to 98.7 ps, that step failed Newton, and every retry failed too, down to 1e-19 s.
+
+In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the exact clocks, the default charge tolerance) eight of the ten conversions completed and two stopped in the same way, each 1 ns after the ph1 fall at 386 ns into its period:
 
 | Corner, input | Result | Error | Supply | Analysis time (s) |
 |---|---|---|---|---|
@@ -131,15 +133,41 @@ In the clean-clone CI run of bc1d545 (merged extracted core, every bench on the 
 | ff_hot +40 mV | completed | 0.488% | 1,360.4 uA | |
 | ff_hot -40 mV | completed | 0.586% | 1,360.7 uA | |
 
-So this mechanism now sets the conversion row. The charge tolerance of 1e-15 is not brought back: it moved such stops rather than removing them in the CI runs before, and at 1.4 to 1.75 times the time ten conversions of about 40 minutes do not fit CI.
+### What refuses the step
 
-We ran the ss_hot -40 mV deck of that CI run again by hand to 28 us (ngspice on the deck that signoff wrote, the CI run's netlist), in three forms:
+We ran the ss_hot -40 mV deck of that CI run again by hand (ngspice on the deck and netlist that signoff wrote, to 27.2 or 28 us). It stops at 26.9495 us every time, after the same 15,505 points, and `show` of the comparator's devices after the stop prints NaN for every terminal voltage and current of every PSP device in it. The solution vector that ngspice holds has become NaN.
 
-| Change | Result |
-|---|---|
-| none | stopped at 26.9495 us, as in CI (15,505 points, 655 s) |
-| `.option itl4=40` | stopped at 26.9495 us after the same 15,505 points, so the ten-iteration limit an attempt plays no part |
-| `.option method=trap` | reached 28 us (13,868 points, 596 s) |
+Logged through libngspice, the run has two Newton failures in 69 clock periods, and both lie 1.0 ns after the start of a ph1 fall, on steps of 265 and 257 ps through the onset of the regeneration. The first, at 17.5745 us, recovered with a step an eighth as long. The second left a NaN, and no retry converged after it, down to 1.2e-16 s and below.
 
-trap carried this run past its stop, as it carried ff_hot -40 mV before, but one run that passes proves little here, and trap was not tried on the ten conversions, so the deck keeps gear.
+Reading the public ngspice source (its transient loop in dctran.c and its OSDI interface in osdiload.c, at a recent revision, not checked line by line against the 45 release) gives why no retry can converge. After a failed Newton attempt the transient loop cuts the step by eight and tries again, but it does not put back the last accepted solution. The built-in MOS models start each new attempt from voltages extrapolated from their own stored states, and they limit the change of each terminal voltage per iteration. The kit's PSP runs through OSDI, whose load evaluates every device at the last iterate and the compiled PSP has no limiting (its descriptor holds no limiting states). So once one attempt has diverged into a NaN, every later attempt starts from that NaN, whatever its step. This also explains the stops of the third cause, where the oversized first step after a lost breakpoint failed in the same way.
 
+The regeneration is the fastest event in the macro. The latch nodes oa and ob carry only their devices' own capacitance, which we estimate at about 3 fF, so the cross-coupled pair regenerates with a time constant of a few picoseconds (an estimate, not measured), and the truncation-error test, which sees a quiet comparator until the onset, lets a step of a few hundred picoseconds through it.
+
+### Attempts
+
+Each run is the ss_hot -40 mV deck above, run to 27.2 or 28 us, two to four at a time on a shared machine.
+
+| Change | Result | Points to 27 us | Analysis time (s) |
+|---|---|---|---|
+| none | stopped at 26.9495 us | 15,505 | 655 |
+| `.option itl4=40` | stopped at 26.9495 us, same points | 15,505 | |
+| `.option method=trap` | passed | 13,868 | 596 |
+| trtol 7 in the deck | passed | 24,183 | 1,348 |
+| breakpoints every 50 ps for 2 ns after each ph1 fall | passed | 27,722 | 1,281 |
+| 10 fF from oa and from ob to vss | passed, no Newton failure in 69 periods | 15,681 | 869 |
+
+trap passed this stop before, as it passed ff_hot -40 mV, but it was not tried on the ten conversions. A tighter trtol and the breakpoint comb cap the step through the regeneration and cost 1.5 and 1.8 times the points. The capacitance costs nothing, because it only slows the one event that the step control missed.
+
+### Fix
+
+The StrongARM has 14 fF of MIM capacitance from oa and from ob to vss (3 by 3 um each). It slows the regeneration about fivefold, so a step of the size that the truncation-error test allows before the onset spans a few time constants of it rather than tens. The comparator still has 190 ns to decide before the latch closes, and the extra charge costs about 0.1 uW. strongarm_decide, with its +-5 to +-50 mV inputs, made no wrong decision at the five locked corners and the six crossed ones (doc/crossed-corners.md).
+
+With the capacitors, the two conversions that stopped in the CI run and the worst corner of the conversion row ran to their end (`signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=-40`, merged extracted core, default charge tolerance, three runs beside five others on the machine):
+
+| Corner, input | Before (CI run of bc1d545) | With the capacitors | Error | Supply | Accepted points | Analysis time (s) |
+|---|---|---|---|---|---|---|
+| ss_cold -40 mV | stopped at 51.9495 us | completed | 0.293% | 551.1 uA | 42,199 | 2,480 |
+| ss_hot -40 mV | stopped at 26.9495 us | completed | 0.195% | 934.2 uA | 41,559 | 2,395 |
+| ff_hot -40 mV | completed, 0.586% | completed | 0.781% | 1,360.7 uA | 42,991 | 2,387 |
+
+Each found its operating point without the transient fallback. The ff_hot error moved by two steps of the decoder, within the spread that runs of that corner have shown (doc/conversion-accuracy.md). The ten conversions of CI are the rest of the check.
