@@ -250,7 +250,13 @@ that covers the case and says whether it has run.
        (doc/failure-cca-dc-path-charge.md).
      - cca_ac, cca_noise, cca_loop and cca_dc at ss_cold and ff_hot from the
        steady and from the output common mode: within 0.1 MHz and 0.2 deg.
-       cca_gain at every corner in CI.
+       cca_gain at every corner in CI. The leak deck now builds the dcp clock
+       alone and sets its own tolerances, and reads the charge within 2.3% of
+       the converged figure (-67.5 mV at tt, -84.3 at ss_cold, -41.5 at
+       ff_hot); cca_ac and cca_loop moved by 0.03 MHz and 0.07 deg at most.
+       150 us records show that its 14 us window is not the steady state
+       (about -6 mV at tt, +34 mV or more at ff_hot), which stays open as
+       dc_path_charge_accuracy.
    * - DR-25
      - cca_rails lost its start from vdd, and no row ran it.
      - leaves DR-12's second state unchecked
