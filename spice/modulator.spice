@@ -56,10 +56,17 @@ Xibit bitb bit vdd vss sg13g2_inv_1
 Xbs bs bit vdd vss sg13g2_buf_2
 
 * DAC SELECT
-Xda da bit ph2dg vdd vss sg13g2_and2_1
-Xdab dab bit ph2dg vdd vss sg13g2_nand2_1
-Xdb db bitb ph2dg vdd vss sg13g2_and2_1
-Xdbb dbb bitb ph2dg vdd vss sg13g2_nand2_1
+* ph2 and ph2d fall together, and the DAC used to open first (100 ps ahead of
+* ph2gb at ff_hot), so INT1 integrated its switches' channel charge and the DAC
+* grew by 0.3%. The DAC is now held until ph2gb has risen: ph2on follows ph2gb,
+* and the delayed copy ph2dl keeps the and-term from ending before it.
+Xph2on ph2on ph2gb vdd vss sg13g2_inv_1
+Xdlyd ph2dl ph2dg vdd vss sg13g2_dlygate4sd1_1
+Xdacen dacen ph2dl ph2on ph2dg vdd vss sg13g2_a21o_1 ; ph2dg or (ph2dl and ph2on)
+Xda da bit dacen vdd vss sg13g2_and2_1
+Xdab dab bit dacen vdd vss sg13g2_nand2_1
+Xdb db bitb dacen vdd vss sg13g2_and2_1
+Xdbb dbb bitb dacen vdd vss sg13g2_nand2_1
 
 * LOCAL DECOUPLING
 XCdvcm vcm vss cap_cmim w=25.82u l=25.82u m=1
