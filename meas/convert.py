@@ -120,3 +120,37 @@ def state_decode(bits, second, gains, reference, decimation):
     curvature = second[2 * decimation] - 2 * second[decimation] + second[0]
     return reference * sinc2_mean(bits, decimation) + curvature / (c1 * c2 * decimation ** 2)
 
+
+
+def charge_ratio(sample, bits, state, charge, chop):
+    """Sample-to-DAC weight of an integrator, from its charge steps, over 0.8 V.
+
+    charge holds the integrating capacitor's differential voltage, from its
+    virtual-ground plate to the output, once a cycle (one more value than the
+    other inputs), sample the sampled input,
+    bits the +-1 bit that the DAC applied in the same cycle, state the
+    integrator's output at the start of each step and chop the +-1 phase of
+    its chopper. Each step is fitted as a sample term, a bit term and a leak
+    of the state that may differ between chop phases, with no constant. The
+    result is the sample weight over the bit weight, times the 0.8 V
+    reference, so an exact integrator gives 1. Returns the ratio and the
+    fraction of the state lost per step.
+    """
+    sample, bits, state, chop = (np.asarray(x, dtype=float) for x in (sample, bits, state, chop))
+    steps = np.diff(np.asarray(charge, dtype=float))
+    if not sample.size == bits.size == state.size == chop.size == steps.size:
+        raise ValueError("sample, bits, state and chop need one value a step, charge one more")
+    if steps.size < 8:
+        raise ValueError(f"{steps.size} steps, at least 8 needed")
+    if not np.all(np.isin(bits, (-1.0, 1.0))) or not np.all(np.isin(chop, (-1.0, 1.0))):
+        raise ValueError("bits and chop must be +1 or -1")
+    if np.all(bits == bits[0]):
+        raise ValueError("the bits never change, so the DAC weight is unknown")
+
+    terms = np.column_stack((sample, bits, state, state * chop))
+    weights, _, rank, _ = np.linalg.lstsq(terms, steps, rcond=None)
+    if rank < terms.shape[1]:
+        raise ValueError("the steps do not separate the sample, bit and state terms")
+    if weights[1] == 0:
+        raise ValueError("no DAC weight")
+    return float(-weights[0] * 0.8 / weights[1]), float(weights[2])

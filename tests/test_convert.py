@@ -124,3 +124,45 @@ def test_held_before_bits_reads_ahead_of_each_ph2_pulse():
         convert.held_before_bits(t, {"time": t}, ph2, valid, 0.6, 140, extra=10)
     with pytest.raises(ValueError):
         convert.held_before_bits(t, {"time": t}, ph2, np.zeros_like(t), 0.6, 4)
+
+
+def integrator_steps(ratio, leak, count=40, seed=3):
+    """Charge record of an integrator whose sample weighs ratio / 0.8 of its DAC."""
+    generator = np.random.default_rng(seed)
+    sample = 0.4 + 0.01 * generator.standard_normal(count)
+    bits = np.where(generator.random(count) < 0.75, 1.0, -1.0)
+    chop = np.resize([1.0, -1.0], count)
+    state = np.zeros(count)
+    charge = np.zeros(count + 1)
+    x = 0.0
+    for k in range(count):
+        state[k] = x
+        step = 0.18 * (ratio * sample[k] - 0.8 * bits[k]) - leak * (1 + 0.02 * chop[k]) * x
+        x += step
+        charge[k + 1] = charge[k] - step
+    return sample, bits, state, charge, chop
+
+
+@pytest.mark.parametrize("ratio", [0.997, 1.0, 0.5])
+def test_charge_ratio_finds_the_sample_weight(ratio):
+    found, leak = convert.charge_ratio(*integrator_steps(ratio, 0.15))
+    assert found == pytest.approx(ratio, abs=1e-9)
+    assert leak == pytest.approx(0.15, abs=1e-9)
+
+
+def test_charge_ratio_sign_follows_the_dac():
+    sample, bits, state, charge, chop = integrator_steps(1.0, 0.15)
+    found, _ = convert.charge_ratio(sample, -bits, state, charge, chop)
+    assert found < 0
+
+
+def test_charge_ratio_refuses_short_or_garbled_input():
+    sample, bits, state, charge, chop = integrator_steps(1.0, 0.15)
+    with pytest.raises(ValueError):
+        convert.charge_ratio(sample, bits, state, charge[:-1], chop)
+    with pytest.raises(ValueError):
+        convert.charge_ratio(sample[:5], bits[:5], state[:5], charge[:6], chop[:5])
+    with pytest.raises(ValueError):
+        convert.charge_ratio(sample, np.ones_like(bits), state, charge, chop)
+    with pytest.raises(ValueError):
+        convert.charge_ratio(sample, bits * 0.5, state, charge, chop)
