@@ -7,11 +7,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import convert, edges, waves  # noqa: E402
 
-START = 1.5e-6  # first ph1 fall read, after the reset at 1.0 us
-
 
 def main():
-    record = waves.load(Path(os.environ["SIGNOFF_DIR"]) / "int1_charge.txt")
+    # record name and the first ph1 fall to read, in us, after int_reset opens
+    name, start = sys.argv[1], float(sys.argv[2]) * 1e-6
+    record = waves.load(Path(os.environ["SIGNOFF_DIR"]) / name)
     t = waves.column(record, "time")
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
@@ -26,7 +26,7 @@ def main():
     # the comparator, and the sample 2.3 ns before it, just before ph1e falls.
     # The bit is the one read late in the next ph2, which the DAC applies.
     falls = edges.crossings(t, waves.column(record, "v(ph1)"), level, "fall")
-    falls = falls[(falls > START) & (falls < t[-1] - 400e-9)]
+    falls = falls[(falls > start) & (falls < t[-1] - 400e-9)]
     ends = edges.crossings(t, waves.column(record, "v(ph2)"), level, "fall")
     after = ends[np.searchsorted(ends, falls)] - 10e-9
     bits = np.where(edges.sample_at(t, waves.column(record, "v(bs)"), after) > level, 1.0, -1.0)
