@@ -1,6 +1,6 @@
 # Conversion accuracy at ff_hot
 
-The conversion row decodes the first 127 bits after valid with a sinc2 of 2 x 64 and compares the result with the input. Its limit is 1%, and we aim for 0.5% at every corner. At ff_hot the conversion has lost more than at the other corners (0.49% at -40 mV on the schematic core, 0.68 to 0.78% on the merged extracted core in earlier runs), while the CCA's gain drift there is only -0.014 to -0.033%.
+The conversion row decodes the first 127 bits after valid with a sinc2 of 2 x 64 and compares the result with the input. Its limit is 1%, and we aim for 0.5% at every corner. At ff_hot the conversion has lost more than at the other corners (0.49% at -40 mV on the schematic core, 0.68 to 0.78% on the merged extracted core in earlier runs), while the CCA's gain drift there is only -0.014 to -0.033%. The modulator's part of that loss came from the DAC opening ahead of INT1's ph2 switches and is mended (doc/failure-mod-dac-release.md).
 
 ## Three decodes of one run
 
@@ -51,7 +51,56 @@ These runs use a short INT1 bench at ff_hot and tt (doc/failure-mod-int1-chop-le
 | 60 fF from each OTA1 input to its own-sign output | ff_hot | 0.99974 | 10.2% | leak is OTA1's swapped gate-drain capacitance |
 | 120 fF, as above | ff_hot | 0.99964 | 5.5% | |
 
-INT1 alone transfers the CCA sample and the DAC charge in the right ratio, so the 0.25% that the whole macro loses between the CCA output and INT1's integrated input comes from something the bench leaves out: the CCA as the source during ph1 and around its chop edges, or the comparator around the loop. The summing network's plates, which reconnect to x1 and the CCA output as ph2 falls, took 0.04% in the bench. The large leak of INT1 is a design weakness of its own (doc/failure-mod-int1-chop-leak.md), but a behavioural loop with that leak shows sinc2 errors of the same size as an ideal one (within ±0.24% for inputs from 38 to 42 mV), so it does not by itself explain a loss that has one sign at both polarities.
+That bench copies only the modulator's gating cells, so its ph2 nets drive the integrators' switches alone. It therefore missed the loss, which needs the modulator's own phase loads (below). The large leak of INT1 is a design weakness of its own (doc/failure-mod-int1-chop-leak.md).
+
+## Where the loss went
+
+We fitted each cycle's step of Ci1's differential voltage (read 3 ns before ph1 falls) to the sample on Cs1's bottom plates just before ph1e falls, the bit that the DAC applies, INT1's output, and that output times the chop phase, with no constant. The sample weight over the bit weight, times 0.8 V, is 1 for an exact integrator, so 1 minus it is the modulator's gain loss between the CCA output and INT1's charge. The chop term matters: the leak differs by about 0.002 between chop phases, and without that term a closed loop, whose bits follow INT1's output, reads 0.1 to 0.2% lower than a loop with forced bits.
+
+First the sampling instant. In the ±50 mV records at ff_hot, Cs1's plates at the ph1e fall hold the CCA output that conversion_diag.py reads at ph2 rise minus 9 ns within 0.0003% (49.8937 against 49.8938 mV input-referred), because ph2 rises 6.6 ns after ph1 falls and the plates follow the CCA through the ph1 switch until ph1e opens. The `cca_sampled_mv` figure therefore hides none of the loss. The bottom-plate switches leave a signal-dependent charge on Cs1's top plates as ph1e opens, worth 0.04% of the sample with the real CCA and 0.025% with the stand-in. Everything after that is charge-conserving, and the fit put 0.26% of loss there:
+
+| Run | Change | Corner | Ratio | Minutes |
+|---|---|---|---|---|
+| whole macro, +50 mV record | none | ff_hot | 0.99745 | (33, above) |
+| whole macro, -50 mV record | none | ff_hot | 0.99742 | (33, above) |
+| benches/modulator_cca.sp, +40 mV | none | ff_hot | 0.99735 | 8.3 |
+| benches/modulator_cca.sp, -40 mV | none | ff_hot | 0.99730 | 8.3 |
+| benches/modulator_cca.sp, +40 mV | C0 fed from an ideal 10·Vin source, so the CCA's chop-edge kick never reaches the sum | ff_hot | 0.99737 | 6.8 |
+| benches/modulator_cca.sp, +40 mV | comparator inputs through ideal buffers, so no kickback | ff_hot | 0.99728 | 7.1 |
+| benches/modulator_cca.sp, +40 mV | bits forced (three high, one low) | ff_hot | 0.99710 | 7.3 |
+| benches/modulator_cca.sp, +40 mV | CCA replaced by the 5 kOhm stand-in | ff_hot | 0.99729 | 2.7 |
+| earlier INT1 block bench | none | ff_hot | 0.99983 | 0.7 |
+| earlier INT1 block bench | gating, INT1 and INT2 replaced by the modulator netlist | ff_hot | 0.99702 | 0.7 |
+| as above | summing capacitors removed | ff_hot | 0.99691 | 0.7 |
+| as above | summing switches on ph1 instead of not-ph2 | ff_hot | 0.99886 | 0.7 |
+| as above | DAC released one dlygate4sd1 and an or2 after ph2d | ff_hot | 1.00023 | 0.7 |
+| as above | none | tt | 0.99912 | 0.7 |
+
+benches/modulator_cca.sp is the macro without its sequencer: bias, extracted CCA core and modulator, with cca_reset and int_reset opened by timed sources 5.3 us earlier than the sequencer opens them, and the fit over the 22 cycles from 7.5 us. The loss stayed when the CCA's kick, the comparator's kickback, the loop's own bits and the CCA itself were taken out in turn, and it appeared as soon as the modulator netlist replaced the bench's copy of its gating. It fell when the summing switches left the ph2 nets, and it went when the DAC was released later. The cause is the order in which the DAC and INT1's ph2 switches open, which the modulator's loaded ph2 nets reversed (doc/failure-mod-dac-release.md). Each variant is a copy of the deck or of spice/modulator.spice under build/, run through a scratch configuration.
+
+The CCA itself is not changed here. At ff_hot it delivers 0.21% less than the input, with the ph1e injection's 0.04% on top, and the remaining conversion error after the mend is that and the decoder's quantization.
+
+## After the mend
+
+The DAC select now holds the DAC until ph2gb has risen (spice/modulator.spice). benches/int1_charge.sp is the short check of it: the modulator netlist closed around its comparator, with the 5 kOhm stand-in.
+
+| Bench | Corner | Before | After | Minutes a run |
+|---|---|---|---|---|
+| benches/int1_charge.sp | ff_hot | 0.99148 | 0.99599 | 1.2 to 1.3 |
+| benches/int1_charge.sp | tt | 0.99912 | 1.00030 | 1.2 to 1.5 |
+| benches/modulator_cca.sp, +40 mV | ff_hot | 0.99735 | MODCCA | MODMIN |
+
+"Before" ran a copy of the deck that includes the previous spice/modulator.spice. At ff_hot the closed loop of int1_charge takes INT1's output to 0.31 V in one excursion of its 9 us record, beyond the -0.21 to +0.19 V of the whole macro, where OTA1's gain and so its leak no longer follow the linear fit. Its ratio there is therefore lower than the forced-bit runs', and only the step between before and after (+0.45%) is a figure of the mend. At tt the bench stays within the linear range.
+
+Conversions on the mended circuit, with the conversion deck unchanged and the merged extracted core at the default charge tolerance, two at a time on the shared machine:
+
+| Corner | Input | error_pct | decoded | CCA sampled | idd_ua | Minutes | Before (CI run) |
+|---|---|---|---|---|---|---|---|
+| ff_hot | -40 mV | 0.0977 | -39.9609 | -39.9140 | 1360.76 | 35.8 | 0.5859 |
+| tt | +40 mV | 0.1953 | 39.9219 | 39.9257 | 890.67 | 34.9 | 0.2930 |
+| ff_hot | +40 mV | FFP40 | | | | | 0.4883 |
+
+The decoded figure now lies within one decoder step (0.039 mV at ±40 mV) of what the CCA delivers, at ff_hot as at tt. The CCA's own 0.21% at ff_hot and the decoder's step are what remain.
 
 ## Full scale
 
@@ -67,7 +116,8 @@ The low side reaches 0.118 to 0.119 V, below the 0.15 V full-scale output of the
 
 ## Not run
 
-- No change to the circuit was adopted, so no conversion was repeated on a changed circuit.
-- The conversions at ss_hot (±50 mV) from `make conversion-full-scale` were not run, nor any conversion at tt, ss_cold, ff_cold or ss_hot.
-- The cause of the 0.25% between the CCA output and INT1's integrated input in the whole macro is not found.
-- The leak's fix (neutralizing capacitors in OTA1's chopped loop) was tried in the INT1 bench at ff_hot only. INT1's loop margins and the whole conversion with it were not run.
+- On the mended circuit, no conversion at ss_cold, ss_hot or ff_cold, nor tt at -40 mV, nor ±50 mV.
+- The conversions at ss_hot (±50 mV) from `make conversion-full-scale` were not run.
+- int1_loop and int2_loop were not rerun, because the mend leaves the integrators and their ph2 switches as they were.
+- The leak's fix (neutralizing capacitors in OTA1's chopped loop) was tried in the INT1 bench at ff_hot only. INT1's loop margins and the whole conversion with it were not run, and it is not adopted.
+- The signal-dependent charge of the ph1e switches (0.04% at ff_hot) is not mended.
