@@ -47,7 +47,7 @@ These runs use a short INT1 bench at ff_hot and tt (doc/failure-mod-int1-chop-le
 | none | ff_hot, +0.4 V and -0.4 V | 0.99976 | 14.6% | no offset, no gain error in INT1 alone |
 | bias from the bias cell instead of ideal 10 uA currents | ff_hot | 0.99992 | 14.8% | the leak of the whole macro's fit, still no gain error |
 | bias cell, and x1 and the stand-in loaded by the summing network's C1 and C0 with their ph2 switches | ff_hot | 0.99956 | 14.4% | the summing network takes 0.04% at most |
-| DAC released one delay cell and an OR gate after ph2 falls | ff_hot | 0.99986 | 14.6% | no change, so the DAC switches' charge at the ph2 edge is not the loss |
+| DAC released one delay cell and an OR gate after ph2 falls | ff_hot | 0.99986 | 14.6% | no change, as this bench had no loss to remove |
 | 60 fF from each OTA1 input to its own-sign output | ff_hot | 0.99974 | 10.2% | leak is OTA1's swapped gate-drain capacitance |
 | 120 fF, as above | ff_hot | 0.99964 | 5.5% | |
 
@@ -57,7 +57,7 @@ That bench copies only the modulator's gating cells, so its ph2 nets drive the i
 
 We fitted each cycle's step of Ci1's differential voltage (read 3 ns before ph1 falls) to the sample on Cs1's bottom plates just before ph1e falls, the bit that the DAC applies, INT1's output, and that output times the chop phase, with no constant. The sample weight over the bit weight, times 0.8 V, is 1 for an exact integrator, so 1 minus it is the modulator's gain loss between the CCA output and INT1's charge. The chop term matters: the leak differs by about 0.002 between chop phases, and without that term a closed loop, whose bits follow INT1's output, reads 0.1 to 0.2% lower than a loop with forced bits.
 
-First the sampling instant. In the ±50 mV records at ff_hot, Cs1's plates at the ph1e fall hold the CCA output that conversion_diag.py reads at ph2 rise minus 9 ns within 0.0003% (49.8937 against 49.8938 mV input-referred), because ph2 rises 6.6 ns after ph1 falls and the plates follow the CCA through the ph1 switch until ph1e opens. The `cca_sampled_mv` figure therefore hides none of the loss. The bottom-plate switches leave a signal-dependent charge on Cs1's top plates as ph1e opens, worth 0.04% of the sample with the real CCA and 0.025% with the stand-in. Everything after that is charge-conserving, and the fit put 0.26% of loss there:
+First the sampling instant. In the ±50 mV records at ff_hot, Cs1's plates at the ph1e fall hold the CCA output that conversion_diag.py reads at ph2 rise minus 9 ns within 0.0003% (49.8937 against 49.8938 mV input-referred), because ph2 rises 6.6 ns after ph1 falls and the plates follow the CCA through the ph1 switch until ph1e opens. The `cca_sampled_mv` figure therefore hides none of the loss. The bottom-plate switches leave a signal-dependent charge on Cs1's top plates as ph1e opens, worth 0.04% of the sample with the real CCA and 0.025% with the stand-in. From then on Cs1's top plates float until ph2, and the fit put 0.26% of loss after that instant:
 
 | Run | Change | Corner | Ratio | Minutes |
 |---|---|---|---|---|
@@ -82,15 +82,15 @@ The CCA itself is not changed here. At ff_hot it delivers 0.21% less than the in
 
 ## After the mend
 
-The DAC select now holds the DAC until ph2gb has risen (spice/modulator.spice). benches/int1_charge.sp is the short check of it: the modulator netlist closed around its comparator, with the 5 kOhm stand-in.
+The DAC select now holds the DAC until ph2gb has risen (spice/modulator.spice). benches/int1_charge.sp is the short check of it: the modulator netlist closed around its comparator, with the 5 kOhm stand-in. On the extracted CCA core (benches/modulator_cca.sp) the sample and the DAC now weigh the same within 0.03%.
 
 | Bench | Corner | Before | After | Minutes a run |
 |---|---|---|---|---|
 | benches/int1_charge.sp | ff_hot | 0.99148 | 0.99599 | 1.2 to 1.3 |
 | benches/int1_charge.sp | tt | 0.99912 | 1.00030 | 1.2 to 1.5 |
-| benches/modulator_cca.sp, +40 mV | ff_hot | 0.99735 | MODCCA | MODMIN |
+| benches/modulator_cca.sp, +40 mV | ff_hot | 0.99735 | 1.00030 | 8.3 and 7.2 |
 
-"Before" ran a copy of the deck that includes the previous spice/modulator.spice. At ff_hot the closed loop of int1_charge takes INT1's output to 0.31 V in one excursion of its 9 us record, beyond the -0.21 to +0.19 V of the whole macro, where OTA1's gain and so its leak no longer follow the linear fit. Its ratio there is therefore lower than the forced-bit runs', and only the step between before and after (+0.45%) is a figure of the mend. At tt the bench stays within the linear range.
+"Before" ran a copy of the deck that includes the previous spice/modulator.spice. At ff_hot the closed loop of int1_charge takes INT1's output to 0.31 V in one excursion of its 9 us record, beyond the -0.21 to +0.19 V of the whole macro, where OTA1's gain and so its leak no longer follow the linear fit. Its ratio there is therefore lower than the forced-bit runs', and only the step between before and after (+0.45%) is a figure of the mend. At tt the unmended run stayed within -0.23 to +0.17 V (the mended tt record was not kept).
 
 Conversions on the mended circuit, with the conversion deck unchanged and the merged extracted core at the default charge tolerance, two at a time on the shared machine:
 

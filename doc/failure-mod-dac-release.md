@@ -34,7 +34,7 @@ ph2on is ph2gb inverted, so it stays high until the ph2 switches' PMOS gates hav
 | DAC released one dlygate4sd1 and an or2 after ph2d | 1.00023 | not run | not run |
 | a21o hold (adopted) | 1.00023 | 1.00020 | 1.00020 |
 
-The figure is the sample-to-DAC ratio over 0.8 V (1 for an exact integrator), from the schematic.
+The figure is the sample-to-DAC ratio over 0.8 V (1 for an exact integrator), from the schematic. With the extracted CCA core driving INT1 in the closed loop (benches/modulator_cca.sp, +40 mV, ff_hot) it went from 0.99735 to 1.00030, and the conversion at ff_hot -40 mV from 0.586% to 0.0977% (doc/conversion-accuracy.md).
 
 ## Bench
 
