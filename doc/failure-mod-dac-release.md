@@ -16,7 +16,7 @@ ph2 and ph2d fall at the same instant, so nothing fixed the order in which INT1'
 | da (NMOS DAC switch) | fall | 131 |
 | ph2gb | rise | 221 |
 
-While Cs1's top plate is still on the virtual ground, the charge that a DAC switch's channel leaves on the bottom plate goes into Ci1. Its sign follows the bit, because the bit picks the PMOS switch to refp on one plate and the NMOS switch to refn on the other, and both make the DAC step larger. INT1 therefore saw a DAC about 0.3% larger than 0.8 V, and the loop returned a conversion 0.3% small. The fast corner has the most channel charge (low thresholds at 1.26 V), so it lost most: 0.30% at ff_hot and 0.09% at tt in the same block run.
+While Cs1's top plate is still on the virtual ground, the charge that a DAC switch's channel leaves on the bottom plate goes into Ci1. Its sign follows the bit, because the bit picks the PMOS switch to refp on one plate and the NMOS switch to refn on the other, and both make the DAC step larger. INT1 therefore saw a DAC about 0.3% larger than 0.8 V, and the loop returned a conversion 0.3% small. The fast corner has the most channel charge (low thresholds at 1.26 V), so it lost most: 0.30% at ff_hot, 0.09% at tt and ff_cold, 0.04% at ss_hot and nothing at ss_cold in the same block run.
 
 The earlier INT1 block bench did not show it, because it copied only the modulator's gating cells, so its ph2g and ph2gb carried the integrators' switches alone and opened them first.
 
@@ -28,11 +28,11 @@ The DAC select takes its enable from an a21o instead of ph2dg:
 
 ph2on is ph2gb inverted, so it stays high until the ph2 switches' PMOS gates have risen, and ph2dl is ph2dg through a dlygate4sd1, which keeps the and-term high past that edge. The DAC still starts on ph2d and now ends a gate delay after ph2gb, and its plates still reach the reference long before ph1 rises 8 ns later.
 
-| Block bench (int1_charge's circuit, bits forced) | ff_hot | tt | ss_cold |
-|---|---|---|---|
-| before | 0.99702 | 0.99912 | not run |
-| DAC released one dlygate4sd1 and an or2 after ph2d | 1.00023 | not run | not run |
-| a21o hold (adopted) | 1.00023 | 1.00020 | 1.00020 |
+| Block bench (int1_charge's circuit, bits forced) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before | 0.99912 | 1.00012 | 0.99956 | 0.99910 | 0.99702 |
+| DAC released one dlygate4sd1 and an or2 after ph2d | not run | not run | not run | not run | 1.00023 |
+| a21o hold (adopted) | 1.00020 | 1.00020 | 0.99994 | 1.00046 | 1.00023 |
 
 The figure is the sample-to-DAC ratio over 0.8 V (1 for an exact integrator), from the schematic. With the extracted CCA core driving INT1 in the closed loop (benches/modulator_cca.sp, +40 mV, ff_hot) it went from 0.99735 to 1.00030, and the conversion at ff_hot -40 mV from 0.586% to 0.0977% (doc/conversion-accuracy.md).
 
