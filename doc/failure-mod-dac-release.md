@@ -26,9 +26,9 @@ The DAC select takes its enable from an a21o instead of ph2dg:
 
     dacen = ph2dg or (ph2dl and ph2on)
 
-ph2on is ph2gb inverted, so it stays high until the ph2 switches' PMOS gates have risen, and ph2dl is ph2dg through a dlygate4sd1, which keeps the and-term high past that edge. The DAC still starts on ph2d and now ends a gate delay after ph2gb, and its plates still reach the reference long before ph1 rises 8 ns later.
+ph2on is ph2gb inverted, so it stays high until the ph2 switches' PMOS gates have risen, and ph2dl is ph2dg through a dlygate4sd1, which keeps the and-term high past that edge. The DAC still starts on ph2d and now ends a gate delay after ph2gb rises, long before ph1 rises 8 ns later.
 
-| Block bench (int1_charge's circuit, bits forced) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Block bench (int1_charge's circuit, bits forced in a copy of the modulator) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | before | 0.99912 | 1.00012 | 0.99956 | 0.99910 | 0.99702 |
 | DAC released one dlygate4sd1 and an or2 after ph2d | not run | not run | not run | not run | 1.00023 |
