@@ -98,7 +98,7 @@ Conversions on the mended circuit, with the conversion deck unchanged and the me
 |---|---|---|---|---|---|---|---|
 | ff_hot | -40 mV | 0.0977 | -39.9609 | -39.9140 | 1360.76 | 35.8 | 0.5859 |
 | tt | +40 mV | 0.1953 | 39.9219 | 39.9257 | 890.67 | 34.9 | 0.2930 |
-| ff_hot | +40 mV | FFP40 | | | | | 0.4883 |
+| ff_hot | +40 mV | 0.1953 | 39.9219 | 39.9151 | 1360.47 | 33.2 | 0.4883 |
 
 The decoded figure now lies within one decoder step (0.039 mV at ±40 mV) of what the CCA delivers, at ff_hot as at tt. The CCA's own 0.21% at ff_hot and the decoder's step are what remain.
 
