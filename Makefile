@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm
+.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -108,3 +108,7 @@ sequencer-cosim: deps cells rtl layout extracted
 
 strongarm: deps cells layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml strongarm_decide --corner tt
+
+int1-charge: deps cells layout extracted
+	$(SIGNOFF) sim signoff/nanchop.toml int1_charge --corner ff_hot
+	$(SIGNOFF) sim signoff/nanchop.toml modulator_cca --corner ff_hot

@@ -298,16 +298,20 @@ that covers the case and says whether it has run.
    * - DR-29
      - The conversion lost more at ff_hot than the CCA's gain drift explains.
      - degrades conversion at ff_hot
-     - Not mended. Diagnostic decodes of the ff_hot runs
-       (benches/conversion_diag.py) split the loss: the CCA delivers 0.21%
-       less than the input (mostly the extracted core's absolute gain), the
-       decoder's quantization is under 0.05%, and the modulator loses a
-       further 0.27 to 0.30% of gain that an INT1 bench alone does not show.
-       INT1 leaks 14.8% of its state a sample through OTA1's chopped
-       gate-drain capacitance, which does not move the gain
-       (doc/conversion-accuracy.md, doc/failure-mod-int1-chop-leak.md).
-     - conversion at ff_hot in CI, and the ff_hot runs at +-40 and +-50 mV
-       with the diagnostic decodes (0.47 to 0.59%).
+     - ph2 and ph2d fall together, and the DAC switches opened about 100 ps
+       before INT1's ph2 switches at ff_hot, so INT1 integrated their channel
+       charge and the DAC acted 0.3% large. The DAC enable is now
+       ph2dg or (ph2dl and ph2on) through kit cells, so the DAC lets go only
+       after ph2gb has risen (spice/modulator.spice,
+       doc/failure-mod-dac-release.md). Found with a fit of INT1's charge
+       steps (benches/int1_charge.sp, benches/modulator_cca.sp). INT1's
+       14.8% leak a sample through OTA1's chopped gate-drain capacitance does
+       not move the gain and is not mended
+       (doc/failure-mod-int1-chop-leak.md).
+     - The sample-to-DAC ratio of the block bench went from 0.99702 to
+       1.00023 at ff_hot and is within 0.05% of 1 at every corner. Conversions
+       by `signoff sim`: ff_hot -40 mV 0.0977% (0.586% before), ff_hot +40 mV
+       and tt +40 mV 0.1953%. The other corners run in CI.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still
