@@ -121,14 +121,13 @@ def state_decode(bits, second, gains, reference, decimation):
     return reference * sinc2_mean(bits, decimation) + curvature / (c1 * c2 * decimation ** 2)
 
 
-
 def charge_ratio(sample, bits, state, charge, chop):
     """Sample-to-DAC weight of an integrator, from its charge steps, over 0.8 V.
 
     charge holds the integrating capacitor's differential voltage, from its
     virtual-ground plate to the output, once a cycle (one more value than the
-    other inputs), sample the sampled input,
-    bits the +-1 bit that the DAC applied in the same cycle, state the
+    other inputs), sample the sampled input, bits the +-1 bit that the DAC
+    applied in the same cycle, state the
     integrator's output at the start of each step and chop the +-1 phase of
     its chopper. Each step is fitted as a sample term, a bit term and a leak
     of the state that may differ between chop phases, with no constant. The
