@@ -12,7 +12,7 @@ With 0.2 MOhm of rhigh in series with each reset switch, the virtual grounds wer
 | ff_cold | +6.86 mV | 10.136 us |
 | ff_hot | +10.37 mV | 10.156 us |
 
-Run: `signoff sim signoff/nanchop.toml cca_settle --corner CORNER` at each corner, schematic. One run took 6.5 to 8.8 min of wall time and 6.4 to 7.4 min of one core.
+Run: `signoff sim signoff/nanchop.toml cca_settle --corner CORNER` at each corner, schematic. These are printed figures (see "Reading of the release figure"). One run took 6.5 to 8.8 min of wall time and 6.4 to 7.4 min of one core.
 
 ## Cause
 
@@ -54,13 +54,15 @@ Each run is `signoff sim` of a scratch configuration that includes signoff/nanch
 | 1 | cca_reset held 20 cycles longer (CcaRelease 39, IntRelease 44), valid unchanged | ss_cold | 16.19 us | -2.23 mV | +7.75 mV | 17.969 | 452.52 mV | 10.3 min |
 | 1 | the same | ff_cold | 16.19 us | -0.11 mV | +15.54 mV | 17.949 | 464.78 mV | 10.1 min |
 | 2 | cca_reset opened on the falling ph1 edge of a chop-low half, 4.6 ns before the rising chop edge | ss_cold | 8.57 us | -17.1 mV | -17.67 mV | 10.156 | 452.60 mV | 11.2 min |
+| 2 | the same | ff_cold | 8.57 us | -4.13 mV | -4.13 mV | 10.136 | 464.78 mV | 10.3 min |
+| 2 | the same | tt | 8.57 us | -6.44 mV | -6.59 mV | 10.156 | 459.05 mV | 10.2 min |
 | S | bench only: virtual grounds pulled to the output common mode through 5 kOhm while the reset is asserted | ss_cold | 8.38 us | -0.09 mV | +9.60 mV | 10.156 | 452.50 mV | 11.2 min |
 
 The gaps before the edge of the two CI rows are read from run 1's record, which is the same circuit until 8.4 us, and their settled values are the 32 us estimates of the table in "Settled value of the CCA settling bench". S is a sensitivity run, not a fix, because the product has no such source.
 
 Run 1 shows how the gap decays while the reset holds. At ss_cold it falls from -17.4 mV at 8.4 us to -5.1 mV at 13 us and -2.4 mV at 16 us, about a 3.9 us time constant toward 0 mV, so 1 mV would need a release near 19.3 us. The output settles 1.6 to 1.8 us after the release, so the 20 us settling limit allows a release at about 18.2 us at the latest, and int_reset must also open before valid. Run 1 already spends 7.8 us of the settling margin and leaves the integrators 1.2 us before valid. ff_cold reaches 1 mV at about 11.3 us.
 
-Run 2 moves the release out of the ph1 kick, so the printed figure becomes the gap the reset leaves (-17.67 against -17.1 mV). It changes neither the gap nor the settling. Note that its flop samples chop 4.6 ns before the chop edge, a margin that the synthesized sequencer would have to meet.
+Run 2 moves the release out of the ph1 kick, so the printed figure becomes the gap the reset leaves (-17.67 against -17.1 mV at ss_cold, and -6.59 mV at tt where the CI run printed +7.24 mV). It changes neither the gap nor the settling. Note that its flop samples chop 4.6 ns before the chop edge, a margin that the synthesized sequencer would have to meet.
 
 No attempt meets 1 mV at ss_cold, so the sequencer and its views are unchanged. The third attempt, a DC path opened for part of the reset, cannot be made from outside the core, because cca_open closes the path with dcp OR rst.
 
