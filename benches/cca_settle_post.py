@@ -24,11 +24,14 @@ def main():
     print(f"settle_us = {(settled_at - enabled_at) * 1e6:.3f}")
     print(f"settled_mv = {final * 1e3:.4f}")
 
-    # the virtual grounds against the outputs just before the reset opens
+    # The virtual grounds against the outputs just before the reset opens.
+    # cca_reset falls about 1.6 ns after ph1 rises, and the load's sampling
+    # capacitors pull the outputs from that edge on, so the gap is read 3 ns
+    # before the crossing, ahead of the kick.
     released_at = edges.crossings(time, record["v(cca_reset)"], vdd / 2, "fall")[0]
     gap = settle.common_mode_gap(time, record["v(xdut.vgp)"], record["v(xdut.vgn)"],
                                  record["v(xdut.ap)"], record["v(xdut.an)"],
-                                 released_at - 1e-9)
+                                 released_at - 3e-9)
     print(f"vg_minus_out_cm_mv = {gap * 1e3:.2f}")
 
 

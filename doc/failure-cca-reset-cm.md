@@ -24,7 +24,7 @@ After release the gap moves toward the shift that the DC-path charge sets (see "
 
 ## Reading of the release figure
 
-cca_reset opens on a rising ph1 edge, and its crossing lags that edge by about 1.6 ns (bridge, co-simulation and kit buffer). The post script reads the gap 1 ns before the crossing, which is already inside the kick that the load's sampling capacitors give the outputs when ph1 rises, so the printed figure is not the state the reset leaves. On the merged extracted core at ss_cold (run 1 below, read from its record at the baseline's release instant of 8.403 us):
+cca_reset opens on a rising ph1 edge, and its crossing lags that edge by about 1.6 ns (bridge, co-simulation and kit buffer). The post script read the gap 1 ns before the crossing, which is already inside the kick that the load's sampling capacitors give the outputs when ph1 rises, so the printed figure was not the state the reset leaves. It now reads 3 ns before the crossing. On the merged extracted core at ss_cold (run 1 below, read from its record at the baseline's release instant of 8.403 us):
 
 | Instant | Virtual-ground minus output common mode |
 |---|---|
