@@ -127,7 +127,17 @@ Started from the levels reached at 150 us, the kept 14.1 us deck stays put and r
 
 The steady shift is therefore about -6 mV at tt, at most about -15 mV at ss_cold, where it is still falling, and at least +34 mV at ff_hot, where it is still rising, against the -67.5, -84.3 and -41.5 mV that the deck's window gives. At ff_hot it has the opposite sign, and it comes from the path's leakage more than from the switches' charge. Levels taken from one corner do not serve another. The shifts that the CCA benches now start from are the right reading of the deck as built, and the reference confirms only that, but they are not the product's steady shift. A 150 us record costs about ten times the present deck at every corner. Starting each corner from its steady levels needs those levels found cheaply.
 
-We tried shooting at tt, outside the benches: six runs of one dcp cycle each, from the deck's levels and with each segment of both paths raised by 20 mV in turn, gave the one-cycle map of the ten segment levels, and its fixed point was taken as the initial levels (38 CPU s for the six runs). The map's slowest mode keeps 0.976 of its error each cycle. From those levels the 14.1 us deck read a flat charge of -0.016 fC a closure, a leak of 5.859 nS and a shift of -3.4 mV (10,530 points, 49.7 CPU s), but its top and far leaks were still 6.53 and 5.19 nS and the sum of the two ends +0.021 fC. A second shot from that fixed point returned the same levels. The fixed point of segments started at uniform levels is therefore not the steady state, because the profile along each strip and the last segment, which is tied to the far end, are left out of the map. Shooting on the whole state was not tried. This stays open (signoff/pending, dc_path_charge_accuracy).
+We tried shooting at tt, outside the benches: six runs of one dcp cycle each, from the deck's levels and with each segment of both paths raised by 20 mV in turn, gave the one-cycle map of the ten segment levels, and its fixed point was taken as the initial levels (38 CPU s for the six runs). The map's slowest mode keeps 0.976 of its error each cycle. From those levels the 14.1 us deck read a flat charge of -0.016 fC a closure, a leak of 5.859 nS and a shift of -3.4 mV (10,530 points, 49.7 CPU s), but its top and far leaks were still 6.53 and 5.19 nS and the sum of the two ends +0.021 fC. A second shot from that fixed point returned the same levels. The fixed point of segments started at uniform levels is therefore not the steady state, because the profile along each strip and the last segment, which is tied to the far end, are left out of the map. Shooting on the whole state was not tried.
+
+We also tried to read the steady shift from a shorter record by fitting one slow mode, shift(t) = S + A exp(-t/tau), to the shift of every dcp cycle of the 150 us records, cut at 30 to 150 us (a least-squares fit over a grid of tau, Python on the records above):
+
+| Corner | Record cut at | 30 us | 50 us | 75 us | 100 us | 150 us | Last cycle of the 150 us record |
+|---|---|---|---|---|---|---|---|
+| tt | fitted S | -24.5 mV | -19.5 mV | -15.5 mV | -12.4 mV | -8.9 mV | -6.3 mV |
+| ss_cold | fitted S | -34.9 mV | -29.8 mV | -25.6 mV | -22.1 mV | -17.7 mV | -15.4 mV |
+| ff_hot | fitted S | +6.0 mV | +14.6 mV | +21.1 mV | +26.0 mV | +30.9 mV | +33.2 mV |
+
+The fitted time constant grows with the record (11 to 28 us), and the fitted end value trails the record's own last cycle at every cut, so the relaxation has more than one slow mode and a short record cannot be extrapolated to its steady state. With the 150 us records, the shooting on the segment levels and this fit, three ways to the steady shift are recorded, and none is cheap enough for every CCA bench at every corner in CI. This stays open (signoff/pending, dc_path_charge_accuracy), with the 150 us records' figures as the best reading.
 
 ### CCA benches from the new common mode
 
