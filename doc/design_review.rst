@@ -214,8 +214,13 @@ that covers the case and says whether it has run.
        (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us) ran to
        their end (0.293% and 0.195%), as did ff_hot -40 mV (0.781%), by
        `signoff sim`. strongarm_decide made no wrong decision at the eleven
-       corners. The clean-clone CI run of the change is recorded in the
-       README.
+       corners. In the clean-clone CI run of 011b487 five of the ten
+       conversions completed (0.0000 to 0.293%), and the five whose operating
+       point gmin stepping missed did not: the comparator's hold comes from
+       int_reset, which the co-simulated sequencer has not raised at the
+       operating point, so it sits evaluating there. A hold of int_reset or
+       not run found the held operating point at tt; it is not in the circuit
+       yet, and DR-21 stays open.
    * - DR-22
      - The extracted core cost 1.78 times the schematic, because Magic writes
        every finger as a device.
@@ -311,7 +316,9 @@ that covers the case and says whether it has run.
      - The sample-to-DAC ratio of the block bench went from 0.99702 to
        1.00023 at ff_hot and is within 0.05% of 1 at every corner. Conversions
        by `signoff sim`: ff_hot -40 mV 0.0977% (0.586% before), ff_hot +40 mV
-       and tt +40 mV 0.1953%. The other corners run in CI.
+       and tt +40 mV 0.1953%. In the clean-clone CI run of 011b487 the five
+       conversions that completed gave ff_hot 0.0000 and 0.0977%, ff_cold
+       -40 mV 0.0977% and ss_cold 0.293% at both inputs.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

@@ -14,26 +14,26 @@ The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose 
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of bc1d545 (8 cores, empty HOME), which differs from the present commit only in the settling bench's record (200 us there, 32 us now), in a diagnostic decode script that CI does not run (benches/conversion_diag.py, with its functions and tests) and in documents; its figures are read from its run folders. "Bench runs" are `signoff sim signoff/nanchop.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` of the same code. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents and signoff/pending only. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
-| cca_gain_drift | ±0.2% | -0.0276% to +0.0224% (gain 9.98142 at tt) | ff_hot | 0.172 points | extracted core | CI run |
-| cca_offset | ±60 uV, 3 sigma of 20 samples | -1.58 to +1.22 uV (mean -0.18 uV, sigma 0.47 uV) | tt, 20 samples | 58.4 uV | extracted core | CI run |
+| cca_gain_drift | ±0.2% | -0.0278% to +0.0228% | ff_hot | 0.172 points | extracted core | CI run |
+| cca_offset | ±60 uV, 3 sigma of 20 samples | -1.58 to +1.22 uV | tt, 20 samples | 58.4 uV | extracted core | CI run |
 | cca_noise | ≤ 30 nV/rtHz | 17.84 to 22.64 | ff_hot | 7.4 | extracted core | CI run |
-| cca_bandwidth | ≥ 6 MHz | 8.99 to 13.10 | ss_hot | 2.99 MHz | extracted core | CI run |
-| cca_settle | ≤ 20 us | 10.136 to 10.156 us, against the settled value of a 200 us record | tt, ss_cold, ss_hot, ff_hot | 9.84 us | extracted core | CI run |
-| cca_dm_margin, cca_cm_margin | ≥ 60, ≥ 45 deg | dm 91.11 to 94.27, cm 50.00 to 62.46 | ff_cold (dm), ff_hot (cm) | 31.1, 5.0 deg | extracted core | bench runs |
-| cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.38 to 102.15, full scale 92.35 to 101.81 | ff_hot (A0), ss_hot (full scale) | 6.4, 12.4 dB | schematic amplifier | bench runs |
-| cca_saturation_margin (own row) | ≥ 50 mV | -27.7 to 53.7, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -77.7 mV | schematic amplifier | bench runs |
-| cca_rail_return (own row) | ≤ 10 mV | 0.217 to 0.463 mV, 2 us after each 100 ns pull | ff_cold | 9.54 mV | extracted core | bench runs |
-| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 78.25 to 85.07, cm 60.80 to 74.39 | ss_cold (dm), ff_cold (cm) | 18.3, 15.8 deg | schematic OTA | bench runs |
-| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic OTA | bench runs |
-| bias_startup | ≤ 5 us | 0.110 to 0.139 us after enable, 0 after a 50 us supply ramp; final current 6.5 to 14.2 uA | ss_hot | 4.86 us | extracted bias | bench runs |
-| conversion_typical | ≤ 1% | ±39.883 mV decoded from ±40 mV, 0.293% | tt | 0.71 points | extracted core | CI run |
-| conversion | ≤ 1% | 0.195 to 0.586% in the eight runs that completed (worst ff_hot -40 mV); ss_cold -40 mV and ss_hot -40 mV stopped with 'timestep too small' | ss_cold, ss_hot (no value) | 0.41 points where completed | extracted core | CI run |
-| supply_current | ≤ 1200 uA | 890.9 uA at ±40 mV | tt | 309 uA | extracted core | CI run |
-| powerdown_current (stretch) | ≤ 5 uA | 9.25 uA, missed (1.09 to 2.69 uA at the other corners) | ff_hot | -4.25 uA | extracted core | bench runs |
+| cca_bandwidth | ≥ 6 MHz | 8.97 to 13.12 | ss_hot | 2.97 MHz | extracted core | CI run |
+| cca_settle | ≤ 20 us | 10.136 to 10.156 us (32 us record) | tt | 9.84 us | extracted core | CI run |
+| cca_dm_margin, cca_cm_margin | ≥ 60, ≥ 45 deg | dm 91.07 to 94.35, cm 50.07 to 62.39 | ff_cold (dm), ff_hot (cm) | 31.1, 5.1 deg | extracted core | CI run |
+| cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.31 to 102.24, full scale 92.39 to 101.91 | ff_hot | 6.3, 12.4 dB | schematic amplifier | CI run |
+| cca_saturation_margin (own row) | ≥ 50 mV | -22.1 to 51.2, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -72.1 mV | schematic amplifier | CI run |
+| cca_rail_return (own row) | ≤ 10 mV | 0.214 to 0.464 mV, 2 us after each 100 ns pull | ff_cold | 9.54 mV | extracted core | CI run |
+| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 78.25 to 85.07, cm 60.80 to 74.39 | ss_cold (dm), ff_cold (cm) | 18.3, 15.8 deg | schematic OTA | CI run |
+| int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic OTA | CI run |
+| bias_startup | ≤ 5 us | 0 to 0.139 us | ss_hot | 4.86 us | extracted bias | CI run |
+| conversion_typical | ≤ 1% | no value: both tt conversions stopped (0.195% at +40 mV by hand without the latch capacitors) | tt | | extracted core | CI run |
+| conversion | ≤ 1% | 0.0000 to 0.293% in the five runs that completed; tt ±40 mV and ff_cold +40 mV stopped, ss_hot ±40 mV found no operating point | tt, ss_hot, ff_cold (no value) | 0.71 points where completed | extracted core | CI run |
+| supply_current | ≤ 1200 uA | no value in CI (890.7 uA at tt +40 mV by hand) | tt | | extracted core | CI run |
+| powerdown_current (stretch) | ≤ 5 uA | 9.27 uA, missed | ff_hot | -4.27 uA | extracted core | CI run |
 | inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | | | |
 
@@ -43,7 +43,7 @@ Every CCA bench starts from the steady common mode that the DC-path charge sets 
 
 The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run.
 
-Four planted faults are run in CI, and the CI run caught all four (245 s):
+Four planted faults are run in CI, and the CI run caught all four (352 s):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -54,7 +54,7 @@ Four planted faults are run in CI, and the CI run caught all four (245 s):
 
 ### Conversion
 
-The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Two conversions of the CI run of bc1d545 stopped while the comparator regenerated, 1 ns after ph1 falls (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us). A Newton failure on a step through the regeneration left a NaN in the solution, and ngspice starts every retry from it, because the kit's PSP runs through OSDI without state extrapolation or limiting. The StrongARM's latch nodes now carry 14 fF of MIM each, which slows the regeneration about fivefold, and both conversions ran to their end with it. At ff_hot the conversion lost 0.47 to 0.59%, of which the modulator took a 0.3% gain loss: the DAC switches opened before INT1's ph2 switches, so INT1 integrated their channel charge. The DAC is now held until those switches have opened, and ff_hot -40 mV converts within 0.0977% (doc/failure-mod-dac-release.md, doc/conversion-accuracy.md). A conversion took 27 to 45 minutes of one core in the CI run, and doc/ci-budget.md has the CPU minutes of every CI job.
+The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Two conversions of the CI run of bc1d545 stopped while the comparator regenerated, 1 ns after ph1 falls (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us). A Newton failure on a step through the regeneration left a NaN in the solution, and ngspice starts every retry from it, because the kit's PSP runs through OSDI without state extrapolation or limiting. The StrongARM's latch nodes now carry 14 fF of MIM each, which slows the regeneration about fivefold, and both conversions ran to their end with it by hand. In the CI run of 011b487, though, five conversions did not complete, exactly those whose operating point dynamic gmin stepping missed: at the operating point the co-simulated sequencer has not yet raised int_reset, so the comparator, whose hold comes from int_reset alone, sits evaluating on equal inputs, and with the latch capacitors gmin stepping no longer finds the held solution. A hold of int_reset or not run finds it at tt and is the next change (doc/failure-conversion-timestep.md, Clean-clone CI run of 011b487). At ff_hot the conversion lost 0.47 to 0.59%, of which the modulator took a 0.3% gain loss: the DAC switches opened before INT1's ph2 switches, so INT1 integrated their channel charge. The DAC is now held until those switches have opened, and ff_hot -40 mV converts within 0.0977% (doc/failure-mod-dac-release.md, doc/conversion-accuracy.md). A conversion took 27 to 45 minutes of one core in the CI run, and doc/ci-budget.md has the CPU minutes of every CI job.
 
 The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners.
 

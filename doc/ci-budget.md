@@ -2,6 +2,23 @@
 
 CI runs every bench of signoff/nanchop.toml at every corner it names, eight runs at a time on the eight cores, each ngspice on one thread. We budget CI in CPU minutes, one core for one minute, against 480 (60 minutes on eight cores) as the target and 960 (the 120-minute CI limit) as the ceiling.
 
+## CI run of 011b487
+
+This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had the latch capacitors of the comparator, the DAC release of the modulator, the leak deck with its own tolerances, the 32 us settling record and the two configurations side by side. It exited 1 after 4,392 s: cca_core SIGNOFF PASS, nanchop SIGNOFF FAIL (conversion_typical and supply_current had no value, because both tt conversions stopped), and the four faults caught in 352 s. Minutes are counted from the run folders as below, cca_gain twice for its two ngspice processes, and only one short operating-point run by hand shared the machine near its end.
+
+| Job | Runs | Minutes a run | Total |
+|---|---|---|---|
+| conversion | 10 | 36.3 to 40.7 for the five that completed; tt +40 and -40 mV and ff_cold +40 mV stopped after 20.2, 29.7 and 33.3; ss_hot +-40 mV ended within a minute with no operating point | 277 |
+| cca_gain (leak runs, then 8 us records) | 5 | 4.9 to 9.8 | 88 |
+| cca_offset | 20 samples at tt | 2.9 to 4.7 | 73 |
+| cca_settle, 32 us record | 5 | 11.2 to 11.9 | 58 |
+| cca_loop | 5 | 2.4 to 4.0 | 15 |
+| cca_ac, cca_noise, cca_dc, cca_rails | 5 each | 0.9 to 1.9 | 25 |
+| int1_loop, int2_loop, bias_startup, powerdown | 21 | 0.1 to 2.7 | 5 |
+| Total of the spec run | | | 540 |
+
+The spec run took 3,999 s of wall time. With all ten conversions at about 38 minutes, the conversion line would be about 380 and the spec run about 645 CPU minutes, about 90 minutes of wall time with the build, cca_core beside it and the faults. That is inside the 960 ceiling and over the 480 target, and the conversion still sets it.
+
 ## CI run of bc1d545
 
 This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had every CCA row and the conversion on the merged extracted core, the steady-common-mode starts, the 8 us gain records, the exact bench clocks, the default charge tolerance in the conversion deck, and cca_settle with a 200 us record. Minutes are counted as above, from the run folders, and cca_gain is counted twice for its two ngspice processes. A few short runs by hand shared the machine with it.

@@ -121,3 +121,7 @@ The low side reaches 0.118 to 0.119 V, below the 0.15 V full-scale output of the
 - int1_loop and int2_loop were not rerun, because the mend leaves the integrators and their ph2 switches as they were.
 - The leak's fix (neutralizing capacitors in OTA1's chopped loop) was tried in the INT1 bench at ff_hot only. INT1's loop margins and the whole conversion with it were not run, and it is not adopted.
 - The signal-dependent charge of the ph1e switches (0.04% at ff_hot) is not mended.
+
+## Clean-clone CI run of 011b487
+
+With the DAC release and the latch capacitors, the five conversions of that run that completed gave ff_hot 0.0000% (-40 mV) and 0.0977% (+40 mV), ff_cold -40 mV 0.0977% and ss_cold 0.293% at both inputs. tt ±40 mV, ff_cold +40 mV and ss_hot ±40 mV have no figure from it, because they stopped or found no operating point (doc/failure-conversion-timestep.md). ss_cold reads the same 0.293% as before the DAC release, as the block runs predicted for that corner.

@@ -171,3 +171,35 @@ With the capacitors, the two conversions that stopped in the CI run and the wors
 | ff_hot -40 mV | completed, 0.586% | completed | 0.781% | 1,360.7 uA | 42,991 | 2,387 |
 
 Each found its operating point without the transient fallback. The ff_hot error moved by two steps of the decoder, within the spread that runs of that corner have shown (doc/conversion-accuracy.md). The ten conversions of CI are the rest of the check.
+
+## Clean-clone CI run of 011b487
+
+That run (`bash .ci/run`, empty HOME, 8 cores, 4,392 s) had the latch capacitors, the DAC release of doc/failure-mod-dac-release.md and the leak deck with its own tolerances. Five of the ten conversions ran to their end, and the five that did not are exactly the five whose operating point dynamic gmin stepping did not find:
+
+| Corner, input | Operating point | Result | Error | Supply |
+|---|---|---|---|---|
+| tt +40 mV | gmin stepping failed, source stepping | stopped at 39.4493 us, 0.8 ns after a ph1 fall | | |
+| tt -40 mV | gmin stepping failed, source stepping | stopped at 56.2462 us, 0.8 ns after a ph1 fall | | |
+| ss_cold +40 mV | dynamic gmin | completed | 0.293% | 550.9 uA |
+| ss_cold -40 mV | dynamic gmin | completed | 0.293% | 551.3 uA |
+| ss_hot +40 mV | gmin and source stepping failed | transient operating point failed, no record | | |
+| ss_hot -40 mV | gmin and source stepping failed | transient operating point failed, no record | | |
+| ff_cold +40 mV | gmin stepping failed, source stepping | stopped at 59.7617 us, 0.8 ns after a ph1 fall | | |
+| ff_cold -40 mV | dynamic gmin | completed | 0.0977% | 822.0 uA |
+| ff_hot +40 mV | dynamic gmin | completed | 0.0977% | 1,360.5 uA |
+| ff_hot -40 mV | dynamic gmin | completed | 0.0000% | 1,360.8 uA |
+
+conversion_typical and supply_current, which read the tt conversions, therefore had no value, and nanchop ended SIGNOFF FAIL.
+
+### The comparator is not held at the operating point
+
+We ran the operating point alone on the tt +40 mV deck of that run (ngspice on the deck and netlist that signoff wrote, `op` in place of the transient). At the operating point the co-simulated sequencer's outputs are still low, because the digital side has produced no event yet, so int_reset reads 0 V although enable is low. The comparator's hold is taken from int_reset alone, so the StrongARM's clock is low and it sits evaluating on equal inputs: oa and ob at 0.5946 V, and q at 0.590 V with its hold buffer off. That is the bistable power-down state of the second cause above, which the hold was meant to remove. Without the latch capacitors dynamic gmin stepping still found a solution (q low), with them it failed, and source stepping then settled on the balanced one.
+
+| Deck (tt +40 mV, operating point only) | Method | oa, ob | q |
+|---|---|---|---|
+| as in the CI run | gmin stepping failed, source stepping | 0.5946 V | 0.590 V |
+| latch capacitors removed | dynamic gmin | 0.5946 V | 8e-6 V |
+| DAC release change removed | dynamic gmin | 0.5946 V | 8e-6 V |
+| hold taken from int_reset or not run (nor2b and inverter) | dynamic gmin | 3e-8 V | 2e-7 V |
+
+run is low at the operating point too, and low is its power-down value, so a hold of int_reset or not run holds the comparator there as well as in the product. That change is not in the circuit yet, because no CI run could cover it in the time left.
