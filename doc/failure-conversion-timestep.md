@@ -202,4 +202,14 @@ We ran the operating point alone on the tt +40 mV deck of that run (ngspice on t
 | DAC release change removed | dynamic gmin | 0.5946 V | 8e-6 V |
 | hold taken from int_reset or not run (nor2b and inverter) | dynamic gmin | 3e-8 V | 2e-7 V |
 
-run is low at the operating point too, and low is its power-down value, so a hold of int_reset or not run holds the comparator there as well as in the product. That change is not in the circuit yet, because no CI run could cover it in the time left.
+run is low at the operating point too, and low is its power-down value, so a hold of int_reset or not run holds the comparator there as well as in the product. With that hold (a nor2b and an inverter ahead of the comparator's or2 and hold buffer), the tt decks of the CI run ran to their end by hand: +40 mV 0.1953% and -40 mV 0.0977%, 890.7 and 891.1 uA, 42,486 and 42,461 points (ngspice on the CI run's decks with the modulator so changed).
+
+The hold is not the whole cause. The same change in a clone, run by `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at both inputs, still found no operating point at ss_hot and reached ff_cold's only by source stepping. The operating point alone of the ss_hot +40 mV deck, with the hold in place:
+
+| Deck (ss_hot +40 mV, hold of int_reset or not run, operating point only) | Method |
+|---|---|
+| as it is | gmin and source stepping failed |
+| latch capacitors removed | source stepping |
+| DAC release cells (inv_1, dlygate4sd1, a21o) removed | dynamic gmin |
+
+So at ss_hot the DAC release cells of doc/failure-mod-dac-release.md, with the latch capacitors, leave no path to the operating point. Neither change is in the circuit yet: no CI run could cover one in the time left, and the DAC release needs another form first (for example without the delay gate).
