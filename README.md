@@ -54,7 +54,7 @@ Four planted faults are run in CI, and the CI run caught all four (352 s):
 
 ### Conversion
 
-The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Two conversions of the CI run of bc1d545 stopped while the comparator regenerated, 1 ns after ph1 falls (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us). A Newton failure on a step through the regeneration left a NaN in the solution, and ngspice starts every retry from it, because the kit's PSP runs through OSDI without state extrapolation or limiting. The StrongARM's latch nodes now carry 14 fF of MIM each, which slows the regeneration about fivefold, and both conversions ran to their end with it by hand. In the CI run of 011b487, though, five conversions did not complete, exactly those whose operating point dynamic gmin stepping missed: at the operating point the co-simulated sequencer has not yet raised int_reset, so the comparator, whose hold comes from int_reset alone, sits evaluating on equal inputs, and with the latch capacitors gmin stepping no longer finds the held solution. A hold of int_reset or not run finds it at tt and is the next change (doc/failure-conversion-timestep.md, Clean-clone CI run of 011b487). At ff_hot the conversion lost 0.47 to 0.59%, of which the modulator took a 0.3% gain loss: the DAC switches opened before INT1's ph2 switches, so INT1 integrated their channel charge. The DAC is now held until those switches have opened, and ff_hot -40 mV converts within 0.0977% (doc/failure-mod-dac-release.md, doc/conversion-accuracy.md). A conversion took 27 to 45 minutes of one core in the CI run, and doc/ci-budget.md has the CPU minutes of every CI job.
+The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Two conversions of the CI run of bc1d545 stopped while the comparator regenerated, 1 ns after ph1 falls (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us). A Newton failure on a step through the regeneration left a NaN in the solution, and ngspice starts every retry from it, because the kit's PSP runs through OSDI without state extrapolation or limiting. The StrongARM's latch nodes now carry 14 fF of MIM each, which slows the regeneration about fivefold, and both conversions ran to their end with it by hand. In the CI run of 011b487, though, five conversions did not complete, exactly those whose operating point dynamic gmin stepping missed: at the operating point the co-simulated sequencer has not yet raised int_reset, so the comparator, whose hold comes from int_reset alone, sits evaluating on equal inputs, and with the latch capacitors gmin stepping no longer finds the held solution. A hold of int_reset or not run finds it at tt and carried both tt conversions to their end by hand, but at ss_hot the DAC release cells still leave no operating point with the latch capacitors, so neither change is in the circuit yet (doc/failure-conversion-timestep.md, Clean-clone CI run of 011b487). At ff_hot the conversion lost 0.47 to 0.59%, of which the modulator took a 0.3% gain loss: the DAC switches opened before INT1's ph2 switches, so INT1 integrated their channel charge. The DAC is now held until those switches have opened, and ff_hot -40 mV converts within 0.0977% (doc/failure-mod-dac-release.md, doc/conversion-accuracy.md). A conversion took 27 to 45 minutes of one core in the CI run, and doc/ci-budget.md has the CPU minutes of every CI job.
 
 The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners.
 
