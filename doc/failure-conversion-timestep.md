@@ -204,7 +204,19 @@ We ran the operating point alone on the tt +40 mV deck of that run (ngspice on t
 
 run is low at the operating point too, and low is its power-down value, so a hold of int_reset or not run holds the comparator there as well as in the product. With that hold (a nor2b and an inverter ahead of the comparator's or2 and hold buffer), the tt decks of the CI run ran to their end by hand: +40 mV 0.1953% and -40 mV 0.0977%, 890.7 and 891.1 uA, 42,486 and 42,461 points (ngspice on the CI run's decks with the modulator so changed).
 
-The hold is not the whole cause. The same change in a clone, run by `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at both inputs, still found no operating point at ss_hot and reached ff_cold's only by source stepping. The operating point alone of the ss_hot +40 mV deck, with the hold in place:
+The hold is not the whole cause. The same change in a clone, run by `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at both inputs, found no operating point at ss_hot and reached ff_cold's only by source stepping. The six runs that started completed:
+
+| Corner, input (hold of int_reset or not run) | Operating point | Error | Supply |
+|---|---|---|---|
+| tt +40 mV (CI deck by hand) | dynamic gmin | 0.1953% | 890.7 uA |
+| tt -40 mV (CI deck by hand) | dynamic gmin | 0.0977% | 891.1 uA |
+| ss_cold +40 mV | dynamic gmin | 0.2930% | 550.9 uA |
+| ss_cold -40 mV | dynamic gmin | 0.2930% | 551.3 uA |
+| ss_hot +-40 mV | gmin and source stepping failed | no record | |
+| ff_cold +40 mV | source stepping | 0.1953% | 821.7 uA |
+| ff_cold -40 mV | source stepping | 0.0000% | 822.0 uA |
+| ff_hot +40 mV | dynamic gmin | 0.0000% | 1,360.5 uA |
+| ff_hot -40 mV | dynamic gmin | 0.0977% | 1,360.8 uA | The operating point alone of the ss_hot +40 mV deck, with the hold in place:
 
 | Deck (ss_hot +40 mV, hold of int_reset or not run, operating point only) | Method |
 |---|---|
