@@ -15,8 +15,8 @@ def main():
     t = waves.column(record, "time")
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
-    def difference(name):
-        return (waves.column(record, f"v(xmod.{name}p)") - waves.column(record, f"v(xmod.{name}n)"))
+    def difference(node):
+        return (waves.column(record, f"v(xmod.{node}p)") - waves.column(record, f"v(xmod.{node}n)"))
 
     plate = difference("xint1.l")
     state = difference("x1")

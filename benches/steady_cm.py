@@ -10,7 +10,8 @@ CLOCKS = Path(__file__).resolve().parent / "lib" / "clocks.sp"
 
 # The DC path alone between held ends, swung 0.1 V either way about the far
 # end. Its floating segments start at the steady drop of a pulsed chain
-# (the first switch, into a stiff node, has half the drop of the others),
+# (the first switch, into a stiff node, is given half the drop of the
+# others, although a 150 us record settles it near 2% of the swing),
 # because from rest the chain needs hundreds of microseconds to carry
 # its current through. Those levels leave out the offset that the switches'
 # own injection sets, and the segments still relax towards it through the
