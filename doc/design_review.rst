@@ -82,7 +82,8 @@ that covers the case and says whether it has run.
        12 nV/rtHz spot noise.
      - cca_ac: 9.29 MHz at ss_cold to 13.77 MHz at ff_hot. cca_noise: 17.3 to
        21.8 nV/rtHz, above the 12 aimed at and under the 30 of the row. Model
-       inband_noise not built.
+       inband_noise not built, and the built modulator misses that row through
+       INT1's chop leak (doc/failure-mod-int1-chop-leak.md).
    * - DR-10
      - CI time was underestimated.
      - degrades the CI aim

@@ -34,7 +34,8 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | conversion | ≤ 1% | 0.0000 to 0.293% in the five runs that completed; tt ±40 mV and ff_cold +40 mV stopped, ss_hot ±40 mV found no operating point | tt, ss_hot, ff_cold (no value) | 0.71 points where completed | extracted core | CI run |
 | supply_current | ≤ 1200 uA | no value in CI (890.7 uA at tt +40 mV by hand) | tt | | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.27 uA, missed | ff_hot | -4.27 uA | extracted core | CI run |
-| inband_noise, model_agreement, dynamic_range | | the model is not built yet | | | | |
+| inband_noise | ≤ 12 uVrms in 10 kHz | missed by the built modulator (INT1's chop leak, doc/failure-mod-int1-chop-leak.md); the model is not built yet | | | | |
+| model_agreement, dynamic_range | | the model is not built yet | | | | |
 | sequencer rows | | the testbench, reset test and flow are not built yet | | | | |
 
 Every CCA bench starts from the steady common mode that the DC-path charge sets at its corner, as the leak run prints it, except cca_settle and the conversion, which wake from power-down as the product does (doc/failure-cca-dc-path-charge.md). The leak run builds the dcp clock alone and sets its own tolerances, so that it reads the charge within 2.3% of the converged figure, but its 14 us window is not the path's steady state (150 us records give about -6 mV at tt and +34 mV or more at ff_hot, against -67.5 and -41.5 mV), which is open (signoff/pending, dc_path_charge_accuracy). The 8 us gain record agrees with 100 us records within 0.0006% at tt, ss_cold and ff_hot (doc/gain-record-length.md).
