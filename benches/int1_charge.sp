@@ -37,10 +37,10 @@ Xmod vdd 0 inp inn refp refn chop ph1 ph1e ph2 ph2d run rst ib1 ib2 vcm vcmo bs 
 .tran 1n 9u 0 10n
 
 .control
-save v(bs) v(ph1) v(ph2) v(xmod.x1p) v(xmod.x1n) v(xmod.xint1.lp) v(xmod.xint1.ln) v(xmod.xint1.gp) v(xmod.xint1.gn)
+save v(bs) v(ph1) v(ph2) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.xint1.lp) v(xmod.xint1.ln) v(xmod.xint1.gp) v(xmod.xint1.gn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata int1_charge.txt v(bs) v(ph1) v(ph2) v(xmod.x1p) v(xmod.x1n) v(xmod.xint1.lp) v(xmod.xint1.ln) v(xmod.xint1.gp) v(xmod.xint1.gn)
+wrdata int1_charge.txt v(bs) v(ph1) v(ph2) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.xint1.lp) v(xmod.xint1.ln) v(xmod.xint1.gp) v(xmod.xint1.gn)
 .endc
 .end

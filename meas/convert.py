@@ -121,19 +121,17 @@ def state_decode(bits, second, gains, reference, decimation):
     return reference * sinc2_mean(bits, decimation) + curvature / (c1 * c2 * decimation ** 2)
 
 
-def charge_ratio(sample, bits, state, charge, chop):
-    """Sample-to-DAC weight of an integrator, from its charge steps, over 0.8 V.
+def charge_weights(sample, bits, state, charge, chop):
+    """Fitted weights of an integrator's charge steps.
 
     charge holds the integrating capacitor's differential voltage, from its
     virtual-ground plate to the output, once a cycle (one more value than the
     other inputs), sample the sampled input, bits the +-1 bit that the DAC
-    applied in the same cycle, state the
-    integrator's output at the start of each step and chop the +-1 phase of
-    its chopper. Each step is fitted as a sample term, a bit term and a leak
-    of the state that may differ between chop phases, with no constant. The
-    result is the sample weight over the bit weight, times the 0.8 V
-    reference, so an exact integrator gives 1. Returns the ratio and the
-    fraction of the state lost per step.
+    applied in the same cycle, state the integrator's output at the start of
+    each step and chop the +-1 phase of its chopper. Each step is fitted as a
+    sample term, a bit term and a leak of the state that may differ between
+    chop phases, with no constant. Returns the weights as sample, bit, state
+    and chop_state.
     """
     sample, bits, state, chop = (np.asarray(x, dtype=float) for x in (sample, bits, state, chop))
     steps = np.diff(np.asarray(charge, dtype=float))
@@ -152,4 +150,38 @@ def charge_ratio(sample, bits, state, charge, chop):
         raise ValueError("the steps do not separate the sample, bit and state terms")
     if weights[1] == 0:
         raise ValueError("no DAC weight")
-    return float(-weights[0] * 0.8 / weights[1]), float(weights[2])
+    return dict(zip(("sample", "bit", "state", "chop_state"), (float(w) for w in weights)))
+
+
+def charge_ratio(sample, bits, state, charge, chop):
+    """Sample-to-DAC weight of an integrator, from its charge steps, over 0.8 V.
+
+    The weights are those of charge_weights. The result is the sample weight
+    over the bit weight, times the 0.8 V reference, so an exact integrator
+    gives 1. Returns the ratio and the fraction of the state lost per step.
+    """
+    weights = charge_weights(sample, bits, state, charge, chop)
+    return -weights["sample"] * 0.8 / weights["bit"], weights["state"]
+
+
+def follower_weights(first, second):
+    """Gain and leak of an integrator that adds a share of the one before it.
+
+    first and second hold both integrators' outputs once a cycle, second's
+    read after the step that first's value of the same cycle feeds. Each step
+    of second is fitted as c2 first - leak second plus a constant. Returns
+    c2 and leak, c2 as a magnitude, because the integrator may invert.
+    """
+    first, second = (np.asarray(x, dtype=float) for x in (first, second))
+    if first.size != second.size:
+        raise ValueError("both integrators need one value a cycle")
+    if first.size < 9:
+        raise ValueError(f"{first.size} cycles, at least 9 needed")
+    if not np.all(np.isfinite(first)) or not np.all(np.isfinite(second)):
+        raise ValueError("a state is not finite")
+    steps = np.diff(second)
+    terms = np.column_stack((first[:-1], second[:-1], np.ones(steps.size)))
+    weights, _, rank, _ = np.linalg.lstsq(terms, steps, rcond=None)
+    if rank < terms.shape[1]:
+        raise ValueError("the steps do not separate the input and the state")
+    return abs(float(weights[0])), -float(weights[1])
