@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge
+.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge datasheet-plots
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -112,3 +112,14 @@ strongarm: deps cells layout extracted
 int1-charge: deps cells layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml int1_charge --corner ff_hot
 	$(SIGNOFF) sim signoff/nanchop.toml modulator_cca --corner ff_hot
+
+# DATASHEET CURVES
+# Three tt runs one after another, about 5 minutes of one core (cca_settle
+# takes 4). The pictures are committed, the records stay in build/plots.
+PLOT_BENCHES := cca_settle cca_ac_curve cca_noise_curve
+
+datasheet-plots: deps cells rtl layout extracted
+	for bench in $(PLOT_BENCHES); do \
+	  $(SIGNOFF) sim signoff/nanchop.toml $$bench --corner tt --out build/plots/$$bench || exit 1; \
+	done
+	$(PYTHON) doc/plots/datasheet_plots.py --runs build/plots --out doc

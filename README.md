@@ -12,9 +12,11 @@ Nanchop is a power-gated shunt-readout macro for IHP SG13G2 at 1.2 V (1.14 to 1.
 
 The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose first stage drives the class-AB output's PMOS, and a continuous-time CMFB. The DC path across each Cfb is six segments of short rhigh devices (a 2.75 um strip) closed for 2 ns once per chop period, in alternating chop halves. The input chopper has NMOS switches only, because the input common mode is 0 V. During reset it holds both Cin plates on inn, and each Cfb is shorted through 0.2 MOhm of rhigh. In power-down the CCA outputs, and through the reset path its virtual grounds, are pulled to vss.
 
+The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
+
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents and signoff/pending only. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents, signoff/pending and the two datasheet benches that no row uses. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The real-number model and the sequencer's testbench, reset test and flow are not built yet, and signoff/pending lists every open row.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
