@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge
+.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge sequencer-reset sequencer-flow
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -82,6 +82,14 @@ conversion-full-scale: deps cells rtl layout extracted
 # 25 minutes of one core each
 settle-long: deps cells rtl layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml cca_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at record_us=200 -j 5
+
+# SEQUENCER
+# The flow works in the bench's own run folder under build/signoff.
+sequencer-reset: deps
+	$(SIGNOFF) sim signoff/nanchop.toml sequencer_reset --corner tt
+
+sequencer-flow: deps
+	$(SIGNOFF) sim signoff/nanchop.toml sequencer_flow --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

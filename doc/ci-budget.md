@@ -2,6 +2,10 @@
 
 CI runs every bench of signoff/nanchop.toml at every corner it names, eight runs at a time on the eight cores, each ngspice on one thread. We budget CI in CPU minutes, one core for one minute, against 480 (60 minutes on eight cores) as the target and 960 (the 120-minute CI limit) as the ceiling.
 
+## Sequencer benches
+
+The sequencer's reset test and flow have not been in a CI run yet. Run alone by hand, the reset test took about 1 s and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1 and 4 minutes.
+
 ## CI run of 011b487
 
 This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) had the latch capacitors of the comparator, the DAC release of the modulator, the leak deck with its own tolerances, the 32 us settling record and the two configurations side by side. It exited 1 after 4,392 s: cca_core SIGNOFF PASS, nanchop SIGNOFF FAIL (conversion_typical and supply_current had no value, because both tt conversions stopped), and the four faults caught in 352 s. Minutes are counted from the run folders as below, cca_gain twice for its two ngspice processes, and only one short operating-point run by hand shared the machine near its end.
