@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge
+.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge datasheet-plots sequencer-reset sequencer-flow
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -83,6 +83,14 @@ conversion-full-scale: deps cells rtl layout extracted
 settle-long: deps cells rtl layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml cca_settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at record_us=200 -j 5
 
+# SEQUENCER
+# The flow works in the bench's own run folder under build/signoff.
+sequencer-reset: deps
+	$(SIGNOFF) sim signoff/nanchop.toml sequencer_reset --corner tt
+
+sequencer-flow: deps
+	$(SIGNOFF) sim signoff/nanchop.toml sequencer_flow --corner tt
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -112,3 +120,14 @@ strongarm: deps cells layout extracted
 int1-charge: deps cells layout extracted
 	$(SIGNOFF) sim signoff/nanchop.toml int1_charge --corner ff_hot
 	$(SIGNOFF) sim signoff/nanchop.toml modulator_cca --corner ff_hot
+
+# DATASHEET CURVES
+# Three tt runs one after another, about 5 minutes of one core (cca_settle
+# takes 4). The pictures are committed, the records stay in build/plots.
+PLOT_BENCHES := cca_settle cca_ac_curve cca_noise_curve
+
+datasheet-plots: deps cells rtl layout extracted
+	for bench in $(PLOT_BENCHES); do \
+	  $(SIGNOFF) sim signoff/nanchop.toml $$bench --corner tt --out build/plots/$$bench || exit 1; \
+	done
+	$(PYTHON) doc/plots/datasheet_plots.py --runs build/plots --out doc
