@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge datasheet-plots sequencer-reset sequencer-flow
+.PHONY: all cells rtl layout extracted layout-picture deps conversion conversion-full-scale settle-long test unit clean modulator-dc sequencer-cosim strongarm int1-charge datasheet-plots sequencer-reset sequencer-flow sequencer-tb
 all: cells rtl layout
 
 # XSCHEM LEAF CELLS
@@ -90,6 +90,9 @@ sequencer-reset: deps
 
 sequencer-flow: deps
 	$(SIGNOFF) sim signoff/nanchop.toml sequencer_flow --corner tt
+
+sequencer-tb: deps
+	$(SIGNOFF) sim signoff/nanchop.toml sequencer_tb --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -73,7 +73,9 @@ that covers the case and says whether it has run.
      - misses a requirement
      - Times count from the enable edge (valid at cycle 50, 19.5 us).
      - sequencer_cosim (own check in ngspice): valid 19.53 us after enable at
-       the worst phase. The sequencer testbench is not built.
+       the worst phase. sequencer_tb (row sequencer_bench, the model in
+       Icarus, by hand): valid at most 19.5312 us after enable in 43
+       wake-ups, the latest with enable 3 ps after a ph1 edge, 0 failures.
    * - DR-9
      - The ph1 kick leaves too few time constants at 6 MHz, and the bandwidth
        spreads 2 to 2.7 times over corners.

@@ -16,7 +16,7 @@ The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents, signoff/pending, the two datasheet benches that no row uses and the sequencer benches. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The sequencer's reset test and flow are run by hand (`signoff sim`, doc/sequencer.md) and are not yet in a CI run. The real-number model and the sequencer's testbench are not built yet, and signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents, signoff/pending, the two datasheet benches that no row uses and the sequencer benches. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The sequencer's reset test and flow are run by hand (`signoff sim`, doc/sequencer.md) and are not yet in a CI run. The sequencer's testbench runs around the real-number model by hand and is not yet in a CI run (doc/sequencer.md), and signoff/pending lists every open row.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | sequencer_reset | 0 unknown samples | 0 | | | RTL | by hand |
 | sequencer_routing | 0 violations | 0 | | | routed layout | by hand |
 | sequencer setup and hold, 5% derate | ≥ 0 ns | setup 186.15 (slow) and 186.90 ns (fast), hold 0.312 (slow) and 0.131 ns (fast) | fast hold | 0.131 ns | routed layout, extracted | by hand |
-| sequencer_bench | | the testbench is not built yet | | | | |
+| sequencer_bench | 0 failed checks | 0 of 623 | | | model, default parameters | by hand |
 
 Every CCA bench starts from the steady common mode that the DC-path charge sets at its corner, as the leak run prints it, except cca_settle and the conversion, which wake from power-down as the product does (doc/failure-cca-dc-path-charge.md). The leak run builds the dcp clock alone and sets its own tolerances, so that it reads the charge within 2.3% of the converged figure, but its 14 us window is not the path's steady state (150 us records give about -6 mV at tt and +34 mV or more at ff_hot, against -67.5 and -41.5 mV), which is open (signoff/pending, dc_path_charge_accuracy). The 8 us gain record agrees with 100 us records within 0.0006% at tt, ss_cold and ff_hot (doc/gain-record-length.md).
 

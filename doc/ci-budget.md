@@ -4,7 +4,7 @@ CI runs every bench of signoff/nanchop.toml at every corner it names, eight runs
 
 ## Sequencer benches
 
-The sequencer's reset test and flow have not been in a CI run yet. Run alone by hand, the reset test took about 1 s and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1 and 4 minutes.
+The sequencer's reset test, testbench and flow have not been in a CI run yet. Run alone by hand, the reset test took about 1 s, the testbench 1.7 s of wall time (1.9 CPU seconds), and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1, 1 and 4 minutes.
 
 ## CI run of 011b487
 
