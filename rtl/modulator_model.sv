@@ -204,17 +204,18 @@ endmodule
 // clocks while the macro is powered down. Below 1.14 V the macro is out of
 // its supply range, and bs and valid are unknown unless enable is low.
 module nanchop_model #(
-    parameter real Gain        = 9.97,
-    parameter real BandMhz     = 10.0,
-    parameter real NoiseNv     = 20.0,
-    parameter real SwitchFf    = 28.7,
-    parameter real StripFf     = 590.0,
-    parameter real StripNs     = 215.0,
-    parameter real Int1Gain    = 0.2,
-    parameter real Int1DacGain = 0.2,
-    parameter real Int1Leak    = 0.0,
-    parameter real Int2Gain    = 0.4,
-    parameter real Int2Leak    = 0.0,
+    // defaults from the model bench's block runs at tt
+    parameter real Gain        = 9.9814,
+    parameter real BandMhz     = 10.576,
+    parameter real NoiseNv     = 20.46,
+    parameter real SwitchFf    = 30.67,
+    parameter real StripFf     = 593.9,
+    parameter real StripNs     = 244.6,
+    parameter real Int1Gain    = 0.18769,
+    parameter real Int1DacGain = 0.18763,
+    parameter real Int1Leak    = 0.12615,
+    parameter real Int2Gain    = 0.29890,
+    parameter real Int2Leak    = 0.00666,
     parameter int  Seed        = 1
 ) (
     input  real  vdd,
