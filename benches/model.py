@@ -265,11 +265,11 @@ def main():
     print(f"model_cpu_s = {cpu_seconds() - start:.1f}")
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.7g}")
     print(f"model_open_gain = {gain_open:.6f}")
     print(f"model_gain = {gain_pulsed:.6f}")
     if "transistor_gain" in figures:
-        print(f"gain_agreement_pct = {abs(gain_pulsed / figures['transistor_gain'] - 1) * 100:.4f}")
+        print(f"gain_agreement_pct = {abs(gain_pulsed / figures['transistor_gain'] - 1) * 100:.6f}")
     print(f"model_bitstream_gain = {noise['gain'] * 0.8:.5f}")
     print(f"inband_noise_uv = {noise['noise'] * 1e6:.3f}")
     print(f"dr_db = {20 * math.log10(FULL_SCALE / math.sqrt(2) / noise['noise']):.2f}")

@@ -115,3 +115,7 @@ That is about 960 process minutes, or two hours on eight cores with no slack at 
 ## Wall time and the conversion waves
 
 signoff runs eight jobs at a time and starts the conversions after the gain, offset and other CCA jobs, about 22 minutes into the macro run. Ten conversions of about 45 minutes on eight slots need a second wave unless two of them stop early. The clean-clone run of 4291959 had two early stops and took 75 minutes. In the run of 4262d0a only ss_hot +40 mV stopped early (6.25 us), so its tenth conversion (ff_hot +40 mV) could start only when the first of the others ended, and the run took 5571 s. A conversion that costs less, or one that starts earlier, is needed before CI is well inside its limit.
+
+## Model bench and sequencer testbench
+
+These two benches were added after the CI run of 011b487 and have not run in CI. By hand, one core at a time beside other jobs, the model bench took 4.5 minutes at tt, 6.4 at ss_cold, 6.6 at ss_hot, 5.6 at ff_cold and 5.6 at ff_hot, about 29 CPU minutes in all (doc/model.md, Cost). Four 8 us gain records take 70% of it. Its planted fault reruns it at every corner, about 30 more. The sequencer testbench takes under a second.

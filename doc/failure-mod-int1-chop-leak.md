@@ -27,4 +27,4 @@ The INT1 bench runs INT1 and INT2 from spice/integrator.spice with the modulator
 
 ## Status
 
-Not mended yet, so the in-band noise row is missed by the built modulator. The real-number model is not built yet, and no in-band noise figure has been measured. Neutralizing capacitors change OTA1's loop (int1_loop) and must track the overlap and junction capacitance over the corners, so they need the INT1 loop margins at every corner and the whole conversion at every corner before they are adopted.
+Not mended yet, so the in-band noise row is missed by the built modulator. The real-number model carries the leak as the int1_charge fit gives it at each corner (10.9 to 14.9% at the five corners, doc/model.md), and it puts the in-band noise at 24.7 to 43.7 uV against the row's 12 uV, at a 1 mV input. With the leak set to zero and every other parameter of the tt run kept, the model gives 7.8 uV. Neutralizing capacitors change OTA1's loop (int1_loop) and must track the overlap and junction capacitance over the corners, so they need the INT1 loop margins at every corner and the whole conversion at every corner before they are adopted.
