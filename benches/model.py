@@ -197,6 +197,8 @@ def options():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-only", metavar="PARAMETERS",
                         help="run the model alone from a parameter file that an earlier run wrote")
+    parser.add_argument("--tone-mv", type=float, default=TONE_MV)
+    parser.add_argument("--seed", type=int, default=SEED)
     return parser.parse_args()
 
 
@@ -258,10 +260,10 @@ def main():
     start = cpu_seconds()
     gain_parameters = {name: parameters[name] for name in
                        ("Gain", "BandMhz", "SwitchFf", "StripFf", "StripNs")}
-    gain_parameters["Seed"] = SEED
+    gain_parameters["Seed"] = args.seed
     gain_open = model_gain(folder, gain_parameters, path_open=True)
     gain_pulsed = model_gain(folder, gain_parameters, path_open=False)
-    noise = model_noise(folder, {**parameters, "Seed": SEED})
+    noise = model_noise(folder, {**parameters, "Seed": args.seed}, args.tone_mv)
     print(f"model_cpu_s = {cpu_seconds() - start:.1f}")
 
     for name, value in figures.items():

@@ -257,7 +257,7 @@ module nanchop_model #(
 
   // SUPPLY RANGE
   logic supplied;
-  always @(vdd) supplied = (vdd >= 1.14) && (vdd <= 1.26);
+  assign supplied = (vdd >= 1.14) && (vdd <= 1.26);
 
   assign bs    = !enable ? 1'b0 : supplied ? bit_out : 1'bx;
   assign valid = !enable ? 1'b0 : supplied ? valid_seq : 1'bx;

@@ -60,7 +60,7 @@ Every figure below comes from the model with parameters from the schematic modul
 
 The tt, ss_cold and ss_hot runs printed the agreement to four decimals, and the two ff runs to six. model_agreement is met at every corner, with a margin of 0.0998 points. The DC path's share of the transistor gain is under 0.0001% at every corner, and the model's strips move the gain by less than 1e-7, so the row holds the model to the charge gain that it is given and to the chopping, reset release and reading that it shares with cca_gain. inband_noise (at most 12 uV) is missed at every corner, by 12.7 uV at ss_cold and by 31.7 uV at ff_hot, and the stretch row dynamic_range (at least 72 dB) is missed at every corner too. The noise follows INT1's leak l1 across the corners.
 
-The in-band noise depends on the input level, because INT1's leak leaves a dead band about each idle pattern. At tt, with the parameters of the tt run (model alone, seed 1):
+The in-band noise depends on the input level, because INT1's leak leaves a dead band about each idle pattern. The model alone, run from the parameter file that the tt run wrote (`SIGNOFF_DIR=DIR python3 benches/model.py --model-only model_parameters.txt --tone-mv A --seed S`, seed 1 unless named), gives at tt:
 
 | Sine | 0.3 mV | 0.5 mV | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The in-band noise depends on the input level, because INT1's leak leaves a dead 
 
 Seeds 2 and 3 give 34.3 and 36.1 uV at 1 mV, and seed 2 gives 15.6 uV at 5 mV. The row's figure is the one at 1 mV, 34 dB below full scale.
 
-With l1 set to zero the same tt parameters give 7.8 uV at 1 mV and 7.9 uV at 5 mV, of which the CCA's noise is about 7.3 uV and the quantization about 1.7 uV. Both rows that read the noise are therefore missed through INT1's chop leak, and the model shows that a mended INT1 would meet them.
+With Int1Leak set to zero in that file, the same tt parameters give 7.8 uV at 1 mV and 7.9 uV at 5 mV, and with NoiseNv also set to zero the quantization alone leaves 1.7 uV at 1 mV, so the CCA's sampled noise takes about 7.6 uV. Both rows that read the noise are therefore missed through INT1's chop leak. With the tt parameters and no leak the model would meet both (7.8 uV and 73.1 dB at 1 mV), which we have not run at the other corners.
 
 ## Sequencer testbench
 
