@@ -14,7 +14,7 @@ The CCA amplifier is a PMOS folded cascode with a regulated NMOS cascode, whose 
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents and signoff/pending only. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The rows of the real-number model (doc/model.md) and the sequencer's testbench come from runs by hand of the present circuit, and the sequencer's reset test and flow are not built yet. signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit adds the real-number model and its bench, the sequencer's testbench and a fifth planted fault to it, and int1_charge now also records INT2's output, so the circuit is the same. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The rows of the real-number model (doc/model.md) and the sequencer's testbench come from runs by hand of the present circuit, and the sequencer's reset test and flow are not built yet. signoff/pending lists every open row.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Five planted faults are run in CI. The CI run caught the first four (352 s), and
 | tests/faults/cmfb_degeneration_length.patch | CMFB degeneration resistor 4.5 um instead of 45 um, schematic and layout | cca_cm_margin (21.3 to 31.0 deg on a patched copy) |
 | tests/faults/miller_cap_drawn_small.patch | Miller capacitors drawn 10 um square in the layout alone | signoff's extraction, which refuses the mismatch before any bench runs (`make extracted`) |
 | tests/faults/bias_startup_gate.patch | the bias start-up device's gate on vss, schematic and layout | bias_startup (no start at ss_cold and ff_cold, 11 us at tt on a patched copy) |
-| tests/faults/cca_core_clock_order.patch | chop and dcp swapped in the CCA core's wrapper, outside the drawn core | model_agreement (12.12% at tt FAULT_FF on a patched copy) |
+| tests/faults/cca_core_clock_order.patch | chop and dcp swapped in the CCA core's wrapper, outside the drawn core | model_agreement (12.12% at tt and 45.65% at ff_hot on a patched copy) |
 
 ### Conversion
 

@@ -76,7 +76,7 @@ benches/sequencer_tb.sv (bench `sequencer_tb`, row sequencer_bench) runs nanchop
 
 ## Planted fault
 
-tests/faults/cca_core_clock_order.patch swaps chop and dcp in the instance line of spice/cca_core.spice, a file outside the drawn core and its LVS. The leak run drives the DC path alone, and the band and noise runs hold both nets high, so they give their usual figures. The gain records see the slip: the choppers switch on the 2 ns pulses and the DC path is closed through each chop-high half. With the patch at tt the bench printed an open-path gain of 7.0045, which the model takes as its G, and a transistor gain of 7.9704 with the path pulsing, so gain_agreement_pct was 12.12 and model_agreement failed.
+tests/faults/cca_core_clock_order.patch swaps chop and dcp in the instance line of spice/cca_core.spice, a file outside the drawn core and its LVS. The leak run drives the DC path alone, and the band and noise runs hold both nets high, so they give their usual figures. The gain records see the slip: the choppers switch on the 2 ns pulses and the DC path is closed through each chop-high half. With the patch at tt the bench printed an open-path gain of 7.0045, which the model takes as its G, and a transistor gain of 7.9704 with the path pulsing, so gain_agreement_pct was 12.12 and model_agreement failed. At ff_hot the open-path gain was 2.336 against 4.298, and the agreement 45.65%.
 
 ## Cost
 
