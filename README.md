@@ -35,7 +35,7 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | supply_current | ≤ 1200 uA | no value in CI (890.7 uA at tt +40 mV by hand) | tt | | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.27 uA, missed | ff_hot | -4.27 uA | extracted core | CI run |
 | inband_noise | ≤ 12 uVrms in 10 kHz | 24.74 to 43.67 uV at a 1 mV input, missed at every corner through INT1's chop leak (doc/failure-mod-int1-chop-leak.md) | ff_hot | -31.67 uV | model, parameters from the extracted core and schematic modulator | by hand |
-| model_agreement | ≤ 0.1% | 0.000038 to 0.0002% | ss_hot | 0.0998 points | model against the extracted core | by hand |
+| model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | by hand |
 | dynamic_range (stretch) | ≥ 72 dB | 58.17 to 63.10 dB, missed | ff_hot | -13.83 dB | model | by hand |
 | sequencer_bench | 0 failures | 0 | tt | | model | by hand |
 | sequencer_reset, sequencer flow rows | | the reset test and the flow are not built yet | | | | |

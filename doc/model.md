@@ -52,13 +52,13 @@ Every figure below comes from the model with parameters from the schematic modul
 
 | Corner | G, path open | Transistor gain, path pulsing | Model gain | gain_agreement_pct | f3db | en | Leak | c1 | l1 | c2 | inband_noise_uv | dr_db |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.9814 | 9.9814 | 9.9814 | 0.0001 | 10.576 MHz | 20.46 nV/rtHz | 6.54 nS | 0.1877 | 0.1261 | 0.2989 | 35.44 | 59.98 |
-| ss_cold | 9.9837 | 9.9837 | 9.9837 | 0.0001 | 8.988 | 17.84 | 6.46 | 0.1894 | 0.1089 | 0.3103 | 24.74 | 63.10 |
-| ss_hot | 9.9815 | 9.9815 | 9.9815 | 0.0002 | 8.972 | 22.30 | 6.55 | 0.1890 | 0.1119 | 0.3069 | 27.27 | 62.26 |
+| tt | 9.981418 | 9.981408 | 9.981418 | 0.000103 | 10.576 MHz | 20.46 nV/rtHz | 6.54 nS | 0.1877 | 0.1261 | 0.2989 | 35.44 | 59.98 |
+| ss_cold | 9.983696 | 9.983684 | 9.983696 | 0.000116 | 8.988 | 17.84 | 6.46 | 0.1894 | 0.1089 | 0.3103 | 24.74 | 63.10 |
+| ss_hot | 9.981498 | 9.981478 | 9.981498 | 0.000204 | 8.972 | 22.30 | 6.55 | 0.1890 | 0.1119 | 0.3069 | 27.27 | 62.26 |
 | ff_cold | 9.981049 | 9.981045 | 9.981049 | 0.000038 | 12.684 | 18.23 | 6.70 | 0.1860 | 0.1445 | 0.2891 | 40.02 | 58.92 |
 | ff_hot | 9.978644 | 9.978635 | 9.978644 | 0.000093 | 13.119 | 22.64 | 7.24 | 0.1853 | 0.1494 | 0.2849 | 43.67 | 58.17 |
 
-The tt, ss_cold and ss_hot runs printed the agreement to four decimals, and the two ff runs to six. model_agreement is met at every corner, with a margin of 0.0998 points. The DC path's share of the transistor gain is under 0.0001% at every corner, and the model's strips move the gain by less than 1e-7, so the row holds the model to the charge gain that it is given and to the chopping, reset release and reading that it shares with cca_gain. inband_noise (at most 12 uV) is missed at every corner, by 12.7 uV at ss_cold and by 31.7 uV at ff_hot, and the stretch row dynamic_range (at least 72 dB) is missed at every corner too. The noise follows INT1's leak l1 across the corners.
+model_agreement is met at every corner, with a margin of 0.0998 points. The DC path's share of the transistor gain is under 0.0001% at every corner, and the model's strips move the gain by less than 1e-7, so the row holds the model to the charge gain that it is given and to the chopping, reset release and reading that it shares with cca_gain. inband_noise (at most 12 uV) is missed at every corner, by 12.7 uV at ss_cold and by 31.7 uV at ff_hot, and the stretch row dynamic_range (at least 72 dB) is missed at every corner too. The noise follows INT1's leak l1 across the corners.
 
 The in-band noise depends on the input level, because INT1's leak leaves a dead band about each idle pattern. The model alone, run from the parameter file that the tt run wrote (`SIGNOFF_DIR=DIR python3 benches/model.py --model-only model_parameters.txt --tone-mv A --seed S`, seed 1 unless named), gives at tt:
 
@@ -90,4 +90,4 @@ Each corner's block runs and model runs are timed from the CPU time of the bench
 | ff_cold | 21.5 | 218.1 | 8.5 | 44.6 | 41.3 | 5.6 min |
 | ff_hot | 17.3 | 245.3 | 6.3 | 28.5 | 40.8 | 5.6 min |
 
-That is about 29 CPU minutes for the five corners. The bench's `minutes` is 12, twice the slowest corner, for a loaded machine. The planted fault tests/faults/cca_core_clock_order.patch reruns the bench at every corner (5.7 minutes at tt).
+That is about 29 CPU minutes for the five corners. A second run of tt, ss_cold and ss_hot, three at once, gave the same figures in 5.1, 5.3 and 5.1 minutes. The bench's `minutes` is 12, twice the slowest corner, for a loaded machine. The planted fault tests/faults/cca_core_clock_order.patch reruns the bench at every corner (5.7 minutes at tt).
