@@ -197,6 +197,8 @@ def options():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-only", metavar="PARAMETERS",
                         help="run the model alone from a parameter file that an earlier run wrote")
+    parser.add_argument("--tone-mv", type=float, default=TONE_MV)
+    parser.add_argument("--seed", type=int, default=SEED)
     return parser.parse_args()
 
 
@@ -258,18 +260,18 @@ def main():
     start = cpu_seconds()
     gain_parameters = {name: parameters[name] for name in
                        ("Gain", "BandMhz", "SwitchFf", "StripFf", "StripNs")}
-    gain_parameters["Seed"] = SEED
+    gain_parameters["Seed"] = args.seed
     gain_open = model_gain(folder, gain_parameters, path_open=True)
     gain_pulsed = model_gain(folder, gain_parameters, path_open=False)
-    noise = model_noise(folder, {**parameters, "Seed": SEED})
+    noise = model_noise(folder, {**parameters, "Seed": args.seed}, args.tone_mv)
     print(f"model_cpu_s = {cpu_seconds() - start:.1f}")
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.7g}")
     print(f"model_open_gain = {gain_open:.6f}")
     print(f"model_gain = {gain_pulsed:.6f}")
     if "transistor_gain" in figures:
-        print(f"gain_agreement_pct = {abs(gain_pulsed / figures['transistor_gain'] - 1) * 100:.4f}")
+        print(f"gain_agreement_pct = {abs(gain_pulsed / figures['transistor_gain'] - 1) * 100:.6f}")
     print(f"model_bitstream_gain = {noise['gain'] * 0.8:.5f}")
     print(f"inband_noise_uv = {noise['noise'] * 1e6:.3f}")
     print(f"dr_db = {20 * math.log10(FULL_SCALE / math.sqrt(2) / noise['noise']):.2f}")

@@ -16,7 +16,7 @@ The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents, signoff/pending, the two datasheet benches that no row uses and the sequencer benches. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The sequencer's reset test and flow are run by hand (`signoff sim`, doc/sequencer.md) and are not yet in a CI run. The sequencer's testbench runs around the real-number model by hand and is not yet in a CI run (doc/sequencer.md), and signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents, signoff/pending, the two datasheet benches that no row uses the sequencer benches and the real-number model with its bench. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The sequencer's reset test, flow and testbench (doc/sequencer.md) and the rows of the real-number model (doc/model.md) come from runs by hand and are not yet in a CI run. signoff/pending lists every open row.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
@@ -36,8 +36,9 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | conversion | ≤ 1% | 0.0000 to 0.293% in the five runs that completed; tt ±40 mV and ff_cold +40 mV stopped, ss_hot ±40 mV found no operating point | tt, ss_hot, ff_cold (no value) | 0.71 points where completed | extracted core | CI run |
 | supply_current | ≤ 1200 uA | no value in CI (890.7 uA at tt +40 mV by hand) | tt | | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.27 uA, missed | ff_hot | -4.27 uA | extracted core | CI run |
-| inband_noise | ≤ 12 uVrms in 10 kHz | missed by the built modulator (INT1's chop leak, doc/failure-mod-int1-chop-leak.md); the model is not built yet | | | | |
-| model_agreement, dynamic_range | | the model is not built yet | | | | |
+| inband_noise | ≤ 12 uVrms in 10 kHz | 24.74 to 43.67 uV at a 1 mV input, missed at every corner through INT1's chop leak (doc/failure-mod-int1-chop-leak.md) | ff_hot | -31.67 uV | model, parameters from the extracted core and schematic modulator | by hand |
+| model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | by hand |
+| dynamic_range (stretch) | ≥ 72 dB | 58.17 to 63.10 dB, missed | ff_hot | -13.83 dB | model | by hand |
 | sequencer_reset | 0 unknown samples | 0 | | | RTL | by hand |
 | sequencer_routing | 0 violations | 0 | | | routed layout | by hand |
 | sequencer setup and hold, 5% derate | ≥ 0 ns | setup 186.15 (slow) and 186.90 ns (fast), hold 0.312 (slow) and 0.131 ns (fast) | fast hold | 0.131 ns | routed layout, extracted | by hand |
@@ -49,7 +50,7 @@ Every CCA bench starts from the steady common mode that the DC-path charge sets 
 
 The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run.
 
-Five planted faults are in the configuration. The CI run caught the first four (352 s), and the sequencer's was run alone by hand (doc/sequencer.md):
+Six planted faults are in the configuration. The CI run caught the first four (352 s), and the last two were run by hand (doc/sequencer.md, doc/model.md):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -58,6 +59,7 @@ Five planted faults are in the configuration. The CI run caught the first four (
 | tests/faults/miller_cap_drawn_small.patch | Miller capacitors drawn 10 um square in the layout alone | signoff's extraction, which refuses the mismatch before any bench runs (`make extracted`) |
 | tests/faults/bias_startup_gate.patch | the bias start-up device's gate on vss, schematic and layout | bias_startup (no start at ss_cold and ff_cold, 11 us at tt on a patched copy) |
 | tests/faults/ready_reset_dropped.patch | the sequencer's ready flop left out of the asynchronous reset | sequencer_reset (77,165 unknown samples) |
+| tests/faults/cca_core_clock_order.patch | chop and dcp swapped in the CCA core's wrapper, outside the drawn core | model_agreement (12.12% at tt and 45.65% at ff_hot on a patched copy) |
 
 ### Conversion
 
@@ -106,9 +108,9 @@ enable is the only reset of the sequencer. It must be held low until vdd is with
 | cells/ | xschem leaf cells: cca_amp, chopper, chopper_n, rseg, ota, strongarm, bias |
 | spice/ | hand-written levels: dc_path, cca_open (the drawn core's schematic), cca_core, integrator, modulator, sequencer, nanchop |
 | layout/ | the Magic script that draws the CCA core and the bias generator, the GDS marks step, the merge of the extracted core and the layout picture |
-| rtl/ | the wake-up sequencer in SystemVerilog and its single-vector wrapper for d_cosim |
+| rtl/ | the wake-up sequencer in SystemVerilog, its single-vector wrapper for d_cosim and the real-number model of the CCA and modulator (doc/model.md) |
 | flow/ | the sequencer's configuration, constraints and sign-off timing script for the stock OpenROAD flow |
-| benches/ | ngspice testbenches, one for each row, and their post-processing scripts |
+| benches/ | ngspice testbenches, one for each row, their post-processing scripts, the model bench and the Icarus testbenches of the model |
 | meas/, tests/ | measurement code and its unit tests; tests/faults holds the planted faults |
 | signoff/ | the configurations (nanchop, and cca_core for the drawn core), the locked limits and the pending list |
-| doc/ | design review, the drawn core (layout.md) and its merged extraction, a note for each design failure met, the simulation profile, the CI budget, the gain and settling record lengths, the CCA load's DAC pattern, the conversion's accuracy and the crossed corners |
+| doc/ | design review, the drawn core (layout.md) and its merged extraction, a note for each design failure met, the simulation profile, the CI budget, the gain and settling record lengths, the CCA load's DAC pattern, the conversion's accuracy, the crossed corners and the real-number model (model.md) |
