@@ -48,6 +48,8 @@ Xcip1 gp aip lo hi vdd 0 tgate wn=20u wp=20u
 Xcin1 gn ain lo hi vdd 0 tgate wn=20u wp=20u
 Xota vdd_ota 0 aip ain op on ib vcmo vcmi vbn vbn cmx cmy ota
 XCd vcmi 0 cap_cmim w=25.82u l=25.82u m=1
+XCnp aip op cap_cmim w=10.6u l=10.6u m=1
+XCnn ain on cap_cmim w=10.6u l=10.6u m=1
 Xcop0 opy outp hi lo vdd 0 tgate wn=20u wp=20u
 Xcon0 ony outn hi lo vdd 0 tgate wn=20u wp=20u
 Xcop1 opy outn lo hi vdd 0 tgate wn=20u wp=20u

@@ -29,12 +29,14 @@ XCsn sumn 0 cap_cmim w=28.3u l=28.3u m=1
 * so the first decision is the one at the first ph1 fall.
 Vrst rst_i 0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
 Xbrst rst rst_i vdd 0 sg13g2_buf_2
-Xirst rstb rst vdd 0 sg13g2_inv_1
 
 * COMPARATOR AND LATCH AS IN THE MODULATOR
-Xgcmp cmpclk ph1 rst vdd 0 sg13g2_or2_2
+* run is high throughout, so the hold follows rst alone.
+Xfree free rst vdd vdd 0 sg13g2_nor2b_1
+Xheld held free vdd 0 sg13g2_inv_1
+Xgcmp cmpclk ph1 held vdd 0 sg13g2_or2_2
 Xcmp vdd 0 sump sumn cmpclk q qb strongarm
-Xqhold q 0 rstb vdd 0 sg13g2_ebufn_2
+Xqhold q 0 free vdd 0 sg13g2_ebufn_2
 Xlgate lgate ph1 ph2 vdd 0 sg13g2_nor2_1
 Xlatch bit q lgate vdd 0 sg13g2_dlhq_1
 Cw_q q 0 5f ; wire load estimate

@@ -126,13 +126,13 @@ C {lab_pin.sym} 1060 1010 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 980 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 980 0 0 {name=Coa model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 980 0 0 {name=Coa model=cap_cmim w=4.24u l=4.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 950 0 1 {name=l200 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1300 1010 0 1 {name=l201 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 980 0 0 {name=Cob model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 980 0 0 {name=Cob model=cap_cmim w=4.24u l=4.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 950 0 1 {name=l202 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1500 1010 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {14 fF a side slows regeneration about fivefold, so that no time step spans it many times over} 1280 1040 0 0 0.15 0.15 {}
+T {27 fF a side keeps the regeneration time constant above the steps that gear takes into it; 14 fF still let a step diverge} 1280 1040 0 0 0.15 0.15 {}
 C {ipin.sym} -300 40 0 0 {name=p3 lab=inp}
 C {ipin.sym} -300 60 0 0 {name=p4 lab=inn}
 C {ipin.sym} -300 80 0 0 {name=p5 lab=clk}

@@ -84,8 +84,8 @@ that covers the case and says whether it has run.
        12 nV/rtHz spot noise.
      - cca_ac: 9.29 MHz at ss_cold to 13.77 MHz at ff_hot. cca_noise: 17.3 to
        21.8 nV/rtHz, above the 12 aimed at and under the 30 of the row. Model
-       inband_noise not built, and the built modulator misses that row through
-       INT1's chop leak (doc/failure-mod-int1-chop-leak.md).
+       inband_noise 6.47 to 10.89 uV with OTA1's chop leak neutralized (24.7 to
+       43.7 uV before, doc/failure-mod-int1-chop-leak.md, doc/model.md).
    * - DR-10
      - CI time was underestimated.
      - degrades the CI aim
@@ -195,8 +195,11 @@ that covers the case and says whether it has run.
        failure on a step through the comparator's regeneration, 1 ns after
        ph1 falls. After the last two no retry converged at any step.
      - blocks conversion
-     - The comparator clock is ph1g ORed with int_reset, and q is driven low
-       while int_reset is high, so the bit is defined (spice/modulator.spice).
+     - The comparator clock is ph1g ORed with the hold, int_reset or not run,
+       and q is driven low while it is held, so the bit is defined at the
+       operating point and in power-down (spice/modulator.spice). The DAC
+       enable holds itself through an a21o instead of a delay gate, with which
+       ss_hot had no operating point.
        The sequencer's ph1 and chop inputs are held low once valid is high.
        Every bench clock time is a whole multiple of 2^-66 s
        (benches/lib/clocks.sp), because pulse sources lost the breakpoint at
@@ -205,8 +208,8 @@ that covers the case and says whether it has run.
        and every retry starts from it, because ngspice keeps the last iterate
        and the kit's PSP runs through OSDI without state extrapolation or
        limiting. The StrongARM's latch nodes carry 14 fF of MIM each
-       (cells/strongarm.sch), which slows the regeneration about fivefold, so
-       that no step spans it many times over
+       (cells/strongarm.sch) were not enough, and 27 fF keep the latch's time
+       constant above the steps that gear takes into its regeneration
        (doc/failure-conversion-timestep.md).
      - The step log of the stopped runs through libngspice, a deck of the
        clock sources alone (38 of 181 ph1 ramps lost their breakpoint, none
@@ -219,11 +222,13 @@ that covers the case and says whether it has run.
        `signoff sim`. strongarm_decide made no wrong decision at the eleven
        corners. In the clean-clone CI run of 011b487 five of the ten
        conversions completed (0.0000 to 0.293%), and the five whose operating
-       point gmin stepping missed did not: the comparator's hold comes from
-       int_reset, which the co-simulated sequencer has not raised at the
-       operating point, so it sits evaluating there. A hold of int_reset or
-       not run found the held operating point at tt; it is not in the circuit
-       yet, and DR-21 stays open.
+       point gmin stepping missed did not, because the comparator sat
+       evaluating at the operating point. With the hold of int_reset or not
+       run, the self-holding DAC enable and 27 fF, every conversion deck found
+       its operating point (nine by dynamic gmin, ff_cold -40 mV by source
+       stepping into the held state), and all ten conversions ran to their
+       end by `signoff sim` (0.0977 to 0.3906%), where with 14 fF tt and
+       ss_hot -40 mV had stopped.
    * - DR-22
      - The extracted core cost 1.78 times the schematic, because Magic writes
        every finger as a device.
@@ -314,14 +319,17 @@ that covers the case and says whether it has run.
        doc/failure-mod-dac-release.md). Found with a fit of INT1's charge
        steps (benches/int1_charge.sp, benches/modulator_cca.sp). INT1's
        14.8% leak a sample through OTA1's chopped gate-drain capacitance does
-       not move the gain and is not mended
+       not move the gain. It is neutralized by 168 fF from each OTA input to
+       its own-sign output, which leaves -1.8 to +2.9%
        (doc/failure-mod-int1-chop-leak.md).
      - The sample-to-DAC ratio of the block bench went from 0.99702 to
        1.00023 at ff_hot and is within 0.05% of 1 at every corner. Conversions
        by `signoff sim`: ff_hot -40 mV 0.0977% (0.586% before), ff_hot +40 mV
        and tt +40 mV 0.1953%. In the clean-clone CI run of 011b487 the five
        conversions that completed gave ff_hot 0.0000 and 0.0977%, ff_cold
-       -40 mV 0.0977% and ss_cold 0.293% at both inputs.
+       -40 mV 0.0977% and ss_cold 0.293% at both inputs. With the
+       self-holding DAC enable the ratio is 1.0003 to 1.0006 at every corner,
+       and the ten conversions by `signoff sim` gave 0.0977 to 0.3906%.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

@@ -45,6 +45,13 @@ Xcin1 gn ain chop chopb vdd vss tgate wn=20u wp=20u
 Xota vdd vss aip ain op on ib vcmo vcmi vbn vbn cmf cmf ota
 XCd vcmi vss cap_cmim w=25.82u l=25.82u m=1
 
+* chop-leak neutralization
+* Each input device's gate-drain capacitance joins an OTA input to the opposite output, and
+* every chop swap moved its charge from one Ci1 to the other (12.5% of the state at tt). These
+* 168 fF carry the opposite charge and leave -1.8 to +2.9% over the corners.
+XCnp aip op cap_cmim w=10.6u l=10.6u m=1
+XCnn ain on cap_cmim w=10.6u l=10.6u m=1
+
 * output chopper
 Xcop0 op outp chopb chop vdd vss tgate wn=20u wp=20u
 Xcon0 on outn chopb chop vdd vss tgate wn=20u wp=20u

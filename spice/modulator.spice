@@ -43,13 +43,16 @@ Xrsn sumn vcm ph2g ph2gb vdd vss tgate wn=2u wp=2u
 * QUANTIZER
 * The comparator resets while ph1 is high and fires on its falling edge. The kit latch is
 * transparent only between ph1 falling and ph2 rising, so the bit holds through ph2.
-* While rst is high (always so while run is low) the comparator stays in reset and q is
-* driven low, so the bit is 0. Left free, it sat evaluating on equal floating inputs in
-* power-down (a bistable operating point) and decided every cycle on microvolts while the
-* integrators were held.
-Xgcmp cmpclk ph1g rst vdd vss sg13g2_or2_2 ; reset phase while held
+* While rst is high or run is low the comparator stays in reset and q is driven low, so
+* the bit is 0. Left free, it sat evaluating on equal floating inputs in power-down (a
+* bistable operating point) and decided every cycle on microvolts while the integrators
+* were held. run is part of the hold because at the operating point the sequencer has not
+* yet raised rst, while run already sits at its power-down value.
+Xfree free rst run vdd vss sg13g2_nor2b_1 ; run and not rst
+Xheld held free vdd vss sg13g2_inv_1
+Xgcmp cmpclk ph1g held vdd vss sg13g2_or2_2 ; reset phase while held
 Xcmp vdd vss sump sumn cmpclk q qb strongarm
-Xqhold q vss rstb vdd vss sg13g2_ebufn_2 ; q low while held, off once released
+Xqhold q vss free vdd vss sg13g2_ebufn_2 ; q low while held, off once free
 Xlgate lgate ph1g ph2g vdd vss sg13g2_nor2_1
 Xlatch bit q lgate vdd vss sg13g2_dlhq_1
 Xibit bitb bit vdd vss sg13g2_inv_1
@@ -58,11 +61,11 @@ Xbs bs bit vdd vss sg13g2_buf_2
 * DAC SELECT
 * ph2 and ph2d fall together, and the DAC used to open first (100 ps ahead of
 * ph2gb at ff_hot), so INT1 integrated its switches' channel charge and the DAC
-* grew by 0.3%. The DAC is now held until ph2gb has risen: ph2on follows ph2gb,
-* and the delayed copy ph2dl keeps the and-term from ending before it.
+* grew by 0.3%. dacen is set by ph2dg and held by its own output until ph2on
+* falls, which follows ph2gb, so the DAC opens after INT1's ph2 switches. A delay
+* gate in place of the hold left the ss_hot macro with no operating point.
 Xph2on ph2on ph2gb vdd vss sg13g2_inv_1
-Xdlyd ph2dl ph2dg vdd vss sg13g2_dlygate4sd1_1
-Xdacen dacen ph2dl ph2on ph2dg vdd vss sg13g2_a21o_1 ; ph2dg or (ph2dl and ph2on)
+Xdacen dacen dacen ph2on ph2dg vdd vss sg13g2_a21o_1 ; ph2dg or (dacen and ph2on)
 Xda da bit dacen vdd vss sg13g2_and2_1
 Xdab dab bit dacen vdd vss sg13g2_nand2_1
 Xdb db bitb dacen vdd vss sg13g2_and2_1

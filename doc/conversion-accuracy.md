@@ -125,3 +125,7 @@ The low side reaches 0.118 to 0.119 V, below the 0.15 V full-scale output of the
 ## Clean-clone CI run of 011b487
 
 With the DAC release and the latch capacitors, the five conversions of that run that completed gave ff_hot 0.0000% (-40 mV) and 0.0977% (+40 mV), ff_cold -40 mV 0.0977% and ss_cold 0.293% at both inputs. tt ±40 mV, ff_cold +40 mV and ss_hot ±40 mV have no figure from it, because they stopped or found no operating point (doc/failure-conversion-timestep.md). ss_cold reads the same 0.293% as before the DAC release, as the block runs predicted for that corner.
+
+## Self-holding DAC release, 27 fF latch and neutralized OTA1
+
+With the DAC enable held by its own a21o (doc/failure-mod-dac-release.md), 27 fF on the latch nodes and OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md), the ten conversions by `signoff sim` gave 0.0977 to 0.3906%, every one within the 0.5% aimed at (worst tt +40 mV, four decoder steps). The table is in doc/failure-conversion-timestep.md. ±50 mV was not run on this circuit.

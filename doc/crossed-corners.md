@@ -39,6 +39,8 @@ No block stopped working and no locked row was missed at a crossing. The saturat
 
 cca_noise, cca_settle, cca_offset, the gain records and the conversion were not run at the crossings.
 
+The StrongARM's latch capacitance was later raised from 14 to 27 fF a side, and its hold now also follows run (doc/failure-conversion-timestep.md). strongarm_decide was run again on that circuit at the six crossings (`signoff sim` of the scratch configuration) and at the five locked corners, with no wrong decision at any of them.
+
 ## First run
 
 The first run was of the schematic with the regulated-cascode amplifier, the NMOS input chopper and the short-ended DC-path segments, and the leak deck at the configuration's tolerances.

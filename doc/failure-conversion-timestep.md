@@ -160,7 +160,7 @@ trap passed this stop before, as it passed ff_hot -40 mV, but it was not tried o
 
 ### Fix
 
-The StrongARM has 14 fF of MIM capacitance from oa and from ob to vss (3 by 3 um each). It slows the regeneration about fivefold, so a step of the size that the truncation-error test allows before the onset spans a few time constants of it rather than tens. The comparator still has 190 ns to decide before the latch closes, and the extra charge costs about 0.1 uW. strongarm_decide, with its +-5 to +-50 mV inputs, made no wrong decision at the five locked corners and the six crossed ones (doc/crossed-corners.md).
+The StrongARM has 14 fF of MIM capacitance from oa and from ob to vss (3 by 3 um each). It slows the regeneration about fivefold, so a step of the size that the truncation-error test allows before the onset spans a few time constants of it rather than tens. The comparator still has about 6.5 ns to decide, from the ph1 fall to the ph2 rise that closes the bit latch, and the extra charge costs about 0.1 uW. strongarm_decide, with its +-5 to +-50 mV inputs, made no wrong decision at the five locked corners and the six crossed ones (doc/crossed-corners.md).
 
 With the capacitors, the two conversions that stopped in the CI run and the worst corner of the conversion row ran to their end (`signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=-40`, merged extracted core, default charge tolerance, three runs beside five others on the machine):
 
@@ -224,4 +224,61 @@ The hold is not the whole cause. The same change in a clone, run by `signoff sim
 | latch capacitors removed | source stepping |
 | DAC release cells (inv_1, dlygate4sd1, a21o) removed | dynamic gmin |
 
-So at ss_hot the DAC release cells of doc/failure-mod-dac-release.md, with the latch capacitors, leave no path to the operating point. Neither change is in the circuit yet: no CI run could cover one in the time left, and the DAC release needs another form first (for example without the delay gate).
+So at ss_hot the DAC release cells of doc/failure-mod-dac-release.md, with the latch capacitors, leave no path to the operating point. The delay gate was the part that the operating point could not pass.
+
+### Fix of the operating point
+
+Both changes are now in spice/modulator.spice:
+
+- The comparator's hold is `rst or not run`. A nor2b gives `free = run and not rst`, which turns off the hold buffer on q, and an inverter gives `held`, which the or2 on the comparator clock takes in place of rst.
+- The DAC enable is set by ph2dg and held by its own output until ph2on falls: `dacen = ph2dg or (dacen and ph2on)`, one a21o whose first input is its output. The DAC still starts on ph2d and still ends after ph2gb has risen, as with the delay gate. While run is low ph2on is low, so dacen is 0 at the operating point and the loop has one state there.
+
+The operating point alone of every conversion deck (`signoff sim` of the conversion at each corner and input, stopped once the transient had begun):
+
+| Corner | +40 mV | -40 mV |
+|---|---|---|
+| tt | dynamic gmin | dynamic gmin |
+| ss_cold | dynamic gmin | dynamic gmin |
+| ss_hot | dynamic gmin | dynamic gmin |
+| ff_cold | dynamic gmin | gmin stepping failed, source stepping |
+| ff_hot | dynamic gmin | dynamic gmin |
+
+At ff_cold -40 mV source stepping ends in the held state (oa and ob at 0 V, q at 0 V, held at vdd), not in the balanced one of the CI run. The block bench of doc/failure-mod-dac-release.md gives 1.0003 to 1.0005 at the five corners with this DAC enable (int1_charge, `signoff sim`), and strongarm_decide, whose copy of the hold now has the same cells with run tied high, made no wrong decision at tt.
+
+## Fifth step: a latch time constant above the step
+
+With the operating point fixed, two of the first four conversions (`signoff sim`, merged extracted core, 14 fF on the latch nodes) stopped:
+
+| Corner, input | Result | Error | Supply |
+|---|---|---|---|
+| tt +40 mV | completed | 0.293% | 890.7 uA |
+| tt -40 mV | stopped at 20.3087 us, 0.8 ns after a ph1 fall | | |
+| ss_hot +40 mV | completed | 0.293% | 933.7 uA |
+| ss_hot -40 mV | stopped at 14.4497 us, 1.2 ns after a ph1 fall | | |
+
+Both stops are the fourth cause again. We ran the two stopped decks again by hand (ngspice on the deck that signoff wrote, the full 71 us) with one change each:
+
+| Change | tt -40 mV | ss_hot -40 mV |
+|---|---|---|
+| none | stopped at 20.3087 us | stopped at 14.4497 us |
+| `itl4=50` | stopped at 20.3087 us | stopped at 14.4497 us |
+| `method=trap` | completed, 0.1953% | stopped at 28.5127 us, 1.7 ns after a ph1 fall |
+| breakpoints every 200 ps from 0.4 to 1.8 ns after each ph1 fall | completed, 0.0977% | stopped at 15.8158 us, 0.8 ns after a ph2 fall |
+| 27 fF on each latch node instead of 14 fF | completed, 0.0977%, 891.1 uA | completed, 0.1953%, 934.3 uA |
+
+More Newton iterations do not help, because the attempt that fails has already diverged. The implicit step through a regenerating latch behaves like `v(n+1) = v(n) / (1 - h/tau)`: once the step h nears the latch's time constant tau, the equation loses its meaning and Newton diverges, so the cure is a tau that stays above the steps the truncation-error test takes at the onset. Doubling the capacitance doubles tau. The comparator still decides ±5 mV correctly before the ph2 rise that closes the bit latch at all five corners (strongarm_decide, no wrong decision), and the two runs took 41,494 and 42,611 accepted points, as many as the 14 fF runs that completed.
+
+The StrongARM now has 27 fF a side (4.24 by 4.24 um MIM, cells/strongarm.sch).
+
+On that circuit, with OTA1's chop leak also neutralized (doc/failure-mod-int1-chop-leak.md), all ten conversions ran to their end (`signoff sim signoff/nanchop.toml conversion --corner CORNER --at vin_mv=V`, merged extracted core, default charge tolerance, all ten beside five model runs on the machine):
+
+| Corner | +40 mV error | -40 mV error | Supply (+40, -40 mV) |
+|---|---|---|---|
+| tt | 0.3906% | 0.1953% | 890.8, 891.1 uA |
+| ss_cold | 0.0977% | 0.1953% | 550.9, 551.3 uA |
+| ss_hot | 0.1953% | 0.1953% | 933.8, 934.3 uA |
+| ff_cold | 0.1953% | 0.2930% | 821.7, 821.9 uA |
+| ff_hot | 0.0977% | 0.1953% | 1,360.5, 1,360.7 uA |
+
+One step of the sinc2 decoder is 0.0977% at 40 mV.
+

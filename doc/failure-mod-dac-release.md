@@ -22,19 +22,22 @@ The earlier INT1 block bench did not show it, because it copied only the modulat
 
 ## Fix
 
-The DAC select takes its enable from an a21o instead of ph2dg:
+The DAC select takes its enable from an a21o that holds itself:
 
-    dacen = ph2dg or (ph2dl and ph2on)
+    dacen = ph2dg or (dacen and ph2on)
 
-ph2on is ph2gb inverted, so it stays high until the ph2 switches' PMOS gates have risen, and ph2dl is ph2dg through a dlygate4sd1, which keeps the and-term high past that edge. The DAC still starts on ph2d and now ends a gate delay after ph2gb rises, long before ph1 rises 8 ns later.
+ph2on is ph2gb inverted, so it stays high until the ph2 switches' PMOS gates have risen. ph2dg sets dacen, and dacen keeps itself high through the and-term until ph2on falls. The DAC still starts on ph2d and now ends a gate delay after ph2gb rises, long before ph1 rises 8 ns later.
+
+The first form of the fix, `ph2dg or (ph2dl and ph2on)` with ph2dl from a dlygate4sd1, gave the figures of the third row below, but with it the whole macro found no operating point at ss_hot (doc/failure-conversion-timestep.md). The self-holding form has no delay gate, and dacen is 0 at the operating point because ph2on is low while run is.
 
 | Block bench (int1_charge's circuit, bits forced in a copy of the modulator) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | before | 0.99912 | 1.00012 | 0.99956 | 0.99910 | 0.99702 |
 | DAC released one dlygate4sd1 and an or2 after ph2d | not run | not run | not run | not run | 1.00023 |
-| a21o hold (adopted) | 1.00020 | 1.00020 | 0.99994 | 1.00046 | 1.00023 |
+| a21o with a dlygate4sd1 (first form) | 1.00020 | 1.00020 | 0.99994 | 1.00046 | 1.00023 |
+| self-holding a21o (adopted) | 1.0003 | 1.0003 | 1.0003 | 1.0005 | 1.0005 |
 
-The figure is the sample-to-DAC ratio over 0.8 V (1 for an exact integrator), from the schematic. With the extracted CCA core driving INT1 in the closed loop (benches/modulator_cca.sp, +40 mV, ff_hot) it went from 0.99735 to 1.00030, and the conversion at ff_hot -40 mV from 0.586% to 0.0977% (doc/conversion-accuracy.md).
+The figure is the sample-to-DAC ratio over 0.8 V (1 for an exact integrator), from the schematic. With the extracted CCA core driving INT1 in the closed loop (benches/modulator_cca.sp, +40 mV, ff_hot) it went from 0.99735 to 1.00030 with the first form, and the conversion at ff_hot -40 mV from 0.586% to 0.0977% (doc/conversion-accuracy.md).
 
 ## Bench
 

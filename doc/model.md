@@ -50,6 +50,20 @@ The long record (model_noise_tb) wakes the macro at 1 us and takes 2^18 bits aft
 
 Every figure below comes from the model with parameters from the schematic modulator and the merged extracted CCA core, with `signoff sim signoff/nanchop.toml model --corner CORNER`, seed 1.
 
+With OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md) and the 27 fF latch capacitors:
+
+| Corner | Transistor gain, path pulsing | gain_agreement_pct | f3db | en | Leak | c1 | l1 | c2 | inband_noise_uv | dr_db |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.9814 | 0.000103 | 10.576 MHz | 20.46 nV/rtHz | 6.54 nS | 0.1999 | 0.0017 | 0.2989 | 7.767 | 73.16 |
+| ss_cold | 9.9837 | 0.000116 | 8.988 | 17.84 | 6.46 | 0.2019 | -0.0176 | 0.3103 | 6.474 | 74.75 |
+| ss_hot | 9.9815 | 0.000204 | 8.972 | 22.30 | 6.55 | 0.2013 | -0.0140 | 0.3068 | 7.811 | 73.11 |
+| ff_cold | 9.981 | 0.000038 | 12.684 | 18.23 | 6.70 | 0.1979 | 0.0225 | 0.2891 | 8.004 | 72.90 |
+| ff_hot | 9.9786 | 0.000093 | 13.119 | 22.64 | 7.24 | 0.1970 | 0.0290 | 0.2849 | 10.89 | 70.23 |
+
+inband_noise is met at every corner, with the least margin at ff_hot (1.11 uV), where the neutralization leaves the largest leak. The stretch row dynamic_range is met at four corners and missed at ff_hot by 1.77 dB. The ss_cold run was the second of two: the first, beside fourteen other runs on the machine, ran past the bench's 12 minutes and was stopped, and the bench now has 20.
+
+Before the neutralization, on the same CCA core:
+
 | Corner | G, path open | Transistor gain, path pulsing | Model gain | gain_agreement_pct | f3db | en | Leak | c1 | l1 | c2 | inband_noise_uv | dr_db |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 9.981418 | 9.981408 | 9.981418 | 0.000103 | 10.576 MHz | 20.46 nV/rtHz | 6.54 nS | 0.1877 | 0.1261 | 0.2989 | 35.44 | 59.98 |
@@ -58,9 +72,9 @@ Every figure below comes from the model with parameters from the schematic modul
 | ff_cold | 9.981049 | 9.981045 | 9.981049 | 0.000038 | 12.684 | 18.23 | 6.70 | 0.1860 | 0.1445 | 0.2891 | 40.02 | 58.92 |
 | ff_hot | 9.978644 | 9.978635 | 9.978644 | 0.000093 | 13.119 | 22.64 | 7.24 | 0.1853 | 0.1494 | 0.2849 | 43.67 | 58.17 |
 
-model_agreement is met at every corner, with a margin of 0.0998 points. The DC path's share of the transistor gain is under 0.0001% at every corner, and the model's strips move the gain by less than 1e-7, so the row holds the model to the charge gain that it is given and to the chopping, reset release and reading that it shares with cca_gain. inband_noise (at most 12 uV) is missed at every corner, by 12.7 uV at ss_cold and by 31.7 uV at ff_hot, and the stretch row dynamic_range (at least 72 dB) is missed at every corner too. The noise follows INT1's leak l1 across the corners.
+In both runs model_agreement is met at every corner, with a margin of 0.0998 points. The DC path's share of the transistor gain is under 0.0001% at every corner, and the model's strips move the gain by less than 1e-7, so the row holds the model to the charge gain that it is given and to the chopping, reset release and reading that it shares with cca_gain. Before the neutralization inband_noise (at most 12 uV) was missed at every corner, by 12.7 uV at ss_cold and by 31.7 uV at ff_hot, and the stretch row dynamic_range (at least 72 dB) at every corner too. The noise followed INT1's leak l1 across the corners.
 
-The in-band noise depends on the input level, because INT1's leak leaves a dead band about each idle pattern. The model alone, run from the parameter file that the tt run wrote (`SIGNOFF_DIR=DIR python3 benches/model.py --model-only model_parameters.txt --tone-mv A --seed S`, seed 1 unless named), gives at tt:
+Before the neutralization the in-band noise depended on the input level, because INT1's leak leaves a dead band about each idle pattern. The model alone, run from the parameter file that the first tt run wrote (`SIGNOFF_DIR=DIR python3 benches/model.py --model-only model_parameters.txt --tone-mv A --seed S`, seed 1 unless named), gives at tt:
 
 | Sine | 0.3 mV | 0.5 mV | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV |
 |---|---|---|---|---|---|---|---|
@@ -68,11 +82,11 @@ The in-band noise depends on the input level, because INT1's leak leaves a dead 
 
 Seeds 2 and 3 give 34.3 and 36.1 uV at 1 mV, and seed 2 gives 15.6 uV at 5 mV. The row's figure is the one at 1 mV, 34 dB below full scale.
 
-With Int1Leak set to zero in that file, the same tt parameters give 7.8 uV at 1 mV and 7.9 uV at 5 mV, and with NoiseNv also set to zero the quantization alone leaves 1.7 uV at 1 mV, so the CCA's sampled noise takes about 7.6 uV. Both rows that read the noise are therefore missed through INT1's chop leak. With the tt parameters and no leak the model would meet both (7.8 uV and 73.1 dB at 1 mV), which we have not run at the other corners.
+With Int1Leak set to zero in that file, the same tt parameters give 7.8 uV at 1 mV and 7.9 uV at 5 mV, and with NoiseNv also set to zero the quantization alone leaves 1.7 uV at 1 mV, so the CCA's sampled noise takes about 7.6 uV. Both rows that read the noise were therefore missed through INT1's chop leak, which led to the neutralization.
 
 ## Sequencer testbench
 
-benches/sequencer_tb.sv (bench `sequencer_tb`, row sequencer_bench) runs nanchop_model with its default parameters, those of the tt run above, and counts failed checks. It holds enable high through a 10 us supply ramp from 0 V and expects unknown outputs, then powers the flops up unknown again and expects every output defined while enable is held low through the ramp. At 16 enable phases spread over one chop period it checks that bias_en and run rise at the second ph1 edge after enable, cca_reset opens at edge 22 or 23 in a chop-low half, int_reset at 27 and valid at 50, within 20.0 us of the enable edge. It then decodes the first 127 bits after valid with a sinc2 of 2 x 64 (within 1% of a DC input of 28 to 42 mV or -37.5 mV) and drops enable, after which every output must be in power-down at once and stay there. The run by hand (`signoff sim signoff/nanchop.toml sequencer_tb --corner tt`) printed failures = 0, with valid 19.19 to 19.53 us after enable. A sequencer with valid two cycles late gave 30 failures and one that opens cca_reset in either chop half gave 5.
+benches/sequencer_tb.sv (bench `sequencer_tb`, row sequencer_bench) runs nanchop_model with its default parameters, those of the first tt run below, and counts failed checks. Its checks and results are in doc/sequencer.md.
 
 ## Planted fault
 
@@ -90,4 +104,4 @@ Each corner's block runs and model runs are timed from the CPU time of the bench
 | ff_cold | 21.5 | 218.1 | 8.5 | 44.6 | 41.3 | 5.6 min |
 | ff_hot | 17.3 | 245.3 | 6.3 | 28.5 | 40.8 | 5.6 min |
 
-That is about 29 CPU minutes for the five corners. A second run of tt, ss_cold and ss_hot, three at once, gave the same figures in 5.1, 5.3 and 5.1 minutes. The bench's `minutes` is 12, twice the slowest corner, for a loaded machine. The planted fault tests/faults/cca_core_clock_order.patch reruns the bench at every corner (5.7 minutes at tt).
+That is about 29 CPU minutes for the five corners. A second run of tt, ss_cold and ss_hot, three at once, gave the same figures in 5.1, 5.3 and 5.1 minutes. The bench's `minutes` is 20, three times the slowest corner, for a loaded machine. The planted fault tests/faults/cca_core_clock_order.patch reruns the bench at every corner (5.7 minutes at tt).
