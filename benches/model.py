@@ -18,7 +18,7 @@ from meas import convert, edges, held, spectrum, waves
 from meas import settled as settled_state
 
 ROOT = os.path.abspath(os.getcwd())
-SOURCES = ["rtl/sequencer.sv", "rtl/modulator_model.sv", "benches/model_tb.sv"]
+SOURCES = ["rtl/sequencer.sv", "rtl/modulator_model.sv", "benches/lib/clocks.sv", "benches/model_tb.sv"]
 SMALL_DECK = "benches/model_cca_small.sp"
 INT_DECK = "benches/int1_charge.sp"
 

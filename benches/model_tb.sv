@@ -1,37 +1,6 @@
 // Testbenches of the real-number model: CCA gain record and long conversion record.
 `timescale 1ns / 1ps
 
-// BENCH CLOCKS
-// The edges of benches/lib/clocks.sp, modulator cycle n starting at n x 390.625 ns.
-module model_clocks (
-    output logic chop,
-    output logic ph1,
-    output logic ph1e,
-    output logic ph2,
-    output logic ph2d,
-    output logic dcp
-);
-
-  localparam realtime Cycle = 390.625;
-
-  initial begin
-    {chop, ph1, ph1e, ph2, ph2d, dcp} = '0;
-    for (int n = 0; ; n++) begin
-      chop = (n % 2 == 0);
-      fork
-        begin #2   ph2 = 1'b1;  #188 ph2 = 1'b0;  end
-        begin #10  ph2d = 1'b1; #180 ph2d = 1'b0; end
-        begin #198 ph1 = 1'b1;  ph1e = 1'b1; #186 ph1e = 1'b0; #2 ph1 = 1'b0; end
-        // dcp closes 160 ns into cycles 0 and 3 of four, a chop-high and a chop-low half
-        if (n % 4 == 0 || n % 4 == 3) begin #160 dcp = 1'b1; #2 dcp = 1'b0; end
-      join_none
-      #(Cycle);
-    end
-  end
-
-endmodule
-
-
 // CCA GAIN RECORD
 // The CCA alone at a fixed input, released from reset at 2.5 chop periods plus
 // 100 ns as in cca_gain. Each line of +out holds a ph1e fall and the output
@@ -51,7 +20,7 @@ module model_gain_tb;
   string  name;
   bit     path_open;
 
-  model_clocks clocks (.chop, .ph1, .ph1e, .ph2, .ph2d, .dcp);
+  bench_clocks clocks (.chop, .ph1, .ph1e, .ph2, .ph2d, .dcp);
 
   assign dcp_used = path_open ? 1'b0 : dcp;
 
@@ -106,7 +75,7 @@ module model_noise_tb;
   integer out, bits, taken;
   string  name;
 
-  model_clocks clocks (.chop, .ph1, .ph1e, .ph2, .ph2d, .dcp);
+  bench_clocks clocks (.chop, .ph1, .ph1e, .ph2, .ph2d, .dcp);
 
   nanchop_model #(
       .Gain(Gain), .BandMhz(BandMhz), .NoiseNv(NoiseNv), .SwitchFf(SwitchFf),

@@ -1,12 +1,12 @@
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from icarus import run
 from meas import logic
 
 TESTBENCH = ROOT / "benches/sequencer_reset_tb.sv"
@@ -19,15 +19,6 @@ def sources(netlist):
         return [ROOT / "rtl/sequencer.sv"]
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     return [Path(netlist)] + [kit / model for model in CELL_MODELS]
-
-
-def run(command, log):
-    result = subprocess.run(command, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout + result.stderr)
-        raise SystemExit(f"{command[0]} exited with {result.returncode}")
-    return result.stdout
 
 
 def main():

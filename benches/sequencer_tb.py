@@ -1,27 +1,14 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from icarus import run
 from meas import logic
 
-SOURCES = ["benches/sequencer_tb.sv", "rtl/modulator_model.sv", "rtl/sequencer.sv"]
-TIME_OUT_S = 300
-
-
-def run(command, log):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_OUT_S, cwd=ROOT)
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"{command[0]} timed out after {TIME_OUT_S} s")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout + result.stderr)
-        raise SystemExit(f"{command[0]} exited with {result.returncode}")
-    return result.stdout
+SOURCES = ["benches/sequencer_tb.sv", "benches/lib/clocks.sv", "rtl/modulator_model.sv", "rtl/sequencer.sv"]
 
 
 def figure_name(input_mv):
