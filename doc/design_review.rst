@@ -59,23 +59,26 @@ that covers the case and says whether it has run.
      - Switches sized at tt lose 15 to 35 times their conductance at ss_cold.
      - degrades gain drift
      - Every switch is sized from its ss_cold conductance for 9 time constants.
-     - cca_gain and conversion at ss_cold. cca_gain gives +0.14% there;
-       conversion has not run outside tt.
+     - cca_gain and conversion at ss_cold. In the CI run of 0a0ea47 the gain
+       drift is -0.0278 to +0.0228% over the corners, and the conversion at
+       ss_cold 0.0977% (+40 mV) and 0.1953% (-40 mV).
    * - DR-7
      - Extracted coupling across Cfb adds to it and moves the gain, and the
        model misses it.
      - blocks model agreement
      - Cin is ten copies of the Cfb unit with the same wiring. The model takes
        the core's charge gain from a block run.
-     - model_agreement and cca_gain_drift on the extracted core (not built).
+     - model_agreement on the extracted core at every corner (0.000038 to
+       0.000204%, CI run of 0a0ea47) and cca_gain_drift there.
    * - DR-8
      - The wake-up table left out the synchronizer, so valid came late.
      - misses a requirement
      - Times count from the enable edge (valid at cycle 50, 19.5 us).
      - sequencer_cosim (own check in ngspice): valid 19.53 us after enable at
        the worst phase. sequencer_tb (row sequencer_bench, the model in
-       Icarus, by hand): valid at most 19.5312 us after enable in 43
-       wake-ups, the latest with enable 3 ps after a ph1 edge, 0 failures.
+       Icarus, by hand and in the CI run of 0a0ea47): valid at most
+       19.5312 us after enable in 43 wake-ups, the latest with enable 3 ps
+       after a ph1 edge, 0 failures.
    * - DR-9
      - The ph1 kick leaves too few time constants at 6 MHz, and the bandwidth
        spreads 2 to 2.7 times over corners.
@@ -228,7 +231,8 @@ that covers the case and says whether it has run.
        its operating point (nine by dynamic gmin, ff_cold -40 mV by source
        stepping into the held state), and all ten conversions ran to their
        end by `signoff sim` (0.0977 to 0.3906%), where with 14 fF tt and
-       ss_hot -40 mV had stopped.
+       ss_hot -40 mV had stopped. The clean-clone CI run of 0a0ea47 ran all
+       ten to their end with the same figures.
    * - DR-22
      - The extracted core cost 1.78 times the schematic, because Magic writes
        every finger as a device.
@@ -329,7 +333,8 @@ that covers the case and says whether it has run.
        conversions that completed gave ff_hot 0.0000 and 0.0977%, ff_cold
        -40 mV 0.0977% and ss_cold 0.293% at both inputs. With the
        self-holding DAC enable the ratio is 1.0003 to 1.0006 at every corner,
-       and the ten conversions by `signoff sim` gave 0.0977 to 0.3906%.
+       and the ten conversions gave 0.0977 to 0.3906% by `signoff sim` and
+       in the CI run of 0a0ea47, every one within the 0.5% aimed at.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still
@@ -347,5 +352,9 @@ that covers the case and says whether it has run.
      - misses a requirement
      - enable must stay low until vdd is within range, as the port table
        states. There is no power-on reset.
-     - sequencer testbench (not built), which must start with enable high
-       during the supply ramp and check the documented rule.
+     - sequencer_tb holds enable high through a 10 us supply ramp on a second
+       copy of the macro and checks that its outputs stay unknown until enable
+       has been low, and that a ramp with enable low wakes as specified
+       (doc/sequencer.md). The model forces bs and valid unknown only while
+       vdd is out of range, so a later supply dip with enable high is not
+       modelled.

@@ -16,7 +16,7 @@ The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. "CI run" is a `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), which ended SIGNOFF FAIL for nanchop because two rows that read the tt conversions had no value (below); the present commit differs from it in documents, signoff/pending, the two datasheet benches that no row uses the sequencer benches and the real-number model with its bench. Its figures are read from its run folder's values.csv. "By hand" names a `signoff sim` run of the same circuit. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one. The sequencer's reset test, flow and testbench (doc/sequencer.md) and the rows of the real-number model (doc/model.md) come from runs by hand and are not yet in a CI run. signoff/pending lists every open row.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 0a0ea47 (8 cores, empty HOME, 3,798 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
@@ -29,43 +29,52 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.31 to 102.24, full scale 92.39 to 101.91 | ff_hot | 6.3, 12.4 dB | schematic amplifier | CI run |
 | cca_saturation_margin (own row) | ≥ 50 mV | -22.1 to 51.2, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -72.1 mV | schematic amplifier | CI run |
 | cca_rail_return (own row) | ≤ 10 mV | 0.214 to 0.464 mV, 2 us after each 100 ns pull | ff_cold | 9.54 mV | extracted core | CI run |
-| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 78.25 to 85.07, cm 60.80 to 74.39 | ss_cold (dm), ff_cold (cm) | 18.3, 15.8 deg | schematic OTA | CI run |
+| int1_dm_margin, int1_cm_margin | ≥ 60, ≥ 45 deg | dm 72.47 to 82.22, cm 61.18 to 74.63 | ss_cold (dm), ff_cold (cm) | 12.5, 16.2 deg | schematic OTA | CI run |
 | int2_dm_margin, int2_cm_margin | ≥ 60, ≥ 45 deg | dm 99.10 to 106.66, cm 49.70 to 55.30 | ss_cold (dm), ff_cold (cm) | 39.1, 4.7 deg | schematic OTA | CI run |
 | bias_startup | ≤ 5 us | 0 to 0.139 us | ss_hot | 4.86 us | extracted bias | CI run |
-| conversion_typical | ≤ 1% | no value: both tt conversions stopped (0.195% at +40 mV by hand without the latch capacitors) | tt | | extracted core | CI run |
-| conversion | ≤ 1% | 0.0000 to 0.293% in the five runs that completed; tt ±40 mV and ff_cold +40 mV stopped, ss_hot ±40 mV found no operating point | tt, ss_hot, ff_cold (no value) | 0.71 points where completed | extracted core | CI run |
-| supply_current | ≤ 1200 uA | no value in CI (890.7 uA at tt +40 mV by hand) | tt | | extracted core | CI run |
-| powerdown_current (stretch) | ≤ 5 uA | 9.27 uA, missed | ff_hot | -4.27 uA | extracted core | CI run |
-| inband_noise | ≤ 12 uVrms in 10 kHz | 24.74 to 43.67 uV at a 1 mV input, missed at every corner through INT1's chop leak (doc/failure-mod-int1-chop-leak.md) | ff_hot | -31.67 uV | model, parameters from the extracted core and schematic modulator | by hand |
-| model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | by hand |
-| dynamic_range (stretch) | ≥ 72 dB | 58.17 to 63.10 dB, missed | ff_hot | -13.83 dB | model | by hand |
-| sequencer_reset | 0 unknown samples | 0 | | | RTL | by hand |
-| sequencer_routing | 0 violations | 0 | | | routed layout | by hand |
-| sequencer setup and hold, 5% derate | ≥ 0 ns | setup 186.15 (slow) and 186.90 ns (fast), hold 0.312 (slow) and 0.131 ns (fast) | fast hold | 0.131 ns | routed layout, extracted | by hand |
-| sequencer_bench | 0 failed checks | 0 of 623 | | | model, default parameters | by hand |
+| conversion_typical | ≤ 1% | 0.1953% (-40 mV) and 0.3906% (+40 mV) | tt +40 mV | 0.61 points | extracted core | CI run |
+| conversion | ≤ 1% | 0.0977 to 0.3906% in all ten runs | tt +40 mV | 0.61 points | extracted core | CI run |
+| supply_current | ≤ 1200 uA | 890.8 and 891.1 uA | tt -40 mV | 309 uA | extracted core | CI run |
+| powerdown_current (stretch) | ≤ 5 uA | 9.26 uA, missed | ff_hot | -4.26 uA | extracted core | CI run |
+| inband_noise | ≤ 12 uVrms in 10 kHz | 6.47 to 10.89 uV at a 1 mV input | ff_hot | 1.11 uV | model | CI run |
+| model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | CI run |
+| dynamic_range (stretch) | ≥ 72 dB | 70.23 to 74.75 dB, missed at ff_hot | ff_hot | -1.77 dB | model | CI run |
+| sequencer_bench | 0 failed checks | 0 of 623 | | | model, default parameters | CI run |
+| sequencer_reset | 0 unknown samples | 0, and 0 on the routed netlist (own row) | | | RTL, routed netlist | CI run |
+| sequencer_routing | 0 violations | 0 | | | routed layout | CI run |
+| sequencer setup and hold, 5% derate | ≥ 0 ns | setup 186.15 (slow) and 186.90 ns (fast), hold 0.312 (slow) and 0.131 ns (fast) | fast hold | 0.131 ns | routed layout, extracted | CI run |
+
+The conversion figures are one to four steps of the sinc2 decoder (0.0977% each at 40 mV). The supply current at the other corners is 550.9 to 1,360.7 uA (ss_cold to ff_hot, printed by the same runs), and each conversion took 793 to 1,007 s of one core.
 
 Every CCA bench starts from the steady common mode that the DC-path charge sets at its corner, as the leak run prints it, except cca_settle and the conversion, which wake from power-down as the product does (doc/failure-cca-dc-path-charge.md). The leak run builds the dcp clock alone and sets its own tolerances, so that it reads the charge within 2.3% of the converged figure, but its 14 us window is not the path's steady state (150 us records give about -6 mV at tt and +34 mV or more at ff_hot, against -67.5 and -41.5 mV), which is open (signoff/pending, dc_path_charge_accuracy). The 8 us gain record agrees with 100 us records within 0.0006% at tt, ss_cold and ff_hot (doc/gain-record-length.md).
 
 ### Drawn core
 
-The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run.
+The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run (8.93 to 13.11 MHz there).
 
-Six planted faults are in the configuration. The CI run caught the first four (352 s), and the last two were run by hand (doc/sequencer.md, doc/model.md):
+Six planted faults are run in CI, and the CI run caught all six (1,517 s):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/miller_cap_length.patch | Miller capacitors ten times too long in the schematic alone | the drawn core's LVS |
-| tests/faults/cmfb_degeneration_length.patch | CMFB degeneration resistor 4.5 um instead of 45 um, schematic and layout | cca_cm_margin (21.3 to 31.0 deg on a patched copy) |
+| tests/faults/cmfb_degeneration_length.patch | CMFB degeneration resistor 4.5 um instead of 45 um, schematic and layout | cca_cm_margin (21.34 to 30.98 deg on the patched copy) |
 | tests/faults/miller_cap_drawn_small.patch | Miller capacitors drawn 10 um square in the layout alone | signoff's extraction, which refuses the mismatch before any bench runs (`make extracted`) |
-| tests/faults/bias_startup_gate.patch | the bias start-up device's gate on vss, schematic and layout | bias_startup (no start at ss_cold and ff_cold, 11 us at tt on a patched copy) |
-| tests/faults/ready_reset_dropped.patch | the sequencer's ready flop left out of the asynchronous reset | sequencer_reset (77,165 unknown samples) |
-| tests/faults/cca_core_clock_order.patch | chop and dcp swapped in the CCA core's wrapper, outside the drawn core | model_agreement (12.12% at tt and 45.65% at ff_hot on a patched copy) |
+| tests/faults/bias_startup_gate.patch | the bias start-up device's gate on vss, schematic and layout | bias_startup (no start within 30 us at three corners of the patched copy) |
+| tests/faults/ready_reset_dropped.patch | the sequencer's ready flop left out of the asynchronous reset | sequencer_reset (77,165 unknown samples on the patched copy) |
+| tests/faults/cca_core_clock_order.patch | chop and dcp swapped in the CCA core's wrapper, outside the drawn core | model_agreement (4.28 to 45.65% on the patched copy) |
 
 ### Conversion
 
-The comparator is held in its reset phase and the bit is driven low while the integrators are reset, and the sequencer stops its own clock inputs once valid is high. Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times, and that oversized first step stopped conversions with 'timestep too small' (doc/failure-conversion-timestep.md). The deck runs at the default charge tolerance. Two conversions of the CI run of bc1d545 stopped while the comparator regenerated, 1 ns after ph1 falls (ss_cold -40 mV at 51.9495 us, ss_hot -40 mV at 26.9495 us). A Newton failure on a step through the regeneration left a NaN in the solution, and ngspice starts every retry from it, because the kit's PSP runs through OSDI without state extrapolation or limiting. The StrongARM's latch nodes now carry 14 fF of MIM each, which slows the regeneration about fivefold, and both conversions ran to their end with it by hand. In the CI run of 011b487, though, five conversions did not complete, exactly those whose operating point dynamic gmin stepping missed: at the operating point the co-simulated sequencer has not yet raised int_reset, so the comparator, whose hold comes from int_reset alone, sits evaluating on equal inputs, and with the latch capacitors gmin stepping no longer finds the held solution. A hold of int_reset or not run finds it at tt and carried both tt conversions to their end by hand, but at ss_hot the DAC release cells still leave no operating point with the latch capacitors, so neither change is in the circuit yet (doc/failure-conversion-timestep.md, Clean-clone CI run of 011b487). At ff_hot the conversion lost 0.47 to 0.59%, of which the modulator took a 0.3% gain loss: the DAC switches opened before INT1's ph2 switches, so INT1 integrated their channel charge. The DAC is now held until those switches have opened, and ff_hot -40 mV converts within 0.0977% (doc/failure-mod-dac-release.md, doc/conversion-accuracy.md). A conversion took 27 to 45 minutes of one core in the CI run, and doc/ci-budget.md has the CPU minutes of every CI job.
+The whole macro converts from enable at every corner in ngspice, with every analog block as transistors and the sequencer co-simulated in Icarus. Four changes brought all ten conversions to their end (doc/failure-conversion-timestep.md):
 
-The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners.
+- Every bench clock time is a whole multiple of 2^-66 s, because ngspice's pulse sources lost the breakpoint at the end of a rising ramp at about one period start in five with decimal times.
+- The comparator is held in its reset phase, and the bit driven low, while int_reset is asserted or run is low. At the operating point the co-simulated sequencer has not yet raised int_reset, so a hold on int_reset alone left the comparator evaluating on equal inputs there, and five conversions of an earlier CI run found no held operating point.
+- The DAC enable is set by ph2d and holds itself through one a21o until INT1's ph2 switches have opened. The earlier form with a delay gate left ss_hot without an operating point. Releasing the DAC after those switches removed a 0.3% gain loss at ff_hot (doc/failure-mod-dac-release.md).
+- The StrongARM's latch nodes carry 27 fF of MIM each. A Newton failure on a step through the comparator's regeneration leaves a NaN in the solution, from which no retry converges with the kit's PSP through OSDI, and with 14 fF two conversions still stopped that way.
+
+OTA1's chop leak, 10.9 to 14.9% of INT1's state at each chop swap through the input devices' gate-drain capacitance, is neutralized by 168 fF from each OTA input to its own-sign output. That leaves -1.8 to +2.9% and brought the model's in-band noise from 24.7 to 43.7 uV down to 6.5 to 10.9 uV (doc/failure-mod-int1-chop-leak.md). doc/ci-budget.md has the CPU minutes of every CI job.
+
+The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners. The comparator was run there again with its 27 fF, with no wrong decision.
 
 ## Set-up
 

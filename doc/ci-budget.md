@@ -2,9 +2,21 @@
 
 CI runs every bench of signoff/nanchop.toml at every corner it names, eight runs at a time on the eight cores, each ngspice on one thread. We budget CI in CPU minutes, one core for one minute, against 480 (60 minutes on eight cores) as the target and 960 (the 120-minute CI limit) as the ceiling.
 
+## CI run of 0a0ea47
+
+This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) was the first with every bench and fault of the configuration: the ten conversions, the model bench, the sequencer's testbench, reset test and flow, and six faults. It exited 0 after 3,798 s (cca_core SIGNOFF PASS, nanchop SIGNOFF OPEN with the spec check at 2,262 s and the faults at 1,517 s).
+
+| Job | Runs | Minutes a run | Total |
+|---|---|---|---|
+| conversion (ngspice analysis time) | 10 | 13.2 to 16.8 | 152 |
+| model (block runs and Icarus, the bench's own CPU count) | 5 | 4.6 to 5.0 | 24 |
+| model again, for the clock-order fault | 5 | about 5 | about 25 |
+
+The conversions all ran to their end and no longer set the wall time. The faults ran after the spec check, one after another, and the clock-order fault's five model runs took most of their 1,517 s, so the faults now add about 25 minutes of wall time on a nearly idle machine. The other jobs were not counted from this run's folders.
+
 ## Sequencer benches
 
-The sequencer's reset test, testbench and flow have not been in a CI run yet. Run alone by hand, the reset test took about 1 s, the testbench 1.7 s of wall time (1.9 CPU seconds), and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1, 1 and 4 minutes.
+Run alone by hand, the reset test took about 1 s, the testbench 1.7 s of wall time (1.9 CPU seconds), and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1, 1 and 4 minutes. All three ran in the CI run of 0a0ea47.
 
 ## CI run of 011b487
 
@@ -122,4 +134,4 @@ signoff runs eight jobs at a time and starts the conversions after the gain, off
 
 ## Model bench and sequencer testbench
 
-These two benches were added after the CI run of 011b487 and have not run in CI. By hand, one core at a time beside other jobs, the model bench took 4.5 minutes at tt, 6.4 at ss_cold, 6.6 at ss_hot, 5.6 at ff_cold and 5.6 at ff_hot, about 29 CPU minutes in all (doc/model.md, Cost). Four 8 us gain records take 70% of it. Its planted fault reruns it at every corner, about 30 more. The sequencer testbench takes under a second.
+These two benches were added after the CI run of 011b487 and first ran in CI in the run of 0a0ea47 (above). By hand, one core at a time beside other jobs, the model bench took 4.5 minutes at tt, 6.4 at ss_cold, 6.6 at ss_hot, 5.6 at ff_cold and 5.6 at ff_hot, about 29 CPU minutes in all (doc/model.md, Cost). Four 8 us gain records take 70% of it. Its planted fault reruns it at every corner, about 30 more. The sequencer testbench takes under a second.

@@ -111,32 +111,31 @@ Min and max are the extremes over the corners named, typ is tt. The view says wh
 | CCA saturation margin, output NMOS | 0.15 V output | -22.1 mV | 13.3 mV | 51.2 mV | ≥ 50 mV (own row), missed | ss_hot | schematic amplifier | CI, P |
 | CCA return from a rail | 2 us after a 100 ns pull | 0.214 mV | | 0.464 mV | ≤ 10 mV (own row) | ff_cold | extracted core | CI |
 | Virtual grounds minus output common mode at reset release | 3 ns before the release, tt, ss_cold, ff_cold | -17.4 mV | -6.00 mV | -3.5 mV | none (1 mV aimed at) | ss_cold | extracted core | R, DS |
-| INT1 differential loop phase margin | integrating phase | 78.25 deg | | 85.07 deg | ≥ 60 deg | ss_cold | schematic OTA | CI |
-| INT1 common-mode loop phase margin | | 60.80 deg | | 74.39 deg | ≥ 45 deg | ff_cold | schematic OTA | CI |
+| INT1 differential loop phase margin | integrating phase | 72.47 deg | 80.45 deg | 82.22 deg | ≥ 60 deg | ss_cold | schematic OTA | CI |
+| INT1 common-mode loop phase margin | | 61.18 deg | 65.78 deg | 74.63 deg | ≥ 45 deg | ff_cold | schematic OTA | CI |
 | INT2 differential loop phase margin | integrating phase | 99.10 deg | | 106.66 deg | ≥ 60 deg | ss_cold | schematic OTA | CI |
 | INT2 common-mode loop phase margin | | 49.70 deg | | 55.30 deg | ≥ 45 deg | ff_cold | schematic OTA | CI |
 | Bias start-up to within 2% of its current | after enable, or after a 50 us supply ramp | 0 us | | 0.139 us | ≤ 5 us | ss_hot | extracted bias | CI |
-| Conversion error, typical | ±40 mV, sinc2 of 2 x 64 from valid, tt | | no value (0.195% at +40 mV by hand, without the latch capacitors) | | ≤ 1% | tt | extracted core | CI, H |
-| Conversion error, corners | ±40 mV, five runs that completed | 0.0000% | | 0.293% | ≤ 1% | ss_cold; no value at tt, ss_hot, ff_cold +40 mV | extracted core | CI |
-| Supply current, converting | ±40 mV, tt | | no value (890.7 uA at +40 mV by hand, without the latch capacitors) | | ≤ 1200 uA at tt | tt | extracted core | CI, H |
-| Supply current, converting, other corners | ±40 mV, five runs that completed | 550.9 uA | | 1,360.8 uA | none (row at tt) | ff_hot | extracted core | CI |
-| Power-down current | enable low, clocks running, ff_hot | | | 9.27 uA, missed | ≤ 5 uA (stretch) | ff_hot | extracted core | CI |
+| Conversion error, typical | ±40 mV, sinc2 of 2 x 64 from valid, tt | 0.1953% | | 0.3906% | ≤ 1% | tt +40 mV | extracted core | CI |
+| Conversion error, corners | ±40 mV, all ten runs | 0.0977% | | 0.3906% | ≤ 1% | tt +40 mV | extracted core | CI |
+| Supply current, converting | ±40 mV, tt | 890.8 uA | | 891.1 uA | ≤ 1200 uA at tt | tt -40 mV | extracted core | CI |
+| Supply current, converting, other corners | ±40 mV, all ten runs | 550.9 uA | | 1,360.7 uA | none (row at tt) | ff_hot | extracted core | CI |
+| Power-down current | enable low, clocks running, ff_hot | | | 9.26 uA, missed | ≤ 5 uA (stretch) | ff_hot | extracted core | CI |
 | Power-down current at tt | enable low, clocks running | | not measured | | | | | |
-| In-band input-referred noise | 10 kHz | | not measured | | ≤ 12 uVrms | | model, not built | |
-| Dynamic range | | | not measured | | ≥ 72 dB (stretch) | | model, not built | |
-| Model against transistors on CCA gain | | | not measured | | ≤ 0.1% | | model, not built | |
-| Sequencer testbench, reset test, routing and slack | | | not measured | | 0 failures, 0 unknown outputs, 0 violations, slack ≥ 0 | | not built | |
+| In-band input-referred noise | 10 kHz, 1 mV sine, five corners | 6.474 uV | 7.767 uV | 10.89 uV | ≤ 12 uVrms | ff_hot | model | CI |
+| Dynamic range | 10 kHz, 50 mV full-scale sine over the in-band noise | 70.23 dB, missed at ff_hot | 73.16 dB | 74.75 dB | ≥ 72 dB (stretch) | ff_hot | model | CI |
+| Model against transistors on CCA gain | five corners | 0.000038% | 0.000103% | 0.000204% | ≤ 0.1% | ss_hot | model against the extracted core | CI |
+| Sequencer testbench, reset test, routing and slack | testbench around the model, Icarus reset test, stock OpenROAD flow with a 5% derate | | 0 failures in 623 checks, 0 unknown samples, 0 violations | | 0 failures, 0 unknown outputs, 0 violations, slack ≥ 0 | fast hold slack 0.131 ns (setup 186.15 ns slow, 186.90 ns fast, hold 0.312 ns slow) | model, RTL, routed layout | CI |
 | Drawn core DRC errors | kit's KLayout deck, cca_open and bias | | 0 | | 0 | | layout | CC |
 | Drawn core LVS | cca_open and bias against their schematics | | match | | match | | layout | CC |
 | Drawn core bandwidth, full extraction | loaded, DC path closed | 8.93 MHz | 10.55 MHz | 13.11 MHz | ≥ 6 MHz | ss_cold | full extracted core | CC |
 
 Runs:
 
-- CI: `bash .ci/run` on a clean clone of 011b487 (8 cores, empty HOME, 4,392 s), figures read from its run folder's values.csv. The nanchop configuration ended SIGNOFF FAIL because the two tt conversions stopped. The circuit of 797c166, on which this datasheet was written, differs from it in documents and signoff/pending only.
-- CC: the same CI run, signoff/cca_core.toml, SIGNOFF PASS.
-- DS: `make datasheet-plots` on the circuit of 797c166 at tt, which runs `signoff sim signoff/nanchop.toml BENCH --corner tt --out build/plots/BENCH` for cca_settle, cca_ac_curve and cca_noise_curve. The last two are cca_ac and cca_noise with the whole sweep written out, and they print the row's figure from the same run.
+- CI: `bash .ci/run` on a clean clone of 0a0ea47 (8 cores, empty HOME, 3,798 s), figures read from its report and, for the supply current at the corners, from the conversion runs' own printout. The nanchop configuration ended SIGNOFF OPEN with 32 of 33 rows met, the open one (the saturation margin) on signoff/pending.
+- CC: the same CI run, signoff/cca_core.toml, SIGNOFF PASS (8.93 to 13.11 MHz).
+- DS: `make datasheet-plots` on the CCA core of 797c166 at tt (the core and its benches are unchanged since), which runs `signoff sim signoff/nanchop.toml BENCH --corner tt --out build/plots/BENCH` for cca_settle, cca_ac_curve and cca_noise_curve. The last two are cca_ac and cca_noise with the whole sweep written out, and they print the row's figure from the same run.
 - G: `cca_gain.py --record-us 100 --windows 8,30,100 --corner-only --jobs 1` through `signoff sim` on the merged extracted core, read over the 8 us window (Length of the CCA gain record, Present circuit).
-- H: a run by hand at tt, +40 mV, of the circuit without the latch capacitors on the comparator (signoff/pending, conversion_typical and supply_current).
 - P: the cca_dc row at tt from the steady common mode of the leak deck (signoff/pending, cca_saturation_margin).
 - R: cca_settle read from its record 3 ns before the release crossing (Virtual grounds short of the output common mode at reset release, Reading of the release figure).
 
@@ -181,15 +180,9 @@ The picture is written by `make layout-picture`. The input quad is an ABBA row w
 
 The figures of each item are in the electrical characteristics, and signoff/pending keeps the reasons.
 
-- Conversion at tt: both tt conversions stopped in the CI run, so the typical conversion error has no value. The comparator is not held at the operating point, where gmin stepping then fails (doc/failure-conversion-timestep.md).
-- Conversion at the corners: ss_hot found no operating point and ff_cold +40 mV stopped, so five of the ten runs have no value.
-- Supply current: it is read from the tt conversions and has no value.
 - CCA saturation margin (own row): missed at four corners by the output NMOS at the 0.15 V low output.
-- In-band noise: missed by the built modulator, because INT1 loses 12.5 to 14.8% of its state at each chop swap through OTA1's gate-drain capacitance (doc/failure-mod-int1-chop-leak.md). The real-number model that the row is read from is not built.
-- Model agreement and dynamic range: the real-number model is not built.
 - Power-down current (stretch): missed at ff_hot.
-- Sequencer: the self-checking testbench, the Icarus reset test and the OpenROAD flow script are not built, so none of the sequencer rows has a figure.
+- Dynamic range (stretch): missed at ff_hot by 1.77 dB, where the neutralization of OTA1's chop leak leaves the largest residual (2.9%).
 - Virtual-ground common mode at reset release: short of the 1 mV aimed at, at ss_cold and ff_cold. No row pays for it.
 - The DC-path charge is read from a 14 us window that is not the path's steady state (doc/failure-cca-dc-path-charge.md).
 - The settling row takes its settled value from a 32 us record in CI, and the 200 us record is `make settle-long` (doc/cca-settle-record.md).
-- The planted fault in the model and the planted fault in the sequencer are not built.

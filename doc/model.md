@@ -50,7 +50,7 @@ The long record (model_noise_tb) wakes the macro at 1 us and takes 2^18 bits aft
 
 Every figure below comes from the model with parameters from the schematic modulator and the merged extracted CCA core, with `signoff sim signoff/nanchop.toml model --corner CORNER`, seed 1.
 
-With OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md) and the 27 fF latch capacitors:
+With OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md) and the 27 fF latch capacitors (the clean-clone CI run of 0a0ea47 printed the same inband_noise, dr_db and gain_agreement_pct at every corner):
 
 | Corner | Transistor gain, path pulsing | gain_agreement_pct | f3db | en | Leak | c1 | l1 | c2 | inband_noise_uv | dr_db |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -88,6 +88,8 @@ Sign-off timing reads the final database, its SDC and the SPEF from OpenRCX in o
 
 Run with `signoff sim signoff/nanchop.toml sequencer_reset --corner tt`, `signoff sim signoff/nanchop.toml sequencer_tb --corner tt` and `signoff sim signoff/nanchop.toml sequencer_flow --corner tt` (`make sequencer-reset`, `make sequencer-tb`, `make sequencer-flow`). The corner is a label only, because the three benches have no_corners. The reset figures come from the RTL, the testbench's from the RTL inside the real-number model, the gate_ figures from the routed netlist, and the slacks from the routed layout with extracted parasitics.
 
+The clean-clone CI run of 0a0ea47 printed the same figures for every row in the table below, and it caught the planted fault (77,165 unknown samples).
+
 | Row | Limit | Figure |
 |---|---|---|
 | sequencer_reset | 0 | 0 of 266,417 samples |
