@@ -211,11 +211,11 @@ module nanchop_model #(
     parameter real SwitchFf    = 30.67,
     parameter real StripFf     = 593.9,
     parameter real StripNs     = 244.6,
-    parameter real Int1Gain    = 0.18769,
-    parameter real Int1DacGain = 0.18763,
-    parameter real Int1Leak    = 0.12615,
-    parameter real Int2Gain    = 0.29890,
-    parameter real Int2Leak    = 0.00666,
+    parameter real Int1Gain    = 0.19986,
+    parameter real Int1DacGain = 0.19980,
+    parameter real Int1Leak    = 0.00174,
+    parameter real Int2Gain    = 0.29891,
+    parameter real Int2Leak    = 0.00669,
     parameter int  Seed        = 1
 ) (
     input  real  vdd,

@@ -88,7 +88,7 @@ Sign-off timing reads the final database, its SDC and the SPEF from OpenRCX in o
 
 Run with `signoff sim signoff/nanchop.toml sequencer_reset --corner tt`, `signoff sim signoff/nanchop.toml sequencer_tb --corner tt` and `signoff sim signoff/nanchop.toml sequencer_flow --corner tt` (`make sequencer-reset`, `make sequencer-tb`, `make sequencer-flow`). The corner is a label only, because the three benches have no_corners. The reset figures come from the RTL, the testbench's from the RTL inside the real-number model, the gate_ figures from the routed netlist, and the slacks from the routed layout with extracted parasitics.
 
-The clean-clone CI run of 0a0ea47 printed the same figures for every row in the table below, and it caught the planted fault (77,165 unknown samples).
+The row figures below were printed alike by the runs by hand and by the clean-clone CI run of 0a0ea47, which also caught the planted fault (77,165 unknown samples). The sample count of the reset test comes from a run by hand, because the bench does not print it. The decodes are from a run by hand with the model's defaults set to the tt parameters of the neutralized circuit.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -104,15 +104,15 @@ The clean-clone CI run of 0a0ea47 printed the same figures for every row in the 
 | sequencer_gate_reset, sequencer_gate_powerdown (own) | 0 | 0, 0 |
 | sequencer_gate_wakeups (own) | 2 | 2 |
 
-In the testbench the latest valid came 19.5312 us after the enable rise, with enable 3 ps after a ph1 edge in a chop-high half (198.003 ns after the chop rise). The decodes are below. They hold the model's CCA gain of 9.97, 0.3% under the nominal 10, and one step of the decode is 0.039 mV.
+In the testbench the latest valid came 19.5312 us after the enable rise, with enable 3 ps after a ph1 edge in a chop-high half (198.003 ns after the chop rise). The decodes are below. They hold the model's default CCA gain of 9.98, 0.2% under the nominal 10, and one step of the decode is 0.039 mV.
 
 | inp - inn | Decoded | Error |
 |---|---|---|
-| +50 mV | 49.8047 mV | -0.39% |
-| +40 mV | 39.9219 mV | -0.20% |
+| +50 mV | 49.9219 mV | -0.16% |
+| +40 mV | 39.9609 mV | -0.10% |
 | 0 mV | -0.0391 mV | -0.039 mV |
-| -40 mV | -39.9219 mV | -0.20% |
-| -50 mV | -49.8438 mV | -0.31% |
+| -40 mV | -39.9609 mV | -0.10% |
+| -50 mV | -49.9609 mV | -0.08% |
 
 The layout holds 60 cells, 11 of them flops, in a 101.8 um square die, with no hold buffers. The reset test takes about 1 s, and the testbench 1.7 s of wall time and 1.9 CPU seconds. The flow bench took about 80 s of wall time and 1.4 CPU minutes on one core.
 
