@@ -151,7 +151,7 @@ Demodulated CCA output (outp - outn) after enable at +50 mV, with the mean of ea
 
 ![Closed-loop response](datasheet_ac.png)
 
-Differential closed-loop gain of the loaded CCA with the DC path held closed and the choppers static, against the 6 MHz limit. Run: `signoff sim signoff/nanchop.toml cca_ac_curve --corner tt --out build/plots/cca_ac_curve`, tt, extracted core. The rise near 60 kHz and the fall below it lie far under the chop frequency, where the chopped signal never goes, and they were not examined further.
+Differential closed-loop gain of the loaded CCA with the DC path held closed and the choppers static, against the 6 MHz limit. Run: `signoff sim signoff/nanchop.toml cca_ac_curve --corner tt --out build/plots/cca_ac_curve`, tt, extracted core. The rise near 60 kHz and the fall below it come from the DC path held closed: its six segments form a distributed RC line of about 6 MOhm with 3.6 pF to the substrate, whose end-to-end admittance turns past -90 degrees there and cancels much of Cfb's. The gain of 4 pF over 400 fF in parallel with a uniform line of those values (sCin over sCfb plus the line's end-to-end admittance) gives 3.9 dB at 10 kHz and a peak of 28.7 dB near 60 to 70 kHz, as the curve shows. In operation the path closes for 2 ns once per chop period, and the chopped signal lies at 1.28 MHz, so the product never sees this response.
 
 ![Input noise density](datasheet_noise.png)
 
