@@ -59,7 +59,7 @@ that covers the case and says whether it has run.
      - Switches sized at tt lose 15 to 35 times their conductance at ss_cold.
      - degrades gain drift
      - Every switch is sized from its ss_cold conductance for 9 time constants.
-     - cca_gain and conversion at ss_cold. In the CI run of 0a0ea47 the gain
+     - cca_gain and conversion at ss_cold. In the CI run of 1d50a59 the gain
        drift is -0.0278 to +0.0228% over the corners, and the conversion at
        ss_cold 0.0977% (+40 mV) and 0.1953% (-40 mV).
    * - DR-7
@@ -69,14 +69,14 @@ that covers the case and says whether it has run.
      - Cin is ten copies of the Cfb unit with the same wiring. The model takes
        the core's charge gain from a block run.
      - model_agreement on the extracted core at every corner (0.000038 to
-       0.000204%, CI run of 0a0ea47) and cca_gain_drift there.
+       0.000204%, CI run of 1d50a59) and cca_gain_drift there.
    * - DR-8
      - The wake-up table left out the synchronizer, so valid came late.
      - misses a requirement
      - Times count from the enable edge (valid at cycle 50, 19.5 us).
      - sequencer_cosim (own check in ngspice): valid 19.53 us after enable at
        the worst phase. sequencer_tb (row sequencer_bench, the model in
-       Icarus, by hand and in the CI run of 0a0ea47): valid at most
+       Icarus, by hand and in the CI run of 1d50a59): valid at most
        19.5312 us after enable in 43 wake-ups, the latest with enable 3 ps
        after a ph1 edge, 0 failures.
    * - DR-9
@@ -87,7 +87,7 @@ that covers the case and says whether it has run.
        12 nV/rtHz spot noise.
      - cca_ac: 9.29 MHz at ss_cold to 13.77 MHz at ff_hot. cca_noise: 17.3 to
        21.8 nV/rtHz, above the 12 aimed at and under the 30 of the row. Model
-       inband_noise 6.47 to 10.89 uV with OTA1's chop leak neutralized (24.7 to
+       inband_noise 6.40 to 10.89 uV in the CI run of 1d50a59, with OTA1's chop leak neutralized (24.7 to
        43.7 uV before, doc/failure-mod-int1-chop-leak.md, doc/model.md).
    * - DR-10
      - CI time was underestimated.
@@ -231,7 +231,7 @@ that covers the case and says whether it has run.
        its operating point (nine by dynamic gmin, ff_cold -40 mV by source
        stepping into the held state), and all ten conversions ran to their
        end by `signoff sim` (0.0977 to 0.3906%), where with 14 fF tt and
-       ss_hot -40 mV had stopped. The clean-clone CI run of 0a0ea47 ran all
+       ss_hot -40 mV had stopped. The clean-clone CI run of 1d50a59 ran all
        ten to their end with the same figures.
    * - DR-22
      - The extracted core cost 1.78 times the schematic, because Magic writes
@@ -334,7 +334,7 @@ that covers the case and says whether it has run.
        -40 mV 0.0977% and ss_cold 0.293% at both inputs. With the
        self-holding DAC enable the ratio is 1.0003 to 1.0006 at every corner,
        and the ten conversions gave 0.0977 to 0.3906% by `signoff sim` and
-       in the CI run of 0a0ea47, every one within the 0.5% aimed at.
+       in the CI run of 1d50a59, every one within the 0.5% aimed at.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

@@ -16,7 +16,7 @@ The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 0a0ea47 (8 cores, empty HOME, 3,798 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 1d50a59 (8 cores, empty HOME, 4,026 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. The present commit differs from it in documents only. Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
@@ -36,15 +36,15 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | conversion | ≤ 1% | 0.0977 to 0.3906% in all ten runs | tt +40 mV | 0.61 points | extracted core | CI run |
 | supply_current | ≤ 1200 uA | 890.8 and 891.1 uA | tt -40 mV | 309 uA | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.26 uA, missed | ff_hot | -4.26 uA | extracted core | CI run |
-| inband_noise | ≤ 12 uVrms in 10 kHz | 6.47 to 10.89 uV at a 1 mV input | ff_hot | 1.11 uV | model | CI run |
+| inband_noise | ≤ 12 uVrms in 10 kHz | 6.40 to 10.89 uV at a 1 mV input | ff_hot | 1.11 uV | model | CI run |
 | model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | CI run |
-| dynamic_range (stretch) | ≥ 72 dB | 70.23 to 74.75 dB, missed at ff_hot | ff_hot | -1.77 dB | model | CI run |
+| dynamic_range (stretch) | ≥ 72 dB | 70.23 to 74.85 dB, missed at ff_hot | ff_hot | -1.77 dB | model | CI run |
 | sequencer_bench | 0 failed checks | 0 of 623 | | | model, default parameters | CI run |
 | sequencer_reset | 0 unknown samples | 0, and 0 on the routed netlist (own row) | | | RTL, routed netlist | CI run |
 | sequencer_routing | 0 violations | 0 | | | routed layout | CI run |
 | sequencer setup and hold, 5% derate | ≥ 0 ns | setup 186.15 (slow) and 186.90 ns (fast), hold 0.312 (slow) and 0.131 ns (fast) | fast hold | 0.131 ns | routed layout, extracted | CI run |
 
-The conversion figures are one to four steps of the sinc2 decoder (0.0977% each at 40 mV). The supply current at the other corners is 550.9 to 1,360.7 uA (ss_cold to ff_hot, printed by the same runs), and each conversion took 793 to 1,007 s of one core.
+The conversion figures are one to four steps of the sinc2 decoder (0.0977% each at 40 mV). The supply current at the other corners is 550.9 to 1,360.7 uA (ss_cold to ff_hot, printed by the same runs), and each conversion took 913 to 1,010 s of one core.
 
 Every CCA bench starts from the steady common mode that the DC-path charge sets at its corner, as the leak run prints it, except cca_settle and the conversion, which wake from power-down as the product does (doc/failure-cca-dc-path-charge.md). The leak run builds the dcp clock alone and sets its own tolerances, so that it reads the charge within 2.3% of the converged figure, but its 14 us window is not the path's steady state (150 us records give about -6 mV at tt and +34 mV or more at ff_hot, against -67.5 and -41.5 mV), which is open (signoff/pending, dc_path_charge_accuracy). The 8 us gain record agrees with 100 us records within 0.0006% at tt, ss_cold and ff_hot (doc/gain-record-length.md).
 
@@ -52,7 +52,7 @@ Every CCA bench starts from the steady common mode that the DC-path charge sets 
 
 The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run (8.93 to 13.11 MHz there).
 
-Six planted faults are run in CI, and the CI run caught all six (1,517 s):
+Six planted faults are run in CI, and the CI run caught all six (1,674 s):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -72,7 +72,7 @@ The whole macro converts from enable at every corner in ngspice, with every anal
 - The DAC enable is set by ph2d and holds itself through one a21o until INT1's ph2 switches have opened. The earlier form with a delay gate left ss_hot without an operating point. Releasing the DAC after those switches removed a 0.3% gain loss at ff_hot (doc/failure-mod-dac-release.md).
 - The StrongARM's latch nodes carry 27 fF of MIM each. A Newton failure on a step through the comparator's regeneration leaves a NaN in the solution, from which no retry converges with the kit's PSP through OSDI, and with 14 fF two conversions still stopped that way.
 
-OTA1's chop leak, 10.9 to 14.9% of INT1's state at each chop swap through the input devices' gate-drain capacitance, is neutralized by 168 fF from each OTA input to its own-sign output. That leaves -1.8 to +2.9% and brought the model's in-band noise from 24.7 to 43.7 uV down to 6.5 to 10.9 uV (doc/failure-mod-int1-chop-leak.md). doc/ci-budget.md has the CPU minutes of every CI job.
+OTA1's chop leak, 10.9 to 14.9% of INT1's state at each chop swap through the input devices' gate-drain capacitance, is neutralized by 168 fF from each OTA input to its own-sign output. That leaves -1.8 to +2.9% and brought the model's in-band noise from 24.7 to 43.7 uV down to 6.4 to 10.9 uV (doc/failure-mod-int1-chop-leak.md). doc/ci-budget.md has the CPU minutes of every CI job.
 
 The OTA currents printed by int1_loop and int2_loop track temperature through the beta-multiplier bias. The crossed corners (slow and cold at 1.26 V, fast and hot at 1.14 V, tt with wcs and bcs passives, sf and fs) are in doc/crossed-corners.md: no block stopped working there, and only the own saturation-margin row missed, as at the locked corners. The comparator was run there again with its 27 fF, with no wrong decision.
 

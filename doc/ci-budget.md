@@ -14,6 +14,8 @@ This run (`bash .ci/run` on a clean clone, 8 cores, empty HOME) was the first wi
 
 The conversions all ran to their end and no longer set the wall time. The faults ran after the spec check, one after another, and the clock-order fault's five model runs took most of their 1,517 s, so the faults now add about 25 minutes of wall time on a nearly idle machine. The other jobs were not counted from this run's folders.
 
+The CI run of 1d50a59, with the model's testbench clocks and defaults changed and the circuit the same, exited 0 after 4,026 s (spec check 2,316 s, faults 1,674 s, conversions 913 to 1,010 s of analysis time each).
+
 ## Sequencer benches
 
 Run alone by hand, the reset test took about 1 s, the testbench 1.7 s of wall time (1.9 CPU seconds), and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1, 1 and 4 minutes. All three ran in the CI run of 0a0ea47.

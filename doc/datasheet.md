@@ -122,8 +122,8 @@ Min and max are the extremes over the corners named, typ is tt. The view says wh
 | Supply current, converting, other corners | ±40 mV, all ten runs | 550.9 uA | | 1,360.7 uA | none (row at tt) | ff_hot | extracted core | CI |
 | Power-down current | enable low, clocks running, ff_hot | | | 9.26 uA, missed | ≤ 5 uA (stretch) | ff_hot | extracted core | CI |
 | Power-down current at tt | enable low, clocks running | | not measured | | | | | |
-| In-band input-referred noise | 10 kHz, 1 mV sine, five corners | 6.474 uV | 7.767 uV | 10.89 uV | ≤ 12 uVrms | ff_hot | model | CI |
-| Dynamic range | 10 kHz, 50 mV full-scale sine over the in-band noise | 70.23 dB, missed at ff_hot | 73.16 dB | 74.75 dB | ≥ 72 dB (stretch) | ff_hot | model | CI |
+| In-band input-referred noise | 10 kHz, 1 mV sine, five corners | 6.395 uV | 7.752 uV | 10.89 uV | ≤ 12 uVrms | ff_hot | model | CI |
+| Dynamic range | 10 kHz, 50 mV full-scale sine over the in-band noise | 70.23 dB, missed at ff_hot | 73.18 dB | 74.85 dB | ≥ 72 dB (stretch) | ff_hot | model | CI |
 | Model against transistors on CCA gain | five corners | 0.000038% | 0.000103% | 0.000204% | ≤ 0.1% | ss_hot | model against the extracted core | CI |
 | Sequencer testbench, reset test, routing and slack | testbench around the model, Icarus reset test, stock OpenROAD flow with a 5% derate | | 0 failures in 623 checks, 0 unknown samples, 0 violations | | 0 failures, 0 unknown outputs, 0 violations, slack ≥ 0 | fast hold slack 0.131 ns (setup 186.15 ns slow, 186.90 ns fast, hold 0.312 ns slow) | model, RTL, routed layout | CI |
 | Drawn core DRC errors | kit's KLayout deck, cca_open and bias | | 0 | | 0 | | layout | CC |
@@ -132,7 +132,7 @@ Min and max are the extremes over the corners named, typ is tt. The view says wh
 
 Runs:
 
-- CI: `bash .ci/run` on a clean clone of 0a0ea47 (8 cores, empty HOME, 3,798 s), figures read from its report and, for the supply current at the corners, from the conversion runs' own printout. The nanchop configuration ended SIGNOFF OPEN with 32 of 33 rows met, the open one (the saturation margin) on signoff/pending.
+- CI: `bash .ci/run` on a clean clone of 1d50a59 (8 cores, empty HOME, 4,026 s), figures read from its report and, for the supply current at the corners, from the conversion runs' own printout. The nanchop configuration ended SIGNOFF OPEN with 32 of 33 rows met, the open one (the saturation margin) on signoff/pending.
 - CC: the same CI run, signoff/cca_core.toml, SIGNOFF PASS (8.93 to 13.11 MHz).
 - DS: `make datasheet-plots` on the CCA core of 797c166 at tt (the core and its benches are unchanged since), which runs `signoff sim signoff/nanchop.toml BENCH --corner tt --out build/plots/BENCH` for cca_settle, cca_ac_curve and cca_noise_curve. The last two are cca_ac and cca_noise with the whole sweep written out, and they print the row's figure from the same run.
 - G: `cca_gain.py --record-us 100 --windows 8,30,100 --corner-only --jobs 1` through `signoff sim` on the merged extracted core, read over the 8 us window (Length of the CCA gain record, Present circuit).

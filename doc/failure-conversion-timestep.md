@@ -283,6 +283,6 @@ On that circuit, with OTA1's chop leak also neutralized (doc/failure-mod-int1-ch
 One step of the sinc2 decoder is 0.0977% at 40 mV.
 
 
-## Clean-clone CI run of 0a0ea47
+## Clean-clone CI runs of 0a0ea47 and 1d50a59
 
-All ten conversions ran to their end in that run (`bash .ci/run`, empty HOME, 8 cores, 3,798 s), each found its operating point without the transient fallback, and the errors and supply currents were those of the table above to the last digit printed. Each took 793 to 1,007 s of ngspice analysis time and 41,367 to 43,469 accepted points.
+All ten conversions ran to their end in both runs (`bash .ci/run`, empty HOME, 8 cores, 3,798 and 4,026 s), each found its operating point without the transient fallback, and the errors and supply currents were those of the table above to the last digit printed. Each took 793 to 1,010 s of ngspice analysis time, and 41,367 to 43,469 accepted points in the first.

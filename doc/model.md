@@ -50,7 +50,7 @@ The long record (model_noise_tb) wakes the macro at 1 us and takes 2^18 bits aft
 
 Every figure below comes from the model with parameters from the schematic modulator and the merged extracted CCA core, with `signoff sim signoff/nanchop.toml model --corner CORNER`, seed 1.
 
-With OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md) and the 27 fF latch capacitors (the clean-clone CI run of 0a0ea47 printed the same inband_noise, dr_db and gain_agreement_pct at every corner):
+With OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md) and the 27 fF latch capacitors (the clean-clone CI run of 0a0ea47 printed the same inband_noise, dr_db and gain_agreement_pct at every corner; in the CI run of 1d50a59, whose testbench clocks sit 50 ps later at the middle of each ramp, inband_noise was 7.752, 6.395, 7.711, 8.006 and 10.890 uV and dr_db 73.18, 74.85, 73.23, 72.90 and 70.23 at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the same agreement):
 
 | Corner | Transistor gain, path pulsing | gain_agreement_pct | f3db | en | Leak | c1 | l1 | c2 | inband_noise_uv | dr_db |
 |---|---|---|---|---|---|---|---|---|---|---|

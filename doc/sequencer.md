@@ -88,7 +88,7 @@ Sign-off timing reads the final database, its SDC and the SPEF from OpenRCX in o
 
 Run with `signoff sim signoff/nanchop.toml sequencer_reset --corner tt`, `signoff sim signoff/nanchop.toml sequencer_tb --corner tt` and `signoff sim signoff/nanchop.toml sequencer_flow --corner tt` (`make sequencer-reset`, `make sequencer-tb`, `make sequencer-flow`). The corner is a label only, because the three benches have no_corners. The reset figures come from the RTL, the testbench's from the RTL inside the real-number model, the gate_ figures from the routed netlist, and the slacks from the routed layout with extracted parasitics.
 
-The row figures below were printed alike by the runs by hand and by the clean-clone CI run of 0a0ea47, which also caught the planted fault (77,165 unknown samples). The sample count of the reset test comes from a run by hand, because the bench does not print it. The decodes are from a run by hand with the model's defaults set to the tt parameters of the neutralized circuit.
+The row figures below were printed alike by the runs by hand and by the clean-clone CI runs of 0a0ea47 and 1d50a59, which also caught the planted fault (77,165 unknown samples). The sample count of the reset test comes from a run by hand, because the bench does not print it. The decodes, with the model's defaults set to the tt parameters of the neutralized circuit, are those of the CI run of 1d50a59.
 
 | Row | Limit | Figure |
 |---|---|---|
