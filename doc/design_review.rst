@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the kit notes. A second review of the plan raised
 two further cases (R2-1 and R2-2), and a third review of the built design with
-its drawn core raised DR-21 to DR-29. Each case below was worked by hand on the
-plan, and the plan or the circuit was changed. The last column names the bench
+its drawn core raised DR-21 to DR-29. Each of these was worked by hand on the
+plan, and the plan or the circuit was changed. DR-30 came later from the
+model and changed documents only. The last column names the bench
 that covers the case and says whether it has run.
 
 .. list-table::
@@ -335,6 +336,12 @@ that covers the case and says whether it has run.
        self-holding DAC enable the ratio is 1.0003 to 1.0006 at every corner,
        and the ten conversions gave 0.0977 to 0.3906% by `signoff sim` and
        in the CI run of 1d50a59, every one within the 0.5% aimed at.
+   * - DR-30
+     - Under 1 mV sines, the dead band of INT1's residual leak lifts the
+       model's in-band noise over 12 uV at ff_hot.
+     - degrades inband_noise
+     - None in the circuit; the documents state the miss.
+     - model bench, at 1 mV only.
    * - R2-1
      - In power-down nothing defines the CCA output, and through the reset
        path the virtual grounds. Left near vdd, the input common mode is still

@@ -36,7 +36,7 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | conversion | ≤ 1% | 0.0977 to 0.3906% in all ten runs | tt +40 mV | 0.61 points | extracted core | CI run |
 | supply_current | ≤ 1200 uA | 890.8 and 891.1 uA | tt -40 mV | 309 uA | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.26 uA, missed | ff_hot | -4.26 uA | extracted core | CI run |
-| inband_noise | ≤ 12 uVrms in 10 kHz | 6.40 to 10.89 uV at a 1 mV input | ff_hot | 1.11 uV | model | CI run |
+| inband_noise | ≤ 12 uVrms in 10 kHz | 6.40 to 10.89 uV at a 1 mV input; smaller sines give more noise through the dead band of INT1's residual leak, and miss 12 uV at ff_hot in the model | ff_hot | 1.11 uV | model | CI run |
 | model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | CI run |
 | dynamic_range (stretch) | ≥ 72 dB | 70.23 to 74.85 dB, missed at ff_hot | ff_hot | -1.77 dB | model | CI run |
 | sequencer_bench | 0 failed checks | 0 of 623 | | | model, default parameters | CI run |

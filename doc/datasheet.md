@@ -122,7 +122,7 @@ Min and max are the extremes over the corners named, typ is tt. The view says wh
 | Supply current, converting, other corners | ±40 mV, all ten runs | 550.9 uA | | 1,360.7 uA | none (row at tt) | ff_hot | extracted core | CI |
 | Power-down current | enable low, clocks running, ff_hot | | | 9.26 uA, missed | ≤ 5 uA (stretch) | ff_hot | extracted core | CI |
 | Power-down current at tt | enable low, clocks running | | not measured | | | | | |
-| In-band input-referred noise | 10 kHz, 1 mV sine, five corners | 6.395 uV | 7.752 uV | 10.89 uV | ≤ 12 uVrms | ff_hot | model | CI |
+| In-band input-referred noise | 10 kHz, 1 mV sine, five corners; smaller sines give more noise through the dead band of INT1's residual leak, and miss 12 uV at ff_hot in the model | 6.395 uV | 7.752 uV | 10.89 uV | ≤ 12 uVrms | ff_hot | model | CI |
 | Dynamic range | 10 kHz, 50 mV full-scale sine over the in-band noise | 70.23 dB, missed at ff_hot | 73.18 dB | 74.85 dB | ≥ 72 dB (stretch) | ff_hot | model | CI |
 | Model against transistors on CCA gain | five corners | 0.000038% | 0.000103% | 0.000204% | ≤ 0.1% | ss_hot | model against the extracted core | CI |
 | Sequencer testbench, reset test, routing and slack | testbench around the model, Icarus reset test, stock OpenROAD flow with a 5% derate | | 0 failures in 623 checks, 0 unknown samples, 0 violations | | 0 failures, 0 unknown outputs, 0 violations, slack ≥ 0 | fast hold slack 0.131 ns (setup 186.15 ns slow, 186.90 ns fast, hold 0.312 ns slow) | model, RTL, routed layout | CI |
@@ -182,6 +182,7 @@ The figures of each item are in the electrical characteristics, and signoff/pend
 
 - CCA saturation margin (own row): missed at four corners by the output NMOS at the 0.15 V low output.
 - Power-down current (stretch): missed at ff_hot.
+- In-band noise below the 1 mV test sine: missed at ff_hot in the model, through INT1's residual leak.
 - Dynamic range (stretch): missed at ff_hot by 1.77 dB, where the neutralization of OTA1's chop leak leaves the largest residual (2.9%).
 - Virtual-ground common mode at reset release: short of the 1 mV aimed at, at ss_cold and ff_cold. No row pays for it.
 - The DC-path charge is read from a 14 us window that is not the path's steady state (doc/failure-cca-dc-path-charge.md).

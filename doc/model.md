@@ -60,7 +60,7 @@ With OTA1's chop leak neutralized (doc/failure-mod-int1-chop-leak.md) and the 27
 | ff_cold | 9.981 | 0.000038 | 12.684 | 18.23 | 6.70 | 0.1979 | 0.0225 | 0.2891 | 8.004 | 72.90 |
 | ff_hot | 9.9786 | 0.000093 | 13.119 | 22.64 | 7.24 | 0.1970 | 0.0290 | 0.2849 | 10.89 | 70.23 |
 
-inband_noise is met at every corner, with the least margin at ff_hot (1.11 uV), where the neutralization leaves the largest leak. The stretch row dynamic_range is met at four corners and missed at ff_hot by 1.77 dB. The ss_cold run was the second of two: the first, beside fourteen other runs on the machine, ran past the bench's 12 minutes and was stopped, and the bench now has 20.
+inband_noise is met at every corner at its 1 mV sine, with the least margin at ff_hot (1.11 uV), where the neutralization leaves the largest leak. At ff_hot smaller sines give more than 12 uV, because that residual leak still leaves a dead band about each idle pattern. The stretch row dynamic_range is met at four corners and missed at ff_hot by 1.77 dB. The ss_cold run was the second of two: the first, beside fourteen other runs on the machine, ran past the bench's 12 minutes and was stopped, and the bench now has 20.
 
 Before the neutralization, on the same CCA core:
 
@@ -74,7 +74,7 @@ Before the neutralization, on the same CCA core:
 
 In both runs model_agreement is met at every corner, with a margin of 0.0998 points. The DC path's share of the transistor gain is under 0.0001% at every corner, and the model's strips move the gain by less than 1e-7, so the row holds the model to the charge gain that it is given and to the chopping, reset release and reading that it shares with cca_gain. Before the neutralization inband_noise (at most 12 uV) was missed at every corner, by 12.7 uV at ss_cold and by 31.7 uV at ff_hot, and the stretch row dynamic_range (at least 72 dB) at every corner too. The noise followed INT1's leak l1 across the corners.
 
-Before the neutralization the in-band noise depended on the input level, because INT1's leak leaves a dead band about each idle pattern. The model alone, run from the parameter file that the first tt run wrote (`SIGNOFF_DIR=DIR python3 benches/model.py --model-only model_parameters.txt --tone-mv A --seed S`, seed 1 unless named), gives at tt:
+The level dependence was larger before the neutralization. The model alone, run from the parameter file that the first tt run wrote before it (`SIGNOFF_DIR=DIR python3 benches/model.py --model-only model_parameters.txt --tone-mv A --seed S`, seed 1 unless named), gives at tt:
 
 | Sine | 0.3 mV | 0.5 mV | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV |
 |---|---|---|---|---|---|---|---|
