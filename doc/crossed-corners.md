@@ -41,6 +41,8 @@ cca_noise, cca_settle, cca_offset, the gain records and the conversion were not 
 
 The StrongARM's latch capacitance was later raised from 14 to 27 fF a side, and its hold now also follows run (doc/failure-conversion-timestep.md). strongarm_decide was run again on that circuit at the six crossings (`signoff sim` of the scratch configuration) and at the five locked corners, with no wrong decision at any of them.
 
+INT1's OTA now carries the 168 fF neutralization of its chop leak (doc/failure-mod-int1-chop-leak.md). int1_loop was run again on that circuit at the six crossings (`signoff sim` of the scratch configuration, schematic of ota): dm margin 78.69 to 81.56 deg (worst ss_cold_hv), cm margin 65.21 to 67.99 deg (worst ff_hot_lv), against 60 and 45.
+
 ## First run
 
 The first run was of the schematic with the regulated-cascode amplifier, the NMOS input chopper and the short-ended DC-path segments, and the leak deck at the configuration's tolerances.
