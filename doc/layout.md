@@ -24,6 +24,7 @@ cca_open keeps the loop-break pins of the schematic. The virtual-ground wires (v
 
 ## Matching
 
+- The NMOS row of the amplifier sits on a substrate-tie strip. The two 20 um tall pairs (XMC1/XMC2, XMCD1/XMCD2) reach 20.6 um above it, so each also has a 0.8 um tie column in the gap on its outer side, joined to the strip and mirrored with its pair, which keeps every part of N+Activ within 20 um of a tie (LU.b).
 - Input quad M1A, M2A, M2B, M1B in an ABBA row with a two-finger dummy at each end, in one n-well tied to the tail.
 - Every pair of the two amplifier halves mirrored about the amplifier's axis, resistors and capacitors included. The centre devices (MEN, MND0, MND1, MB2, MB6, MB9, RB2) and the cmg/cmd tracks are not symmetric.
 - Capacitor array of 6 x 8 units of 16.33 um: the active 4 x 6 core has columns P, N, N, P, the two Cfb units sit side by side in row 4 and two inner dummies at their point images, and a ring of dummy units surrounds them. Every active unit has the same TopMetal1 tab onto its column's trunk, and each trunk has a vss shield beside it and a Metal5 vss plane below.
@@ -40,9 +41,10 @@ The amplifier's resistors are drawn in series segments to fit its resistor row (
 | Check | Result |
 |---|---|
 | drc | 0 errors in the kit's KLayout deck on cca_open and bias (density and antenna rules are not run) |
+| latch-up distance (LU.b, each part) | none of N+Activ outside NWell lies more than 20 um from a substrate tie in cca_open or bias. The kit's deck, which signoff runs, flags only an N+Activ shape that lies beyond 20 um as a whole, so this was read from a one-off KLayout run on the GDS of this layout (N+Activ less the contacted ties grown by 20 um), which CI does not run |
 | lvs | both cells match their schematics (cca_open against spice/cca_open.spice with every level below it) |
 | pex | capacitance only |
-| cca_bandwidth (extracted) | 10.54 MHz at tt, 8.92 ss_cold, 8.93 ss_hot, 12.66 ff_cold, 13.10 ff_hot, against at least 6 |
+| cca_bandwidth (extracted) | 10.56 MHz at tt, 8.93 ss_cold, 8.94 ss_hot, 12.67 ff_cold, 13.12 ff_hot, against at least 6 |
 
 No LEF is written, because nothing places the core yet.
 
@@ -58,7 +60,7 @@ Capacitance of the wiring on the core's nets, from the netlist that `signoff ext
 | amplifier input (gp, gn) | 38.5 | 38.2 |
 | Cin bottom plate (cip, cin) | 279.5 | 265.3 |
 | driven output (ap, an) | 238.0 | 230.6 |
-| output-stage drain (dap, dan) | 62.6 | 64.3 |
+| output-stage drain (dap, dan) | 63.6 | 65.2 |
 
 | Coupling | fF |
 |---|---|
