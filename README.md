@@ -16,16 +16,16 @@ The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 1d50a59 (8 cores, empty HOME, 4,026 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. The present commit differs from it in documents only. Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 05d49ca (8 cores, empty HOME, 3,679 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. The present commit differs from it in documents only. Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
 | cca_gain_drift | ±0.2% | -0.0278% to +0.0228% | ff_hot | 0.172 points | extracted core | CI run |
 | cca_offset | ±60 uV, 3 sigma of 20 samples | -1.58 to +1.22 uV | tt, 20 samples | 58.4 uV | extracted core | CI run |
 | cca_noise | ≤ 30 nV/rtHz | 17.84 to 22.64 | ff_hot | 7.4 | extracted core | CI run |
-| cca_bandwidth | ≥ 6 MHz | 8.97 to 13.12 | ss_hot | 2.97 MHz | extracted core | CI run |
+| cca_bandwidth | ≥ 6 MHz | 8.98 to 13.13 | ss_hot | 2.98 MHz | extracted core | CI run |
 | cca_settle | ≤ 20 us | 10.136 to 10.156 us (32 us record) | tt | 9.84 us | extracted core | CI run |
-| cca_dm_margin, cca_cm_margin | ≥ 60, ≥ 45 deg | dm 91.07 to 94.35, cm 50.07 to 62.39 | ff_cold (dm), ff_hot (cm) | 31.1, 5.1 deg | extracted core | CI run |
+| cca_dm_margin, cca_cm_margin | ≥ 60, ≥ 45 deg | dm 91.06 to 94.35, cm 50.03 to 62.36 | ff_cold (dm), ff_hot (cm) | 31.1, 5.0 deg | extracted core | CI run |
 | cca_open_loop_gain, cca_full_scale_gain (own rows) | ≥ 90, ≥ 80 dB | A0 96.31 to 102.24, full scale 92.39 to 101.91 | ff_hot | 6.3, 12.4 dB | schematic amplifier | CI run |
 | cca_saturation_margin (own row) | ≥ 50 mV | -22.1 to 51.2, missed at four corners by the output NMOS at the 0.15 V low output | ss_hot | -72.1 mV | schematic amplifier | CI run |
 | cca_rail_return (own row) | ≤ 10 mV | 0.214 to 0.464 mV, 2 us after each 100 ns pull | ff_cold | 9.54 mV | extracted core | CI run |
@@ -36,23 +36,23 @@ The CCA core is simulated from its drawn layout in every CCA row and in the conv
 | conversion | ≤ 1% | 0.0977 to 0.3906% in all ten runs | tt +40 mV | 0.61 points | extracted core | CI run |
 | supply_current | ≤ 1200 uA | 890.8 and 891.1 uA | tt -40 mV | 309 uA | extracted core | CI run |
 | powerdown_current (stretch) | ≤ 5 uA | 9.26 uA, missed | ff_hot | -4.26 uA | extracted core | CI run |
-| inband_noise | ≤ 12 uVrms in 10 kHz | 6.40 to 10.89 uV at a 1 mV input; smaller sines give more noise through the dead band of INT1's residual leak, and miss 12 uV at ff_hot in the model | ff_hot | 1.11 uV | model | CI run |
-| model_agreement | ≤ 0.1% | 0.000038 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | CI run |
-| dynamic_range (stretch) | ≥ 72 dB | 70.23 to 74.85 dB, missed at ff_hot | ff_hot | -1.77 dB | model | CI run |
+| inband_noise | ≤ 12 uVrms in 10 kHz | 6.45 to 10.91 uV at a 1 mV input; smaller sines give more noise through the dead band of INT1's residual leak, and miss 12 uV at ff_hot in the model | ff_hot | 1.09 uV | model | CI run |
+| model_agreement | ≤ 0.1% | 0.000034 to 0.000204% | ss_hot | 0.0998 points | model against the extracted core | CI run |
+| dynamic_range (stretch) | ≥ 72 dB | 70.21 to 74.78 dB, missed at ff_hot | ff_hot | -1.79 dB | model | CI run |
 | sequencer_bench | 0 failed checks | 0 of 623 | | | model, default parameters | CI run |
 | sequencer_reset | 0 unknown samples | 0, and 0 on the routed netlist (own row) | | | RTL, routed netlist | CI run |
 | sequencer_routing | 0 violations | 0 | | | routed layout | CI run |
 | sequencer setup and hold, 5% derate | ≥ 0 ns | setup 186.15 (slow) and 186.90 ns (fast), hold 0.312 (slow) and 0.131 ns (fast) | fast hold | 0.131 ns | routed layout, extracted | CI run |
 
-The conversion figures are one to four steps of the sinc2 decoder (0.0977% each at 40 mV). The supply current at the other corners is 550.9 to 1,360.7 uA (ss_cold to ff_hot, printed by the same runs), and each conversion took 913 to 1,010 s of one core.
+The conversion figures are one to four steps of the sinc2 decoder (0.0977% each at 40 mV). The supply current at the other corners is 550.9 to 1,360.7 uA (ss_cold to ff_hot, printed by the same runs), and each conversion took 742 to 852 s of one core.
 
 Every CCA bench starts from the steady common mode that the DC-path charge sets at its corner, as the leak run prints it, except cca_settle and the conversion, which wake from power-down as the product does (doc/failure-cca-dc-path-charge.md). The leak run builds the dcp clock alone and sets its own tolerances, so that it reads the charge within 2.3% of the converged figure, but its 14 us window is not the path's steady state (150 us records give about -6 mV at tt and +34 mV or more at ff_hot, against -67.5 and -41.5 mV), which is open (signoff/pending, dc_path_charge_accuracy). The 8 us gain record agrees with 100 us records within 0.0006% at tt, ss_cold and ff_hot (doc/gain-record-length.md).
 
 ### Drawn core
 
-The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.11 MHz (10.55 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run (8.93 to 13.11 MHz there).
+The CCA core (cca_open) and the bias generator are drawn in Magic (doc/layout.md). signoff/cca_core.toml holds them: DRC clean in the kit's deck, LVS match, and the bandwidth of signoff's full extraction at every corner, 8.93 to 13.12 MHz (10.56 at tt, worst ss_cold, margin 2.93 MHz), SIGNOFF PASS in the CI run. The kit's deck checks the latch-up distance (LU.b) per N+Activ shape; a one-off KLayout run on the GDS, which CI does not make, found no part of N+Activ more than 20 um from a substrate tie (doc/layout.md).
 
-Six planted faults are run in CI, and the CI run caught all six (1,674 s):
+Six planted faults are run in CI, and the CI run caught all six (1,696 s):
 
 | Fault | Slip | Caught by |
 |---|---|---|

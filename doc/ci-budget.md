@@ -16,6 +16,8 @@ The conversions all ran to their end and no longer set the wall time. The faults
 
 The CI run of 1d50a59, with the model's testbench clocks and defaults changed and the circuit the same, exited 0 after 4,026 s (spec check 2,316 s, faults 1,674 s, conversions 913 to 1,010 s of analysis time each).
 
+The CI run of 05d49ca, whose drawn core has the substrate-tie columns and whose circuit is otherwise the same, exited 0 after 3,679 s (spec check 1,954 s, faults 1,696 s, conversions 742 to 852 s of analysis time each).
+
 ## Sequencer benches
 
 Run alone by hand, the reset test took about 1 s, the testbench 1.7 s of wall time (1.9 CPU seconds), and the flow bench 80 s of wall time, 1.4 CPU minutes, with the flow on one core (NUM_CORES = 1). Their limits are 1, 1 and 4 minutes. All three ran in the CI run of 0a0ea47.

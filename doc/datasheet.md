@@ -98,14 +98,14 @@ Min and max are the extremes over the corners named, typ is tt. The view says wh
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Worst corner | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| CCA closed-loop gain | ±40 mV, 8 us records, tt, ss_cold, ff_hot | 9.978703 | 9.981427 | 9.983662 | none, trimmed at tt | | extracted core | G |
+| CCA closed-loop gain | ±40 mV, 8 us records, five corners | 9.978635 | 9.981413 | 9.983685 | none, trimmed at tt | | extracted core | CI |
 | CCA gain drift against tt at 27 C | five corners | -0.0278% | 0 | +0.0228% | ±0.2% | ff_hot | extracted core | CI |
 | CCA input offset before trim, mean ± 3 sigma | tt, 20 mismatch samples | -1.58 uV | | +1.22 uV | ±60 uV | tt | extracted core | CI |
 | CCA input noise at 1.28 MHz | unchopped, DC path closed, .noise estimate | 17.84 nV/rtHz | 20.461 nV/rtHz | 22.64 nV/rtHz | ≤ 30 nV/rtHz | ff_hot | extracted core | CI, DS |
-| CCA closed-loop -3 dB bandwidth | loaded, DC path closed | 8.97 MHz | 10.576 MHz | 13.12 MHz | ≥ 6 MHz | ss_hot | extracted core | CI, DS |
+| CCA closed-loop -3 dB bandwidth | loaded, DC path closed | 8.98 MHz | 10.581 MHz | 13.13 MHz | ≥ 6 MHz | ss_hot | extracted core | CI, DS |
 | Settling of the demodulated CCA output to 0.5% after enable | +50 mV, chop-period means, 32 us record | 10.136 us | 10.156 us | 10.156 us | ≤ 20 us | tt | extracted core | CI, DS |
-| CCA differential loop phase margin | loaded | 91.07 deg | | 94.35 deg | ≥ 60 deg | ff_cold | extracted core | CI |
-| CCA common-mode loop phase margin | whole common-mode loop | 50.07 deg | | 62.39 deg | ≥ 45 deg | ff_hot | extracted core | CI |
+| CCA differential loop phase margin | loaded | 91.06 deg | | 94.35 deg | ≥ 60 deg | ff_cold | extracted core | CI |
+| CCA common-mode loop phase margin | whole common-mode loop | 50.03 deg | | 62.36 deg | ≥ 45 deg | ff_hot | extracted core | CI |
 | CCA amplifier open-loop DC gain | mid-scale | 96.31 dB | | 102.24 dB | ≥ 90 dB (own row) | ff_hot | schematic amplifier | CI |
 | CCA amplifier open-loop gain at full scale | outputs 0.15 and 0.65 V | 92.39 dB | | 101.91 dB | ≥ 80 dB (own row) | ff_hot | schematic amplifier | CI |
 | CCA saturation margin, output NMOS | 0.15 V output | -22.1 mV | 13.3 mV | 51.2 mV | ≥ 50 mV (own row), missed | ss_hot | schematic amplifier | CI, P |
@@ -122,20 +122,21 @@ Min and max are the extremes over the corners named, typ is tt. The view says wh
 | Supply current, converting, other corners | ±40 mV, all ten runs | 550.9 uA | | 1,360.7 uA | none (row at tt) | ff_hot | extracted core | CI |
 | Power-down current | enable low, clocks running, ff_hot | | | 9.26 uA, missed | ≤ 5 uA (stretch) | ff_hot | extracted core | CI |
 | Power-down current at tt | enable low, clocks running | | not measured | | | | | |
-| In-band input-referred noise | 10 kHz, 1 mV sine, five corners; smaller sines give more noise through the dead band of INT1's residual leak, and miss 12 uV at ff_hot in the model | 6.395 uV | 7.752 uV | 10.89 uV | ≤ 12 uVrms | ff_hot | model | CI |
-| Dynamic range | 10 kHz, 50 mV full-scale sine over the in-band noise | 70.23 dB, missed at ff_hot | 73.18 dB | 74.85 dB | ≥ 72 dB (stretch) | ff_hot | model | CI |
-| Model against transistors on CCA gain | five corners | 0.000038% | 0.000103% | 0.000204% | ≤ 0.1% | ss_hot | model against the extracted core | CI |
+| In-band input-referred noise | 10 kHz, 1 mV sine, five corners; smaller sines give more noise through the dead band of INT1's residual leak, and miss 12 uV at ff_hot in the model | 6.452 uV | 7.686 uV | 10.91 uV | ≤ 12 uVrms | ff_hot | model | CI |
+| Dynamic range | 10 kHz, 50 mV full-scale sine over the in-band noise | 70.21 dB, missed at ff_hot | 73.26 dB | 74.78 dB | ≥ 72 dB (stretch) | ff_hot | model | CI |
+| Model against transistors on CCA gain | five corners | 0.000034% | 0.000103% | 0.000204% | ≤ 0.1% | ss_hot | model against the extracted core | CI |
 | Sequencer testbench, reset test, routing and slack | testbench around the model, Icarus reset test, stock OpenROAD flow with a 5% derate | | 0 failures in 623 checks, 0 unknown samples, 0 violations | | 0 failures, 0 unknown outputs, 0 violations, slack ≥ 0 | fast hold slack 0.131 ns (setup 186.15 ns slow, 186.90 ns fast, hold 0.312 ns slow) | model, RTL, routed layout | CI |
 | Drawn core DRC errors | kit's KLayout deck, cca_open and bias | | 0 | | 0 | | layout | CC |
+| Drawn core N+Activ more than 20 um from a substrate tie | each part, cca_open and bias (LU.b) | | 0 | | 0 | | layout | LU |
 | Drawn core LVS | cca_open and bias against their schematics | | match | | match | | layout | CC |
-| Drawn core bandwidth, full extraction | loaded, DC path closed | 8.93 MHz | 10.55 MHz | 13.11 MHz | ≥ 6 MHz | ss_cold | full extracted core | CC |
+| Drawn core bandwidth, full extraction | loaded, DC path closed | 8.93 MHz | 10.56 MHz | 13.12 MHz | ≥ 6 MHz | ss_cold | full extracted core | CC |
 
 Runs:
 
-- CI: `bash .ci/run` on a clean clone of 1d50a59 (8 cores, empty HOME, 4,026 s), figures read from its report and, for the supply current at the corners, from the conversion runs' own printout. The nanchop configuration ended SIGNOFF OPEN with 32 of 33 rows met, the open one (the saturation margin) on signoff/pending.
-- CC: the same CI run, signoff/cca_core.toml, SIGNOFF PASS (8.93 to 13.11 MHz).
-- DS: `make datasheet-plots` on the CCA core of 797c166 at tt (the core and its benches are unchanged since), which runs `signoff sim signoff/nanchop.toml BENCH --corner tt --out build/plots/BENCH` for cca_settle, cca_ac_curve and cca_noise_curve. The last two are cca_ac and cca_noise with the whole sweep written out, and they print the row's figure from the same run.
-- G: `cca_gain.py --record-us 100 --windows 8,30,100 --corner-only --jobs 1` through `signoff sim` on the merged extracted core, read over the 8 us window (Length of the CCA gain record, Present circuit).
+- CI: `bash .ci/run` on a clean clone of 05d49ca (8 cores, empty HOME, 3,679 s), figures read from its report and, for the supply current at the corners and the closed-loop gains, from the conversion and cca_gain runs' own printout. The nanchop configuration ended SIGNOFF OPEN with 32 of 33 rows met, the open one (the saturation margin) on signoff/pending.
+- CC: the same CI run, signoff/cca_core.toml, SIGNOFF PASS (8.93 to 13.12 MHz).
+- LU: a one-off KLayout run on the GDS of 05d49ca, N+Activ outside NWell less the contacted substrate ties grown by 20 um. The kit's deck, which signoff's drc runs, checks LU.b for each N+Activ shape as a whole. CI does not make this run.
+- DS: `make datasheet-plots` at tt on the source of 05d49ca, which runs `signoff sim signoff/nanchop.toml BENCH --corner tt --out build/plots/BENCH` for cca_settle, cca_ac_curve and cca_noise_curve. The last two are cca_ac and cca_noise with the whole sweep written out, and they print the row's figure from the same run.
 - P: the cca_dc row at tt from the steady common mode of the leak deck (signoff/pending, cca_saturation_margin).
 - R: cca_settle read from its record 3 ns before the release crossing (Virtual grounds short of the output common mode at reset release, Reading of the release figure).
 
