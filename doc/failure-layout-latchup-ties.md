@@ -10,4 +10,4 @@ Rule LU.b of the kit allows no part of N+Activ outside NWell to lie more than 20
 
 A tie strip on one side of a row covers devices up to about 19 um tall, and the NMOS row has 20 um fingers. A second strip above the row has no room, because the gate straps and the gate stubs to the channel above fill that space. Each 20 um device now has a tie column, 0.8 um wide, in the 1.5 um gap on its outer side. The column runs from the strip to the top of the diffusion, carries contacts along its whole height, and is mirrored with its pair (amp_tap_columns in layout/cca_core.tcl). It stands 0.35 um from the diffusions on either side.
 
-With the columns, a KLayout run on the GDS (N+Activ outside NWell, less the contacted ties grown by 20 um) leaves nothing in cca_open or bias. That run is one-off, and CI does not make it. `signoff run signoff/cca_core.toml` then passed DRC, LVS and the extracted bandwidth at all five corners (8.93 to 13.12 MHz). In the extraction, the output-stage drains dap and dan gained 1.0 and 0.9 fF to vss from the columns beside XMON1 and XMON2. No other net listed in doc/layout.md changed.
+With the columns, a KLayout run on the GDS (N+Activ outside NWell, less the contacted ties grown by 20 um) leaves nothing in cca_open or bias. That run is one-off, and CI does not make it. `signoff run signoff/cca_core.toml` then passed DRC, LVS and the extracted bandwidth at all five corners (8.93 to 13.12 MHz). In the extraction, the output-stage drains dap and dan, whose edge strips in XMON1 and XMON2 face two of the columns 0.35 um away, gained 1.0 and 0.9 fF to vss. No other net listed in doc/layout.md changed.
