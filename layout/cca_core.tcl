@@ -121,7 +121,8 @@ proc amp_fet {name type w l nf x base d g s mirror sd gate} {
         amp_stub $sd $net [expr {$x + 0.15 + $i*$p}] [expr {$base + 0.2}]
     }
     set top [expr {$base + $w}]
-    set ::amp_dev($name) [list $type $x [expr {$x + $nf*$p + 0.3}] $top]
+    set right [expr {$x + $nf*$p + 0.3}]
+    set ::amp_dev($name) [list $type $x $right $top]
     if {$nf > 1} {
         rect metal1 [expr {$x + 0.15 + 0.5*$p - 0.1}] [expr {$top + 0.115}] \
             [expr {$x + 0.15 + ($nf - 0.5)*$p + 0.1}] [expr {$top + 0.325}]
@@ -136,7 +137,7 @@ proc amp_fet {name type w l nf x base d g s mirror sd gate} {
     } else {
         amp_stub $gate $g $xg [expr {$top + 0.1}]
     }
-    return [expr {$x + $nf*$p + 0.3}]
+    return $right
 }
 
 proc amp_width {l nf} { return [expr {$nf*($l + 0.38) + 0.3}] }
@@ -183,16 +184,17 @@ proc amp_tap {type net x1 x2 base} {
     lappend ::amp_taps [list $net [amp_x $x1] [amp_x $x2] [expr {($y1 + $y2)/2}]]
 }
 
-# Substrate tie column in the 1.5 um gap on the outer side of every NMOS of
-# the row that reaches more than 18 um above the strip under it, joined to
-# that strip: each part of N+Activ stays within 20 um of a tie (LU.b), with
-# 2 um to spare for the rule's octagonal sizing. The column is 0.8 um wide,
-# 0.35 um from the diffusions on either side, and mirrored with its pair.
-proc amp_tap_columns {base} {
+# Substrate tie column in the middle of the row's gap on the outer side of
+# every NMOS of the row that reaches more than 18 um above the strip under it,
+# joined to that strip: each part of N+Activ stays within 20 um of a tie
+# (LU.b), with 2 um to spare for the rule's octagonal sizing. The column is
+# 0.8 um wide, 0.35 um from the diffusions on either side of a 1.5 um gap,
+# and mirrored with its pair.
+proc amp_tap_columns {base gap} {
     foreach name [array names ::amp_dev] {
         lassign $::amp_dev($name) type x1 x2 top
         if {$type ne "n" || $top - ($base - 0.6) <= 18.0} { continue }
-        set xc [expr {($x1 + $x2)/2.0 < $::amp_axis ? $x1 - 0.75 : $x2 + 0.75}]
+        set xc [expr {($x1 + $x2)/2.0 < $::amp_axis ? $x1 - $gap/2.0 : $x2 + $gap/2.0}]
         rect ptap [expr {$xc - 0.4}] [expr {$base - 1.0}] [expr {$xc + 0.4}] $top
         rect ptapc [expr {$xc - 0.2}] [expr {$base - 0.6}] [expr {$xc + 0.2}] [expr {$top - 0.25}]
         rect metal1 [expr {$xc - 0.4}] [expr {$base - 1.0}] [expr {$xc + 0.4}] $top
@@ -352,7 +354,8 @@ proc draw_amp {} {
     set height [expr {ceil($cbase + 25.6 + 1.5 + 3.0)}]
 
     # NMOS ROW
-    set edge [amp_row n $nbase 1.5 c0 c1g {
+    set ngap 1.5
+    set edge [amp_row n $nbase $ngap c0 c1g {
         {XMEN  0.5 0.13 1 enb en vss}
         {XMND0 1 0.13 1 vbn enb vss}
         {XMND1 1 0.13 1 cmg enb vss}
@@ -370,7 +373,7 @@ proc draw_amp {} {
         {XMON1 XMON2 12 1.5 8 {dp ng1 vss} {dn ng2 vss}}
     }]
     amp_tap n vss [expr {$edge - 1.0}] [expr {-$edge + 1.0}] $nbase
-    amp_tap_columns $nbase
+    amp_tap_columns $nbase $ngap
 
     # PMOS ROW
     set ::amp_welltop [expr {$pbase + 12.0 + 0.5}]

@@ -16,7 +16,7 @@ The datasheet, with its curves from `make datasheet-plots`, is doc/datasheet.md.
 
 ## Results
 
-The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 05d49ca (8 cores, empty HOME, 3,679 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. The present commit differs from it in documents only. Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
+The CCA core is simulated from its drawn layout in every CCA row and in the conversion: signoff extracts it, and `make extracted` merges its parallel fingers and grounds its couplings under 0.5 fF outside the signal nets (doc/extracted-core-merge.md). The bias generator is simulated from its extracted netlist too, and the modulator, sequencer and the leak run's DC path from their schematics. The model rows come from the real-number model with its parameters from block runs of those netlists at the same corner (doc/model.md). "CI run" is a `bash .ci/run` on a clean clone of 05d49ca (8 cores, empty HOME, 3,679 s), which ended SIGNOFF OPEN for nanchop (32 of 33 rows, the open one on signoff/pending) and SIGNOFF PASS for cca_core. The present commit differs from it in documents and in a tidier form of layout/cca_core.tcl that draws the same geometry on every layer (KLayout XOR of both cells). Its figures are read from its report. signoff labels the CCA rows "schematic" in its table because the benches also hold kit cells and the leak run's schematic DC path; the core in them is the extracted one.
 
 | Row | Limit | Figure | Worst corner | Margin | View | Run |
 |---|---|---|---|---|---|---|
